@@ -1,0 +1,84 @@
+#!/usr/bin/env python3
+"""Run a design deck at one locked corner, outside sign-off.
+
+The deck gets the same model header that sign-off writes: corner libraries,
+temperature, supply and reference parameters. Used while sizing blocks.
+"""
+import argparse
+import pathlib
+import subprocess
+import sys
+import tomllib
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+MODELS = "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models"
+OSDI = ["mosvar", "psp103", "psp103_nqs", "r3_cmc"]
+RES_CAP = {"wcs": "wcs", "bcs": "bcs", None: "typ"}
+
+
+def corners():
+    limits = tomllib.loads((ROOT / "signoff/dawlatch.limits.toml").read_text())
+    return {c["name"]: c for c in limits["corner"]}
+
+
+def header(corner, mismatch=False, seed=1, options="method=gear reltol=1e-4"):
+    import os
+    models = MODELS.replace("$PDK_ROOT", os.environ["PDK_ROOT"])
+    process = corner["process"] + ("_mismatch" if mismatch else "")
+    res = RES_CAP[corner.get("res")]
+    cap = RES_CAP[corner.get("cap")]
+    lines = [
+        f"* {corner['name']}, {corner['vdd']} V, {corner['temp']} C",
+        f".lib {models}/cornerMOSlv.lib mos_{process}",
+        f".lib {models}/cornerRES.lib res_{res}" + ("_mismatch" if mismatch else ""),
+        f".lib {models}/cornerCAP.lib cap_{cap}",
+        f".option seed={seed} {options}",
+        f".temp {corner['temp']}",
+        f".param vdd={corner['vdd']}",
+    ]
+    lines += [f".param {k}={v}" for k, v in corner.get("params", {}).items()]
+    return "\n".join(lines) + "\n"
+
+
+def spiceinit():
+    import os
+    osdi = f"{os.environ['PDK_ROOT']}/ihp-sg13g2/libs.tech/ngspice/osdi"
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10"]
+    lines += [f"osdi {osdi}/{name}.osdi" for name in OSDI]
+    lines.append(f"setcs sourcepath = ( $sourcepath '{ROOT}' )")
+    return "\n".join(lines) + "\n"
+
+
+def run(deck, corner_name, out=None, mismatch=False, seed=1, quiet=False):
+    deck = pathlib.Path(deck).resolve()
+    corner = corners()[corner_name]
+    out = pathlib.Path(out or ROOT / "build/design" / f"{deck.stem}.{corner_name}")
+    out.mkdir(parents=True, exist_ok=True)
+    text = deck.read_text().splitlines(keepends=True)
+    body = [text[0], header(corner, mismatch, seed)] + text[1:]
+    (out / "run.sp").write_text("".join(body))
+    (out / ".spiceinit").write_text(spiceinit())
+    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=out,
+                            capture_output=True, text=True)
+    (out / "run.log").write_text(result.stdout + result.stderr)
+    if not quiet:
+        sys.stdout.write(result.stdout)
+    if result.returncode != 0:
+        sys.stderr.write(result.stderr[-3000:])
+    return result.returncode, out
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("deck")
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--out")
+    parser.add_argument("--mismatch", action="store_true")
+    parser.add_argument("--seed", type=int, default=1)
+    args = parser.parse_args()
+    code, _ = run(args.deck, args.corner, args.out, args.mismatch, args.seed)
+    sys.exit(code)
+
+
+if __name__ == "__main__":
+    main()
