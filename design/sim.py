@@ -2,7 +2,8 @@
 """Run a design deck at one locked corner, outside sign-off.
 
 The deck gets the same model header that sign-off writes: corner libraries,
-temperature, supply and reference parameters. Used while sizing blocks.
+temperature, supply and reference parameters, and $ROOT becomes the project's
+root. Used while sizing blocks.
 """
 import argparse
 import pathlib
@@ -32,6 +33,7 @@ def header(corner, mismatch=False, seed=1, options="method=gear reltol=1e-4"):
         f".lib {models}/cornerMOSlv.lib mos_{process}",
         f".lib {models}/cornerRES.lib res_{res}" + ("_mismatch" if mismatch else ""),
         f".lib {models}/cornerCAP.lib cap_{cap}",
+        f".include {os.environ['PDK_ROOT']}/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice",
         f".option seed={seed} {options}",
         f".temp {corner['temp']}",
         f".param vdd={corner['vdd']}",
@@ -54,7 +56,7 @@ def run(deck, corner_name, out=None, mismatch=False, seed=1, quiet=False):
     corner = corners()[corner_name]
     out = pathlib.Path(out or ROOT / "build/design" / f"{deck.stem}.{corner_name}")
     out.mkdir(parents=True, exist_ok=True)
-    text = deck.read_text().splitlines(keepends=True)
+    text = deck.read_text().replace("$ROOT", str(ROOT)).splitlines(keepends=True)
     body = [text[0], header(corner, mismatch, seed)] + text[1:]
     (out / "run.sp").write_text("".join(body))
     (out / ".spiceinit").write_text(spiceinit())

@@ -1,0 +1,48 @@
+* measured supply and reference; vbench feeds the instruments and no figure counts it
+VDD vdd 0 {vdd}
+VBENCH vbench 0 {vdd}
+VREFPS refp_s 0 {vrefp}
+RREFP refp_s vrefp 10
+VREFNS refn_s 0 {vrefn}
+RREFN refn_s vrefn 10
+VCMS vcm 0 {vcm}
+
+* input through 50 ohm, loaded by the mdac's eight 125 fF sampling capacitors a side
+RINP inp_s vinp 50
+RINN inn_s vinn 50
+XMDACP1 vinp vcm cap_cmim w=9.13u l=9.13u
+XMDACP2 vinp vcm cap_cmim w=9.13u l=9.13u
+XMDACP3 vinp vcm cap_cmim w=9.13u l=9.13u
+XMDACP4 vinp vcm cap_cmim w=9.13u l=9.13u
+XMDACP5 vinp vcm cap_cmim w=9.13u l=9.13u
+XMDACP6 vinp vcm cap_cmim w=9.13u l=9.13u
+XMDACP7 vinp vcm cap_cmim w=9.13u l=9.13u
+XMDACP8 vinp vcm cap_cmim w=9.13u l=9.13u
+XMDACN1 vinn vcm cap_cmim w=9.13u l=9.13u
+XMDACN2 vinn vcm cap_cmim w=9.13u l=9.13u
+XMDACN3 vinn vcm cap_cmim w=9.13u l=9.13u
+XMDACN4 vinn vcm cap_cmim w=9.13u l=9.13u
+XMDACN5 vinn vcm cap_cmim w=9.13u l=9.13u
+XMDACN6 vinn vcm cap_cmim w=9.13u l=9.13u
+XMDACN7 vinn vcm cap_cmim w=9.13u l=9.13u
+XMDACN8 vinn vcm cap_cmim w=9.13u l=9.13u
+
+* clock, sleep and reset through kit buffers on the bench supply, 50 ps source edges
+XCLKBUF clk clk_s vbench 0 sg13g2_buf_4
+XPDBUF pd sleep_s vbench 0 sg13g2_buf_2
+
+XDUT vdd 0 vrefp vrefn vinp vinn clk pd therm1 therm2 therm3 therm4 therm5 therm6 therm7
++ lclk smpe smp dawlatch_core
+
+* mdac sampling-switch drivers on the phase ports
+XSMPEL smpe_o smpe vbench 0 sg13g2_buf_4
+XSMPL smp_o smp vbench 0 sg13g2_buf_4
+
+* therm loads: the mdac dac-switch flop inputs
+XTHF1 thf1 0 therm1 vbench vbench 0 sg13g2_dfrbpq_1
+XTHF2 thf2 0 therm2 vbench vbench 0 sg13g2_dfrbpq_1
+XTHF3 thf3 0 therm3 vbench vbench 0 sg13g2_dfrbpq_1
+XTHF4 thf4 0 therm4 vbench vbench 0 sg13g2_dfrbpq_1
+XTHF5 thf5 0 therm5 vbench vbench 0 sg13g2_dfrbpq_1
+XTHF6 thf6 0 therm6 vbench vbench 0 sg13g2_dfrbpq_1
+XTHF7 thf7 0 therm7 vbench vbench 0 sg13g2_dfrbpq_1

@@ -1,0 +1,48 @@
+* floorplan: seven 40 um slices in a row, 280 um; the ladder runs beside the row with its
+* taps 20 to 80 um from the slices; header and clock generator at the row's clock end.
+* wire loads below use 0.2 fF/um of Metal2 to Metal3.
+
+.subckt dawlatch_core VDD VSS VREFP VREFN VINP VINN CLK PD
++ THERM1 THERM2 THERM3 THERM4 THERM5 THERM6 THERM7 LCLK SMPE SMP
+XHDR VDD VSS VREFP PD CLK LADTOP CLKG LCLK dawlatch_header
+XLAD LADTOP VREFN VSS T1 T2 T3 T4 T5 T6 T7 dawlatch_ladder
+XCKG VDD VSS CLKG PH1E PH1 PH2 CMP dawlatch_clkgen
+
+* slice k compares VINP - VINN with T(4+k) - T(4-k)
+XS1 VDD VSS VINP VINN T1 T7 VREFP PH1E PH1 PH2 CMP PD THERM1 dawlatch_slice
+XS2 VDD VSS VINP VINN T2 T6 VREFP PH1E PH1 PH2 CMP PD THERM2 dawlatch_slice
+XS3 VDD VSS VINP VINN T3 T5 VREFP PH1E PH1 PH2 CMP PD THERM3 dawlatch_slice
+XS4 VDD VSS VINP VINN T4 T4 VREFP PH1E PH1 PH2 CMP PD THERM4 dawlatch_slice
+XS5 VDD VSS VINP VINN T5 T3 VREFP PH1E PH1 PH2 CMP PD THERM5 dawlatch_slice
+XS6 VDD VSS VINP VINN T6 T2 VREFP PH1E PH1 PH2 CMP PD THERM6 dawlatch_slice
+XS7 VDD VSS VINP VINN T7 T1 VREFP PH1E PH1 PH2 CMP PD THERM7 dawlatch_slice
+
+* sampling phases for the mdac, buffered like a slice's so both sample at one instant
+XMBUF VDD VSS PH1E PH1 PH2 CMP SMPE MS1EB SMP MS1B MS2 MS2B MSC MSCB dawlatch_phasebuf
+
+* wire loads
+XWCLK CLK VSS cparasitic c=10f
+XWCLKG CLKG VSS cparasitic c=10f
+XWLCLK LCLK VSS cparasitic c=20f
+XWPH1E PH1E VSS cparasitic c=60f
+XWPH1 PH1 VSS cparasitic c=60f
+XWPH2 PH2 VSS cparasitic c=60f
+XWCMP CMP VSS cparasitic c=60f
+XWINP VINP VSS cparasitic c=60f
+XWINN VINN VSS cparasitic c=60f
+XWTOP LADTOP VSS cparasitic c=10f
+XWT1 T1 VSS cparasitic c=16f
+XWT2 T2 VSS cparasitic c=12f
+XWT3 T3 VSS cparasitic c=8f
+XWT4 T4 VSS cparasitic c=8f
+XWT5 T5 VSS cparasitic c=8f
+XWT6 T6 VSS cparasitic c=12f
+XWT7 T7 VSS cparasitic c=16f
+XWTH1 THERM1 VSS cparasitic c=10f
+XWTH2 THERM2 VSS cparasitic c=10f
+XWTH3 THERM3 VSS cparasitic c=10f
+XWTH4 THERM4 VSS cparasitic c=10f
+XWTH5 THERM5 VSS cparasitic c=10f
+XWTH6 THERM6 VSS cparasitic c=10f
+XWTH7 THERM7 VSS cparasitic c=10f
+.ends dawlatch_core

@@ -1,0 +1,166 @@
+import numpy as np
+import pytest
+
+import codes
+from codes import MeasureError, Samples, allowed_codes, bad_codes, first_good_sample
+
+PERIOD = 4e-9
+VDD = 1.2
+SPAN = 0.5
+
+
+def quantise(vin):
+    return int(np.sum(vin > np.arange(-3, 4) * SPAN / 4))
+
+
+def synth(values, shown=None, valid=None, delay=2, release=None):
+    """Bench-like waveforms: sample n is taken at n T + 2.25 ns and shown from the second
+    rising edge after it, delay clocks later."""
+    count = len(values)
+    shown = [quantise(v) for v in values] if shown is None else shown
+    valid = [1] * count if valid is None else valid
+    time = np.arange(0, (count + delay + 2) * PERIOD, 10e-12)
+    phase = np.mod(time, PERIOD)
+    clk = np.where(phase < PERIOD / 2, VDD, 0.0)
+    smpe = np.where((phase < PERIOD / 2 + 0.25e-9) & (time < count * PERIOD), VDD, 0.0)
+    index = np.clip(np.floor((time - 0.25e-9) / PERIOD).astype(int), 0, count - 1)
+    vin = np.asarray(values)[index]
+    vinp, vinn = 0.6 + vin / 2, 0.6 - vin / 2
+    code = np.zeros_like(time)
+    flag = np.zeros_like(time)
+    for n in range(count):
+        window = (time >= (n + delay) * PERIOD) & (time < (n + delay + 1) * PERIOD)
+        code[window] = shown[n]
+        flag[window] = valid[n]
+    bits = [np.where((code.astype(int) >> b) & 1, VDD, 0.0) for b in range(3)]
+    pd = np.zeros_like(time)
+    if release is not None:
+        pd = np.where(time < release, VDD, 0.0)
+    waves = {"time": time, "clk": clk, "smpe": smpe, "pd": pd, "vinp": vinp, "vinn": vinn,
+             "vrefp": np.full_like(time, 0.85), "vrefn": np.full_like(time, 0.35),
+             "code0": bits[0], "code1": bits[1], "code2": bits[2], "valid": flag * VDD}
+    return waves
+
+
+def ramp(count):
+    return list(np.linspace(-0.5, 0.5, count))
+
+
+def test_quantiser_edges():
+    assert allowed_codes(0.0, SPAN) == (3, 4)
+    assert allowed_codes(0.06, SPAN) == (4, 4)
+    assert allowed_codes(-0.5, SPAN) == (0, 0)
+    assert allowed_codes(0.5, SPAN) == (7, 7)
+    assert allowed_codes(0.400, SPAN) == (6, 7)
+
+
+def test_right_codes_read_back():
+    values = [-0.45, -0.3, -0.2, -0.06, 0.06, 0.2, 0.3, 0.45]
+    samples = Samples(synth(values), VDD)
+    assert [r["code"] for r in samples.records] == [0, 1, 2, 3, 4, 5, 6, 7]
+    assert all(r["right"] for r in samples.records)
+    assert samples.records[0]["vin"] == pytest.approx(-0.45)
+
+
+def test_one_wrong_code():
+    values = [-0.45, -0.3, -0.2, -0.06, 0.06, 0.2, 0.3, 0.45]
+    shown = [0, 1, 2, 3, 5, 5, 6, 7]
+    rights = [r["right"] for r in Samples(synth(values, shown), VDD).records]
+    assert rights.count(False) == 1 and not rights[4]
+
+
+def test_late_code_is_wrong():
+    values = [-0.45, -0.3, -0.2, -0.06, 0.06, 0.2, 0.3, 0.45]
+    records = Samples(synth(values, delay=3), VDD).records
+    assert sum(not r["right"] for r in records) >= 6
+
+
+def test_swapped_inputs_are_wrong():
+    values = [-0.45, -0.3, -0.2, -0.06, 0.06, 0.2, 0.3, 0.45]
+    waves = synth(values)
+    waves["vinp"], waves["vinn"] = waves["vinn"], waves["vinp"]
+    assert sum(not r["right"] for r in Samples(waves, VDD).records) >= 6
+
+
+def test_first_good_sample_and_bad_codes():
+    values = ramp(90)
+    shown = [quantise(v) for v in values]
+    for n in range(5):
+        shown[n] = 7 - shown[n]
+    valid = [0] * 12 + [1] * 78
+    records = Samples(synth(values, shown, valid), VDD).records
+    assert first_good_sample(records) == 6
+    assert bad_codes(records) == 0
+    valid = [0] * 3 + [1] * 87
+    assert bad_codes(Samples(synth(values, shown, valid), VDD).records) == 2
+    valid = [0] * 17 + [1] * 73
+    assert bad_codes(Samples(synth(values, shown, valid), VDD).records) == 2
+
+
+def test_no_run_of_good_codes():
+    values = ramp(90)
+    shown = [quantise(v) for v in values]
+    shown[40] = 0
+    assert first_good_sample(Samples(synth(values, shown), VDD).records) == 999
+
+
+def test_too_few_samples():
+    records = Samples(synth(ramp(40)), VDD).records
+    with pytest.raises(MeasureError):
+        bad_codes(records)
+
+
+def test_power_of_known_currents():
+    time = np.linspace(0, 40e-9, 4001)
+    waves = {"time": time, "clk": np.where(np.mod(time, PERIOD) < PERIOD / 2, VDD, 0.0),
+             "vdd": np.full_like(time, 1.2), "vrefp": np.full_like(time, 0.85),
+             "vrefn": np.full_like(time, 0.35), "ivdd": np.full_like(time, -1e-3),
+             "ivrefp": np.full_like(time, -0.5e-3), "ivrefn": np.full_like(time, 0.5e-3)}
+    start, stop = codes.whole_cycles(waves, VDD, 4, 1e-9)
+    assert stop - start == pytest.approx(4 * PERIOD, rel=1e-3)
+    assert codes.supply_power(waves, start, stop) == pytest.approx(1.2e-3 + 0.425e-3 - 0.175e-3)
+    assert codes.sleep_current(waves, start, stop) == pytest.approx(2e-3)
+
+
+def test_sleep_window_must_be_asleep(capsys):
+    time = np.linspace(0, 72e-9, 7201)
+    clk = np.where(np.mod(time, PERIOD) < PERIOD / 2, VDD, 0.0)
+    flat = np.full_like(time, 1e-7)
+    waves = {"time": time, "clk": clk, "pd": np.where(time > 13e-9, VDD, 0.0),
+             "vdd": np.full_like(time, 1.2), "vrefp": np.full_like(time, 0.85),
+             "vrefn": np.full_like(time, 0.35), "ivdd": -flat, "ivrefp": -2 * flat, "ivrefn": flat}
+    codes.judge_sleep(waves, VDD)
+    assert capsys.readouterr().out.strip() == "current_ua = 0.4000"
+    waves["pd"] = np.where(time > 60e-9, VDD, 0.0)
+    with pytest.raises(MeasureError):
+        codes.judge_sleep(waves, VDD)
+
+
+def test_sine_figures(capsys):
+    values = [0.5 * np.sin(2 * np.pi * 7 * n / 64) for n in range(82)]
+    waves = synth(values)
+    waves.update({"vdd": np.full_like(waves["time"], 1.2), "ivdd": np.full_like(waves["time"], -1e-3),
+                  "ivrefp": np.full_like(waves["time"], -0.5e-3), "ivrefn": np.full_like(waves["time"], 0.5e-3)})
+    codes.judge_sine(waves, VDD)
+    out = capsys.readouterr().out
+    assert "wrong_codes = 0" in out
+    assert "power_mw = 1.4500" in out
+
+
+def test_garbled_bench_file_fails(monkeypatch, tmp_path):
+    (tmp_path / "sine.dat").write_text("0 1 0 x\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    monkeypatch.setattr("sys.argv", ["codes.py", "sine"])
+    with pytest.raises(SystemExit) as stop:
+        codes.main()
+    assert "unparsed" in str(stop.value)
+
+
+def test_missing_bench_file_fails(monkeypatch, tmp_path):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    monkeypatch.setattr("sys.argv", ["codes.py", "wake"])
+    with pytest.raises(SystemExit) as stop:
+        codes.main()
+    assert "no such" in str(stop.value)
