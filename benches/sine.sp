@@ -2,6 +2,8 @@ sine: full-scale sine at 250 MS/s, 7 cycles in 64 samples, logic in the loop
 .include cells/dawlatch_core.spice
 .include benches/fixture.spice
 .include benches/dawlatch_logic_cosim.spice
+.model dawlatch_logic_vvp d_cosim simulation="ivlng"
++ sim_args=["$ROOT/build/cosim/dawlatch_logic_cosim.vvp"] delay=10p
 
 .param fin={7/64*250e6}
 VCLK clk_s 0 PULSE({vdd} 0 2n 50p 50p 1.95n 4n)

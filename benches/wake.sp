@@ -2,6 +2,8 @@ wake: awake, asleep, then SLEEP released 50 ps after a rising clock edge, ramp a
 .include cells/dawlatch_core.spice
 .include benches/fixture.spice
 .include benches/dawlatch_logic_cosim.spice
+.model dawlatch_logic_vvp d_cosim simulation="ivlng"
++ sim_args=["$ROOT/build/cosim/dawlatch_logic_cosim.vvp"] delay=10p
 
 VCLK clk_s 0 PULSE({vdd} 0 2n 50p 50p 1.95n 4n)
 VSLEEP sleep_s 0 PWL(0 0 17n 0 17.05n {vdd} 40.05n {vdd} 40.1n 0)

@@ -1,0 +1,197 @@
+Logic
+=====
+
+The logic (rtl/dawlatch_logic.sv) registers the thermometer code from the
+latches on the rising edge of LCLK, corrects single bubbles, and registers the
+count of thresholds exceeded as CODE on the next rising edge. A wake sequence
+raises VALID a fixed number of LCLK edges after SLEEP is released. It has 17
+flip-flops and no clock-gate cell.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 8 80
+
+   * - Port
+     - Dir
+     - Description
+   * - LCLK
+     - in
+     - Logic clock from the header, CLK while awake, stopped while SLEEP is high
+   * - RST_N
+     - in
+     - Asynchronous reset of every register, active low
+   * - SLEEP
+     - in
+     - Asynchronous power-down, active high, which clears the wake counter and VALID and sets the synchroniser
+   * - THERM[6:0]
+     - in
+     - Thermometer code from the latches, THERM[0] the lowest threshold
+   * - CODE[2:0]
+     - out
+     - Count of thresholds exceeded, 0 to 7, after bubble correction, never masked
+   * - VALID
+     - out
+     - High while CODE shows a sample taken after the ladder has recharged
+
+Code path
+---------
+
+Each output bit of the bubble corrector is the majority of its own THERM bit
+and its two neighbours, with a 1 assumed below THERM[0] and a 0 above
+THERM[6]. A single bubble two or more places from the edge of the run of ones
+is removed. A bubble beside the edge leaves a 1-0-1, which could come from
+either neighbouring code and reads as the code between them, its count of
+ones (THERM = 0001011 gives CODE = 3).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 50
+
+   * - Event
+     - Time
+   * - Sample n taken
+     - falling CLK edge
+   * - THERM settled
+     - at most 1.4 ns after that edge
+   * - THERM registered
+     - next rising LCLK edge, 2 ns after sampling
+   * - CODE and VALID for sample n
+     - second rising LCLK edge after sampling (1.5 clocks), held for one clock
+
+Wake sequence
+-------------
+
+SLEEP clears the synchroniser, the 4-bit wake counter and VALID through an
+asynchronous reset, because LCLK is stopped while SLEEP is high. The first
+LCLK edge that sees SLEEP low clears the first synchroniser flop, the second
+clears the second, the next 11 edges count, and the 14th edge sets VALID.
+VALID flags the code sampled 1.5 clocks before that edge. Samples are numbered
+by falling CLK edge from the release, so the first LCLK edge that sees SLEEP
+low comes just before sample 1 for a release while CLK is low and just after it
+for a release while CLK is high. The first flagged sample is therefore 12 or
+13, inside the window from 9 (the ladder needs 8 samples to recharge) to 16
+(the specification), with 3 samples to spare at each end. The worst release
+phase is just after a rising edge.
+
+An LCLK held low while asleep rises again at a release during the high half of
+CLK, and that edge counts as the first, which gives sample 12. The Icarus
+testbench tests/logic/dawlatch_logic_tb.sv (LCLK 50 ps behind CLK, run by
+tests/test_logic_rtl.py) gives the first flagged sample below, and also checks
+CODE for every single-bubble pattern.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Release after a rising CLK edge
+     - LCLK while asleep
+     - First flagged sample
+   * - 50, 1000, 1950 ps
+     - high
+     - 13
+   * - 2050, 3950 ps
+     - high
+     - 12
+   * - 50, 2050 ps
+     - low
+     - 12
+
+SLEEP asserted in the middle of a clock drops VALID at once.
+
+Co-simulation build
+-------------------
+
+``make cosim`` compiles the wrapper rtl/dawlatch_logic_cosim.sv and the logic
+with Icarus into build/cosim/dawlatch_logic_cosim.vvp, which d_cosim runs
+through ngspice's ivlng. Icarus was chosen over Verilator because the build is
+one iverilog call and the simulation is four-state like the reset test, while
+ngspice's Verilator shim frees its simulation context when set-up returns.
+The wrapper has a 1 ps timescale and one vector each way. ivlng gives the
+first node of a d_cosim vector to the leftmost bit, so the ascending ranges
+make node k bit k.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - d_cosim node
+     - Signal
+   * - inputs 0, 1, 2
+     - LCLK, RST_N, SLEEP
+   * - inputs 3 to 9
+     - THERM[0] to THERM[6]
+   * - outputs 0 to 2
+     - CODE[0] to CODE[2]
+   * - output 3
+     - VALID
+
+Crossing into ngspice
+---------------------
+
+benches/dawlatch_logic_cosim.spice holds the subcircuit ``dawlatch_logic_cosim
+VBENCH VSS LCLK RST_N SLEEP THERM1 .. THERM7 CODE0 CODE1 CODE2 VALID``. Each
+input crosses through an sg13g2_buf_2 on VBENCH and an adc_bridge with its
+threshold at vdd/2, so the THERM buffer's input is the logic's part of the
+THERM load. Each output leaves through a dac_bridge (0 to vdd) and an
+sg13g2_buf_2 on VBENCH. Every bridge has 50 ps edges and d_cosim a 10 ps
+output delay.
+
+The deck must define the d_cosim model, because design/sim.py replaces $ROOT
+in the deck only and not in the files it includes:
+
+.. code-block:: spice
+
+   .include benches/dawlatch_logic_cosim.spice
+   .model dawlatch_logic_vvp d_cosim simulation="ivlng"
+   + sim_args=["$ROOT/build/cosim/dawlatch_logic_cosim.vvp"] delay=10p
+   xlogic vbench 0 lclk rst_n sleep therm1 therm2 therm3 therm4 therm5 therm6 therm7
+   + code0 code1 code2 valid dawlatch_logic_cosim
+
+An Icarus simulation runs once in an ngspice process. A deck with the logic
+must run exactly one analysis (no op before the tran, no reset and second
+tran) and hold one instance of the logic.
+
+design/logic_cosim.sp drives the subcircuit with a 250 MHz LCLK from a 50 ps
+pulse through sg13g2_buf_4 and with RST_N, SLEEP and a repeating thermometer
+ramp (codes 0 to 7 and back) through sg13g2_buf_2, all on the bench supply.
+LCLK runs on through sleep. SLEEP is released at 9.14 ns, 46 ps after a
+rising LCLK edge, raised again in the middle of a clock, and released again at
+95.14 ns, 2046 ps after a rising edge and so about 46 ps after the falling one
+(42 to 46 ps over the corners, at the ports). The deck prints CODE and VALID
+once a clock and checks the 37 codes read against the RTL's sequence. Every
+code matched at each corner run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 18 18 18 16 16
+
+   * - Corner
+     - VALID rises, release 1
+     - VALID rises, release 2
+     - LCLK edge to VALID
+     - First flagged sample
+     - SLEEP to VALID low
+   * - tt
+     - 65.27 ns
+     - 149.28 ns
+     - 184 ps
+     - 13, 12
+     - 192 ps
+   * - ss_cold
+     - 65.37 ns
+     - 149.37 ns
+     - 241 ps
+     - 13, 12
+     - 248 ps
+   * - ff_hot
+     - 65.24 ns
+     - 149.24 ns
+     - 161 ps
+     - 13, 12
+     - 162 ps
+
+The delays run between the subcircuit's ports, through two buffers and both
+bridges. VALID rose on the 14th LCLK edge after each release in every run.
