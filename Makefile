@@ -1,10 +1,35 @@
 COSIM := build/cosim
+SYN := build/syn
+STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
+LIBERTY := $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+CONFIG := signoff/dawlatch.toml
 
-.PHONY: cosim
+.PHONY: build cosim syn test sine signoff
+
+build: cosim syn
 
 cosim: $(COSIM)/dawlatch_logic_cosim.vvp
+
+syn: $(SYN)/dawlatch_logic_gates.spice
 
 # the wrapper goes first so that its timescale covers the logic
 $(COSIM)/dawlatch_logic_cosim.vvp: rtl/dawlatch_logic_cosim.sv rtl/dawlatch_logic.sv
 	mkdir -p $(@D)
 	iverilog -g2012 -s dawlatch_logic_cosim -o $@ $^
+
+$(SYN)/dawlatch_logic.v: rtl/dawlatch_logic.sv
+	mkdir -p $(@D)
+	yosys -q -l $(SYN)/yosys.log -p "read_slang $<; synth -top dawlatch_logic -flatten; \
+	  dfflibmap -liberty $(LIBERTY); abc -liberty $(LIBERTY); opt_clean -purge; \
+	  hilomap -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO; \
+	  stat -liberty $(LIBERTY); write_verilog -noattr $@"
+
+$(SYN)/dawlatch_logic_gates.spice: $(SYN)/dawlatch_logic.v syn/netlist_spice.py
+	python3 syn/netlist_spice.py $< $(STDCELL)/spice/sg13g2_stdcell.spice $@
+
+test: build
+	python3 -m pytest -q tests
+	signoff run $(CONFIG)
+
+sine: build
+	signoff sim $(CONFIG) sine --corner tt
