@@ -20,7 +20,7 @@ RUN = 64
 NOT_FOUND = 999
 VALID_FROM = 16
 WAKE_SAMPLES = 80
-SINE_FIRST = 17
+SINE_FIRST = 14
 
 CODE_VECTORS = ["clk", "smpe", "pd", "vinp", "vinn", "vrefp", "vrefn",
                 "code0", "code1", "code2", "valid"]

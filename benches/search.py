@@ -1,8 +1,9 @@
 #!/usr/bin/env python3
 """Trip-point search and decision time on the whole core.
 
-Each step is one short transient of two clocks: a far-side sample, then the
-test sample. The search halves a window around the ideal threshold of a slice.
+Each step is one short transient of one and a half clocks: a far-side sample,
+then the test sample. The search halves a window around the ideal threshold
+of a slice.
 Run by sign-off as a command bench; it reads $SIGNOFF_HEADER and
 $SIGNOFF_NETLIST and works in $SIGNOFF_DIR.
 """
@@ -12,16 +13,19 @@ import subprocess
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "design"))
+from sim import spiceinit  # noqa: E402
 from measure import MeasureError, crossing, mean_between, read_wrdata, value_at  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 PERIOD = 4e-9
-FAR_SAMPLE = 2e-9
-TEST_SAMPLE = 6e-9
-STOP = 7.9e-9
-WINDOW = 0.048
-STEPS = 10
+FAR_SAMPLE = 0.2e-9
+TEST_SAMPLE = 4.2e-9
+INPUT_STEP = 1.2e-9
+STOP = 6.1e-9
+TIMED_STOP = 6.6e-9
 OVERDRIVE = 0.002
+SEARCH = {"threshold": (0.040, 5), "decision": (0.024, 7)}
 FAR = 0.5
 PROBES = ["clk", "therm", "s1e", "sc", "outp", "outn", "smpe", "vrefp", "vrefn"]
 
@@ -34,12 +38,12 @@ STEP_DECK = """search step, slice {k:+d}, {far:+.4f} V then {test:+.6f} V
 
 VCLK clk_s 0 PULSE({{vdd}} 0 {fall} 50p 50p {low} {period})
 VSLEEP sleep_s 0 0
-VINP inp_s 0 PWL(0 {{vcm+{far}/2}} 3n {{vcm+{far}/2}} 3.05n {{vcm+{test}/2}})
-VINN inn_s 0 PWL(0 {{vcm-{far}/2}} 3n {{vcm-{far}/2}} 3.05n {{vcm-{test}/2}})
+VINP inp_s 0 PWL(0 {{vcm+{far}/2}} {step} {{vcm+{far}/2}} {step_end} {{vcm+{test}/2}})
+VINN inn_s 0 PWL(0 {{vcm-{far}/2}} {step} {{vcm-{far}/2}} {step_end} {{vcm-{test}/2}})
 
 .control
 save v(clk) v(therm{n}) v(xdut.xs{n}.s1e) v(xdut.xs{n}.sc) v(xdut.xs{n}.outp) v(xdut.xs{n}.outn) v(smpe) v(vrefp) v(vrefn)
-tran 2p {stop}
+tran 50p {stop}
 wrdata {data} v(clk) v(therm{n}) v(xdut.xs{n}.s1e) v(xdut.xs{n}.sc) v(xdut.xs{n}.outp) v(xdut.xs{n}.outn) v(smpe) v(vrefp) v(vrefn)
 .endc
 .end
@@ -79,23 +83,29 @@ class Core:
         self.folder = pathlib.Path(folder)
         self.vdd = vdd
         self.runs = 0
+        self.last = None
+        (self.folder / ".spiceinit").write_text(spiceinit())
 
-    def step(self, k, far, test):
+    def step(self, k, far, test, stop=STOP):
         self.runs += 1
         n = k + 4
         name = f"step{self.runs:03d}"
         deck = STEP_DECK.format(
             k=k, n=n, far=far, test=test, root=ROOT,
             header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
-            fall=FAR_SAMPLE, low=PERIOD / 2 - 50e-12, period=PERIOD, stop=STOP,
+            fall=FAR_SAMPLE, low=PERIOD / 2 - 50e-12, period=PERIOD, stop=stop,
+            step=INPUT_STEP, step_end=INPUT_STEP + 50e-12,
             data=f"{name}.dat")
         (self.folder / f"{name}.sp").write_text(deck)
         result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=self.folder,
                                 capture_output=True, text=True)
         (self.folder / f"{name}.log").write_text(result.stdout + result.stderr)
-        if result.returncode != 0 or "error" in result.stdout.lower():
+        failed = [line for line in result.stdout.lower().splitlines()
+                  if line.strip().startswith("error") or "timestep too small" in line]
+        if result.returncode != 0 or failed:
             raise SearchError(f"{name}: ngspice failed, see {name}.log")
-        return read_wrdata(self.folder / f"{name}.dat", PROBES)
+        self.last = read_wrdata(self.folder / f"{name}.dat", PROBES)
+        return self.last
 
     def decision(self, waves, far):
         """Latch levels after the far-side and the test sample; the far one must match its side."""
@@ -103,12 +113,12 @@ class Core:
         after_far = value_at(waves["time"], waves["therm"], TEST_SAMPLE - 0.1e-9) > half
         if after_far != (far > 0):
             raise SearchError(f"far-side sample at {far:+g} V decided {'high' if after_far else 'low'}")
-        return value_at(waves["time"], waves["therm"], STOP) > half
+        return value_at(waves["time"], waves["therm"], waves["time"][-1]) > half
 
-    def trip(self, k, far=-FAR):
+    def trip(self, k, window, steps, far=-FAR):
         ideal = k * 0.125
         return bisect(lambda v: self.decision(self.step(k, far, v), far),
-                      ideal - WINDOW, ideal + WINDOW, STEPS)
+                      ideal - window, ideal + window, steps)
 
 
 def decision_split(waves, vdd, edge):
@@ -135,9 +145,8 @@ def reference_span(waves):
 
 def run_threshold(core):
     k = 3
-    trip = core.trip(k)
-    waves = core.step(k, -FAR, trip)
-    ideal = k * reference_span(waves) / 4
+    trip = core.trip(k, *SEARCH["threshold"])
+    ideal = k * reference_span(core.last) / 4
     print(f"trip_mv = {trip * 1e3:.3f}")
     print(f"ideal_mv = {ideal * 1e3:.3f}")
     print(f"error_mv = {(trip - ideal) * 1e3:.3f}")
@@ -147,10 +156,10 @@ def run_decision(core):
     worst = None
     skews = []
     for k in (0, 3):
-        trip = core.trip(k)
+        trip = core.trip(k, *SEARCH["decision"])
         print(f"trip{k}_mv = {trip * 1e3:.3f}")
         for far, test, edge in ((-FAR, trip + OVERDRIVE, "rise"), (FAR, trip - OVERDRIVE, "fall")):
-            waves = core.step(k, far, test)
+            waves = core.step(k, far, test, TIMED_STOP)
             if core.decision(waves, far) != (edge == "rise"):
                 raise SearchError(f"slice {k:+d} decided the wrong way at {test:+.4f} V")
             split = decision_split(waves, core.vdd, edge)

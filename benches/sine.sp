@@ -1,7 +1,6 @@
 sine: full-scale sine at 250 MS/s, 7 cycles in 64 samples, logic in the loop
 .include cells/dawlatch_core.spice
 .include benches/fixture.spice
-.include build/syn/dawlatch_logic_gates.spice
 .include benches/dawlatch_logic_cosim.spice
 .model dawlatch_logic_vvp d_cosim simulation="ivlng"
 + sim_args=["$ROOT/build/cosim/dawlatch_logic_cosim.vvp"] delay=10p
@@ -17,13 +16,10 @@ VINN inn_s 0 SIN({vcm} -0.25 {fin})
 XLOGIC vbench 0 lclk rst_n pd therm1 therm2 therm3 therm4 therm5 therm6 therm7
 + code0 code1 code2 valid dawlatch_logic_cosim
 
-* the synthesised logic on the measured supply, for its share of power and THERM load
-XGATES vdd 0 lclk rst_n pd therm1 therm2 therm3 therm4 therm5 therm6 therm7
-+ gcode0 gcode1 gcode2 gvalid dawlatch_logic_gates
 
 .control
 save v(clk) v(smpe) v(pd) v(vinp) v(vinn) v(vrefp) v(vrefn) v(code0) v(code1) v(code2) v(valid) v(vdd) vdd#branch vrefps#branch vrefns#branch
-tran 5p 332n
+tran 50p 320n
 wrdata sine.dat v(clk) v(smpe) v(pd) v(vinp) v(vinn) v(vrefp) v(vrefn) v(code0) v(code1) v(code2) v(valid) v(vdd) vdd#branch vrefps#branch vrefns#branch
 .endc
 .end

@@ -6,7 +6,7 @@ sleep: asleep with the clock and a full-scale sine running, entered from convers
 
 .param fin={7/64*250e6}
 VCLK clk_s 0 PULSE({vdd} 0 2n 50p 50p 1.95n 4n)
-VSLEEP sleep_s 0 PWL(0 0 13n 0 13.05n {vdd})
+VSLEEP sleep_s 0 PWL(0 0 9n 0 9.05n {vdd})
 VRST rst_s 0 PWL(0 0 1n 0 1.05n {vdd})
 XRSTBUF rst_n rst_s vbench 0 sg13g2_buf_2
 VINP inp_s 0 SIN({vcm} 0.25 {fin})
@@ -16,9 +16,11 @@ VINN inn_s 0 SIN({vcm} -0.25 {fin})
 XGATES vdd 0 lclk rst_n pd therm1 therm2 therm3 therm4 therm5 therm6 therm7
 + gcode0 gcode1 gcode2 gvalid dawlatch_logic_gates
 
+* the taps discharge into VREFN with about 3 ns time constant after entry;
+* the window is the last four whole clocks, over 50 ns after entry.
 .control
 save v(clk) v(pd) v(vrefp) v(vrefn) v(vdd) vdd#branch vrefps#branch vrefns#branch
-tran 5p 72n
+tran 50p 80n
 wrdata sleep.dat v(clk) v(pd) v(vrefp) v(vrefn) v(vdd) vdd#branch vrefps#branch vrefns#branch
 .endc
 .end

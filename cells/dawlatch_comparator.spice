@@ -1,0 +1,39 @@
+* junctions: 0.34 um strips of w/ng, drain on ng/2 strips, source on ng/2+1
+.subckt dawlatch_comparator VDD VSS XP XN SC SCB OUTP OUTN
+
+* input pair, 4.5 um2 each for 2.6 mV sigma; w/l 50 keeps it near weak inversion for gain
+XM1 DP XP TAIL VSS sg13_lv_nmos w=15u l=0.3u ng=6 as=3.4p ad=2.55p ps=22.7u pd=17u
+XM2 DN XN TAIL VSS sg13_lv_nmos w=15u l=0.3u ng=6 as=3.4p ad=2.55p ps=22.7u pd=17u
+
+* small tail, so the pair integrates at low overdrive
+XM3 TAIL SC VSS VSS sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
+
+* reset of the integrating nodes
+XM4 DP SC VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XM5 DN SC VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* latch tail
+XM6 TOP SCB VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.68p ps=9.36u pd=4.68u
+
+* latch pmos, short l for drive while the nodes are low
+XM7 LP LN TOP VDD sg13_lv_pmos w=3u l=0.13u ng=2 as=1.02p ad=0.51p ps=7.36u pd=3.68u
+XM8 LN LP TOP VDD sg13_lv_pmos w=3u l=0.13u ng=2 as=1.02p ad=0.51p ps=7.36u pd=3.68u
+
+* latch nmos, l 0.25 for a lower threshold at ss_cold
+XM9 LP LN VSS VSS sg13_lv_nmos w=0.7u l=0.25u ng=1 as=0.238p ad=0.238p ps=2.08u pd=2.08u
+XM10 LN LP VSS VSS sg13_lv_nmos w=0.7u l=0.25u ng=1 as=0.238p ad=0.238p ps=2.08u pd=2.08u
+
+* latch reset and input, released as DP and DN fall
+XM11 LP DP VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XM12 LN DN VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* output buffers, so the latch sees one fixed load whatever the sr latch holds
+XM13 BP LP VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XM14 BP LP VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XM15 OUTP BP VSS VSS sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
+XM16 OUTP BP VDD VDD sg13_lv_pmos w=2.5u l=0.13u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
+XM17 BN LN VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XM18 BN LN VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XM19 OUTN BN VSS VSS sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
+XM20 OUTN BN VDD VDD sg13_lv_pmos w=2.5u l=0.13u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
+.ends
