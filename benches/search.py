@@ -15,15 +15,14 @@ import sys
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "design"))
 from sim import spiceinit  # noqa: E402
-from measure import MeasureError, crossing, mean_between, read_wrdata, value_at  # noqa: E402
+from measure import MeasureError, crossing, crossings, mean_between, read_wrdata, value_at  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 PERIOD = 4e-9
 FAR_SAMPLE = 0.2e-9
 TEST_SAMPLE = 4.2e-9
 INPUT_STEP = 1.2e-9
-STOP = 6.1e-9
-TIMED_STOP = 6.6e-9
+STOP = 6.9e-9
 OVERDRIVE = 0.002
 SEARCH = {"threshold": (0.040, 5), "decision": (0.024, 7)}
 FAR = 0.5
@@ -86,14 +85,14 @@ class Core:
         self.last = None
         (self.folder / ".spiceinit").write_text(spiceinit())
 
-    def step(self, k, far, test, stop=STOP):
+    def step(self, k, far, test):
         self.runs += 1
         n = k + 4
         name = f"step{self.runs:03d}"
         deck = STEP_DECK.format(
             k=k, n=n, far=far, test=test, root=ROOT,
             header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
-            fall=FAR_SAMPLE, low=PERIOD / 2 - 50e-12, period=PERIOD, stop=stop,
+            fall=FAR_SAMPLE, low=PERIOD / 2 - 50e-12, period=PERIOD, stop=STOP,
             step=INPUT_STEP, step_end=INPUT_STEP + 50e-12,
             data=f"{name}.dat")
         (self.folder / f"{name}.sp").write_text(deck)
@@ -113,6 +112,10 @@ class Core:
         after_far = value_at(waves["time"], waves["therm"], TEST_SAMPLE - 0.1e-9) > half
         if after_far != (far > 0):
             raise SearchError(f"far-side sample at {far:+g} V decided {'high' if after_far else 'low'}")
+        strobe = crossing(waves["time"], waves["sc"], half, "rise", after=TEST_SAMPLE)
+        decided = [crossings(waves["time"], waves[side], half, "rise") for side in ("outp", "outn")]
+        if not any(times[times > strobe].size for times in decided):
+            raise SearchError(f"no decision of the test sample within {STOP * 1e9:g} ns")
         return value_at(waves["time"], waves["therm"], waves["time"][-1]) > half
 
     def trip(self, k, window, steps, far=-FAR):
@@ -159,7 +162,7 @@ def run_decision(core):
         trip = core.trip(k, *SEARCH["decision"])
         print(f"trip{k}_mv = {trip * 1e3:.3f}")
         for far, test, edge in ((-FAR, trip + OVERDRIVE, "rise"), (FAR, trip - OVERDRIVE, "fall")):
-            waves = core.step(k, far, test, TIMED_STOP)
+            waves = core.step(k, far, test)
             if core.decision(waves, far) != (edge == "rise"):
                 raise SearchError(f"slice {k:+d} decided the wrong way at {test:+.4f} V")
             split = decision_split(waves, core.vdd, edge)

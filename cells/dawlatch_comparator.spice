@@ -1,12 +1,12 @@
 * junctions: 0.34 um strips of w/ng, drain on ng/2 strips, source on ng/2+1
 .subckt dawlatch_comparator VDD VSS XP XN SC SCB OUTP OUTN
 
-* input pair, 4.5 um2 each for 2.6 mV sigma; w/l 50 keeps it near weak inversion for gain
-XM1 DP XP TAIL VSS sg13_lv_nmos w=15u l=0.3u ng=6 as=3.4p ad=2.55p ps=22.7u pd=17u
-XM2 DN XN TAIL VSS sg13_lv_nmos w=15u l=0.3u ng=6 as=3.4p ad=2.55p ps=22.7u pd=17u
+* input pair, 9 um2 each: the latch and switches take a third of the offset budget
+XM1 DP XP TAIL VSS sg13_lv_nmos w=30u l=0.3u ng=8 as=6.38p ad=5.1p ps=40.9u pd=32.7u
+XM2 DN XN TAIL VSS sg13_lv_nmos w=30u l=0.3u ng=8 as=6.38p ad=5.1p ps=40.9u pd=32.7u
 
 * small tail, so the pair integrates at low overdrive
-XM3 TAIL SC VSS VSS sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
+XM3 TAIL SC VSS VSS sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
 
 * reset of the integrating nodes
 XM4 DP SC VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -24,8 +24,8 @@ XM9 LP LN VSS VSS sg13_lv_nmos w=0.7u l=0.25u ng=1 as=0.238p ad=0.238p ps=2.08u 
 XM10 LN LP VSS VSS sg13_lv_nmos w=0.7u l=0.25u ng=1 as=0.238p ad=0.238p ps=2.08u pd=2.08u
 
 * latch reset and input, released as DP and DN fall
-XM11 LP DP VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XM12 LN DN VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XM11 LP DP VSS VSS sg13_lv_nmos w=5u l=0.2u ng=4 as=1.28p ad=0.85p ps=9.54u pd=6.36u
+XM12 LN DN VSS VSS sg13_lv_nmos w=5u l=0.2u ng=4 as=1.28p ad=0.85p ps=9.54u pd=6.36u
 
 * output buffers, so the latch sees one fixed load whatever the sr latch holds
 XM13 BP LP VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u

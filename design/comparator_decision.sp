@@ -46,37 +46,90 @@ xbuf bufx q vbench 0 sg13g2_buf_2
 xwq q 0 cparasitic c=5f
 
 .control
-save v(sc) v(q) v(outp) v(outn) v(xp) v(xn) v(vbench) i(vdc) i(vdl)
+op
+let ileak = -i(vdc)*1e9
+set ileakv = $&ileak
+save v(sc) v(q) v(outp) v(outn) v(vbench) i(vdc) i(vdl)
 tran 2p 26.5n
 let half = v(vbench)[0]/2
+let vsup = v(vbench)[0]
+
+* sentinels, since a failed meas keeps its old value
 let tsc1 = -1
 let tq1 = -1
+let to1 = -1
 let tsc4 = -1
 let tq4 = -1
+let to4 = -1
 meas tran tsc1 when v(sc)=$&half rise=2
+meas tran to1 when v(outp)=$&half rise=1
 meas tran tq1 when v(q)=$&half rise=1
 meas tran tsc4 when v(sc)=$&half rise=5
+meas tran to4 when v(outn)=$&half rise=2
 meas tran tq4 when v(q)=$&half fall=1
-meas tran qmin2 min v(q) from=10.9n to=14.9n
-meas tran qmax5 max v(q) from=22.9n to=26.5n
-meas tran qmin3 min v(q) from=14.9n to=18.9n
+
+* q must hold through the same-sign and far-side decisions
 meas tran qmax0 max v(q) from=1n to=6.9n
+meas tran qmin2 min v(q) from=10.9n to=18.9n
+meas tran qmax5 max v(q) from=22.9n to=26.5n
+
+* supply charge over cycle 1, and leakage windows
 meas tran qc integ i(vdc) from=6.9n to=10.9n
 meas tran ql integ i(vdl) from=6.9n to=10.9n
-meas tran ires avg i(vdc) from=10.4n to=10.9n
-meas tran ihold avg i(vdc) from=8.2n to=8.45n
-meas tran trsc trig v(sc) val=0.108 rise=2 targ v(sc) val=0.972 rise=2
+meas tran ireset avg i(vdc) from=10.5n to=10.9n
+meas tran ihold avg i(vdc) from=8.0n to=8.4n
+meas tran trsc trig v(sc) val=0.1 rise=2 targ v(sc) val=0.9 rise=2
+
+let ok = 1
+if tsc1 < 0
+  let ok = 0
+end
+if tq1 < tsc1
+  let ok = 0
+end
+if tq1 > tsc1 + 3n
+  let ok = 0
+end
+if tsc4 < 0
+  let ok = 0
+end
+if tq4 < tsc4
+  let ok = 0
+end
+if tq4 > tsc4 + 3n
+  let ok = 0
+end
+let glitch = qmax0
+if vsup - qmin2 > glitch
+  let glitch = vsup - qmin2
+end
+if qmax5 > glitch
+  let glitch = qmax5
+end
+if ok = 1
+  echo "decisions = ok"
+else
+  echo "decisions = failed"
+end
 let tdp = (tq1 - tsc1)*1e12
 let tdn = (tq4 - tsc4)*1e12
-let ec = -qc*v(vbench)[0]*1e15
-let el = -ql*v(vbench)[0]*1e15
-let ok = (tsc1 > 0) & (tq1 > tsc1) & (tq1 < tsc1 + 3n) & (tsc4 > 0) & (tq4 > tsc4) & (tq4 < tsc4 + 3n)
-echo "decision_ok = $&ok"
+let tcp = (to1 - tsc1)*1e12
+let tcn = (to4 - tsc4)*1e12
+let tlp = tdp - tcp
+let tln = tdn - tcn
+let ec = -qc*vsup*1e15
+let el = -ql*vsup*1e15
+let gmv = glitch*1000
+let irn = -ireset*1e9
+let ihn = -ihold*1e9
+let tr = trsc*1e12/0.8
 echo "t_dec_pos_ps = $&tdp"
 echo "t_dec_neg_ps = $&tdn"
-echo "q_min_hold_v = $&qmin2 $&qmin3 q_max_hold_v = $&qmax0 $&qmax5"
+echo "t_cmp_pos_ps = $&tcp t_latch_pos_ps = $&tlp"
+echo "t_cmp_neg_ps = $&tcn t_latch_neg_ps = $&tln"
+echo "q_glitch_mv = $&gmv"
 echo "energy_cmp_fj = $&ec energy_latch_fj = $&el"
-echo "i_reset_a = $&ires i_hold_a = $&ihold"
-echo "sc_rise_10_90_ps = $&trsc"
+echo "i_leak_reset_na = $ileakv i_end_of_reset_na = $&irn i_hold_na = $&ihn"
+echo "sc_rise_10_90_ps = $&tr"
 .endc
 .end

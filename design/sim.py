@@ -22,7 +22,7 @@ def corners():
     return {c["name"]: c for c in limits["corner"]}
 
 
-def header(corner, mismatch=False, seed=1, options="method=gear reltol=1e-4"):
+def header(corner, mismatch=False, seed=1, options="method=gear reltol=1e-4 rshunt=1e12"):
     import os
     models = MODELS.replace("$PDK_ROOT", os.environ["PDK_ROOT"])
     process = corner["process"] + ("_mismatch" if mismatch else "")

@@ -1,0 +1,102 @@
+Design review
+=============
+
+The plan was reviewed against the specification before design work, by working
+concrete cases through it. Each finding below changed the plan. No limit of the
+specification was eased. The last column names the bench or run that now
+exercises the case.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Ten gate stages from CLK to the comparator clock at slow-library delays put THERM at 1.5 to 2 ns after the falling CLK edge, over the 1.4 ns limit.
+     - serious
+     - CMP fires from a matched delay after PH1E and overlaps the end of the join; per-slice phase buffers; custom-sized gates; path budget 250, 300, 550 and 150 ps with 150 ps margin.
+     - decision bench at both slow corners, which prints the split of the path
+   * - R2
+     - At ss_cold and 1.08 V a minimum-length gate at 0.6 V barely conducts, so incomplete tracking turns the previous sample into a threshold shift of tens of mV.
+     - serious
+     - Switches sized first from a conductance sweep at ss_cold; longer gates considered; bootstrapping held in reserve; budget lines for track residue and switch asymmetry.
+     - switch sweep in the sampler notes; threshold and decision benches, which precede the test sample with a far-side sample
+   * - R3
+     - Switches sized to settle in weak inversion need 10 to 25 um, whose gate charge at 250 MHz costs 1.1 to 2.5 mW.
+     - serious
+     - Switches sized before the power line was set; clock line raised to 0.55 mW and derived from their gate charge.
+     - power row (sine bench at tt)
+   * - R4
+     - The logic clocked through sleep takes about 19 uA, and the sleep figure left it out.
+     - serious
+     - The header stops LCLK while SLEEP is high; SLEEP resets the counter and VALID asynchronously; release is synchronised on the restarted clock; the gate and the synthesised logic are on transistors in the sleep bench.
+     - sleep_current at every corner
+   * - R5
+     - The bench clock buffer on the measured supply adds about 9 uA at ff_hot.
+     - serious for sleep
+     - Bench instruments run from a separate bench supply.
+     - sleep bench fixture
+   * - R6
+     - One-slice benches give the phase drivers and the ladder a fraction of their load, so decision time and tap shift read low.
+     - serious
+     - Decision and threshold benches run the whole core; decision at k = 0 and k = +3; THERM loaded by a flop input and a buffer input.
+     - decision and threshold benches
+   * - R7
+     - A masked CODE makes the wake row measure the counter, not the core.
+     - serious
+     - CODE is never masked; first_good_sample counts by sampling instant; valid_codes counts wrong codes under VALID and missing VALID from the 16th sample; release 50 ps after a rising edge.
+     - wake_codes and valid_codes
+   * - R8
+     - The switched reference capacitors load the ladder and shrink T7 - T1 (8 mV left at 2 kOhm and 275 fF).
+     - moderate
+     - Ladder near 1 kOhm; residue budgeted at 2 mV.
+     - threshold bench on the whole core
+   * - R9
+     - A bench that starts asleep leaves the latches at their symmetric point with crowbar current.
+     - moderate
+     - PD clears the latches; the sleep bench enters sleep from conversion.
+     - sleep bench
+   * - R10
+     - A clock gate enabled from the synchroniser swallows the sleep edge, so the gated domain never sees SLEEP.
+     - moderate
+     - No clock-gate cell; SLEEP acts asynchronously; the wake bench goes awake, asleep and back.
+     - wake bench
+   * - R11
+     - PD from a register must change inside the CLK high phase to keep CLKG free of runts.
+     - minor
+     - PD is SLEEP; runts at its edges are harmless because the latches are cleared on entry and VALID is low on release.
+     - wake bench, sleep entry
+   * - R12
+     - About 2.5 CPU seconds a core clock puts the mismatch row and the model at four corners at 20 to 28 minutes on 8 cores.
+     - moderate
+     - Each search at most 20 simulated clocks; CPU time of one clock and of CI recorded; faults aimed at short rows.
+     - design notes, simulation speed and CI duration
+
+Second review
+-------------
+
+Two further cases were found by reading the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - The slices sample at PH1E, about 250 ps after the falling CLK edge at the slow corners, and the macro gave the MDAC no sampling phase. An MDAC sampling on the CLK edge sees a 1 V peak-to-peak sine at 125 MHz 98 mV away from what the slices saw, beyond the ±62.5 mV window.
+     - serious
+     - The core drives SMPE and SMP, PH1E and PH1 buffered like a slice's own phases, for the MDAC's sampling switches. Codes are judged at the SMPE falling edge. The skew between SMPE and a slice's sampling edge is a row of the project's own, at most 40 ps (16 mV at a full-scale 125 MHz sine).
+     - mdac_sample_skew, from the decision bench; sine and wake benches judge at SMPE
+   * - S2
+     - The power row leaves out the logic, about 0.1 mW on the same VDD, so a core at 1.55 mW passes while the macro draws 1.65 mW.
+     - serious
+     - The logic is synthesised to kit cells and written as a SPICE subcircuit (make syn). It is on VDD in the sleep bench. In the sine bench it would double a run that already exceeds 10 CPU minutes, so it is not in the power figure yet, and the gap stands in the pending list.
+     - sleep bench; pending list (power with the logic)

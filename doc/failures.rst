@@ -1,0 +1,116 @@
+Design failures
+===============
+
+Each entry gives what failed, its cause and the fix. Entries without a fix are open and
+stand in the pending list.
+
+Core and benches
+----------------
+
+Clock gate switching while asleep
+  What failed: the first header drew LCLK from an inverter of CLK into a NOR with PD. That
+  inverter switches from VDD on every clock while asleep, about 3 uA at 1.32 V and 250 MHz,
+  over the 2 uA sleep limit. It was found by reading the netlist before the first sleep run.
+  Fix: LCLK is a NAND of CLK and PDB, whose PDB-gated NMOS sits at the rail, followed by an
+  inverter, and the NOR for CLKG has its PD-gated PMOS at the rail, so no node that the
+  running clock moves is charged from VDD while asleep. The slip is kept as a planted fault
+  on the sleep_current row.
+
+Operating point of the whole core at ss_cold
+  What failed: the wake bench stopped at ss_cold with "Transient op failed, timestep too
+  small" and NaN on every node; gmin and source stepping both failed. Each block alone
+  converged, and the whole core converged at tt and ss_hot. Cause: nodes that float at dc
+  (bootstrap capacitor plates, floating bottom plates) leave the matrix nearly singular at
+  -40 C, where the off devices leak almost nothing. Fix: rshunt = 1 Tohm on every node in
+  the simulator options, which adds under 5 nA to any supply.
+
+Simulation time of the whole core
+  What failed: one clock of the whole core takes 10 to 20 CPU seconds in ngspice (about
+  3000 Newton iterations for 1.6 clocks, 7 to 10 ms each, nine tenths of it in device
+  evaluation), against the 2.5 s planned. The sine and wake runs therefore exceed the
+  10 CPU minute limit of one simulation, and the threshold row's 80 searches dominate CI.
+  Cause: about 1100 PSP transistors (61 in each bootstrapped sampler, 28 in each kit flop
+  of the THERM load) and a timestep set by the many clock edges of a clock. XSPICE also
+  lowered the truncation tolerance to 1 in the benches with the logic. Fix, in part: the
+  search steps last 1.5 clocks (far-side sample at 0.2 ns, test sample at 4.2 ns); the
+  threshold search takes 5 steps over ±40 mV (2.5 mV bins, 0.7 mV rms of quantisation
+  against about 6 mV of mismatch) and the decision search 7 steps over ±24 mV; benches with
+  the logic keep the analog truncation tolerance (set xtrtol=7), a third faster; the
+  synthesised logic is left out of the sine bench. The limits stay open in the pending list.
+
+Sampler, phase buffers and clock generator
+------------------------------------------
+Transmission gates too weak at mid-rail, ss_cold
+  What failed: plain lv transmission gates could not settle the memory of a far-side
+  sample within the power line. Cause: at 1.08 V, -40 C both devices of a gate are off
+  near 0.6 V (13 uS/um at L = 0.13 um, 43 uS/um at best with L = 0.5 um), and the bottom
+  plates start each track g x 0.5 V (0.11 V) away from VREFP at k = 0, so the top switches
+  must move that charge at mid-rail; 12 um of N and P per switch would be needed. Fix:
+  bootstrapped NMOS gates for the input, tap and join switches (830 to 1020 uS/um over
+  0.3 to 0.9 V), as R2 provided for; the taps are included because T4 is at 0.6 V.
+
+Bootstrap did not start above 0.6 V
+  What failed: with the bottom plate of the boot capacitor taken to the input only by an
+  NMOS whose gate is the boosted node, the gate stayed low for inputs near 0.85 V and for
+  the VREFP-referenced join booster. Cause: the boosted node starts at about 0.8 VDD, below
+  input + threshold. Fix: a PMOS from the reference to the bottom plate, gated by the
+  complement phase, lifts the bottom plate before the NMOS takes over.
+
+Join booster referenced to the join node pulled XP and XN down
+  What failed: XP, XN sat at 0.66 V instead of 0.85 V during the decision. Cause: the
+  booster drew its gate charge from the join node, that is from the floating top plates,
+  and the top-switch turn-off charge (the tops float after bottom-plate sampling, about
+  10 fF each) added to it. Fix: one booster referenced to VREFP for all four join switches,
+  join width 1 um so that its turn-on charge balances the top-switch turn-off; the join
+  node is preset to VREFP in track. XP, XN now 0.86 V.
+
+Keepers behind the phase-buffer transmission gates locked PH2 at 0.5 V
+  What failed: the PH2 line stopped at mid-rail. Cause: cross-coupled keepers on S2 and S2B
+  held S2 low through the transmission gate while S2B waited for the line to pass its
+  threshold, eight slices in parallel. Fix: keepers removed; alignment by sizing alone.
+
+Device out of the model range
+  What failed: a 60 um single-finger reset PMOS gave nonsense settling. Cause: the kit
+  models hold 0.15 to 10 um per finger. Fix: fingers of 4 um or less in every cell.
+
+Budgets not met (open)
+  What failed: at ss the CLK pin to PH1E path is 297 to 300 ps against 250, PH1E to CMP
+  668 to 673 ps against 300, the k = +3 residue 1.35 mV against 0.5, and the tt power of
+  clkgen, phase buffers and switches 0.94 mW against 0.55. Cause: 95 ps per fan-out-four
+  stage at ss_cold, the extra gate delays of bootstrapped switches, and switch sizes set
+  by the mid-rail memory step in a 1.33 ns track window. Fix: none yet; proposed to the
+  lead: let PH1E rise before PH2 falls so the join resets the capacitors (no memory step),
+  or budget about 650 ps for PH1E to CMP at ss.
+
+Logic
+-----
+Icarus co-simulation runs once a process
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A copy of design/logic_cosim.sp with an op before its tran, and another with
+a reset and a second tran, printed "This VVP simulation has already run and
+can not be reused". The logic's outputs then stayed at 0, so 34 of the 37
+codes were wrong and VALID never rose. A copy with two instances of the logic
+stopped during the operating point and gave no results. The cause is that
+libvvp, which ivlng loads, runs one simulation in a process. A deck with the
+logic must therefore run exactly one analysis and hold one instance. A
+Verilator build through vlnggen survived both the op and the reset in a trial
+run, but it was not adopted, because ngspice's Verilator shim frees its
+simulation context when set-up returns.
+
+$ROOT in an included file
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+design/sim.py replaces $ROOT in the deck's own text and not in the files that
+the deck includes, so a d_cosim model written in
+benches/dawlatch_logic_cosim.spice would keep a literal $ROOT in its path.
+This was found by reading design/sim.py, not in a run. Each deck that uses the
+subcircuit defines the model dawlatch_logic_vvp itself.
+
+Measures lost after linearize
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first version of design/logic_cosim.sp measured times on the tran plot and
+then called linearize. linearize makes a new current plot, so the measured
+vectors were not found and the summary lines printed empty times. The deck
+now linearizes first and measures on the linearized plot.

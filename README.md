@@ -1,0 +1,97 @@
+# Dawlatch
+
+Dawlatch is a hard macro for IHP SG13G2: the 3-bit flash sub-ADC of the first stage of a
+250 MS/s pipelined image-sensor converter. Seven double-tail dynamic comparators decide the
+thresholds k (VREFP - VREFN) / 4, k = -3 to +3, of a stage with a residue gain of four,
+so each threshold may sit up to ±62.5 mV off. The macro draws no static current outside
+its reference ladder, sleeps during row blanking, and flags its codes VALID within
+16 clocks of waking.
+
+```
+             VREFP                                    VINP VINN
+               |                                        |    |
+        +------+------+    T1..T7    +------------------+----+------------------+
+  PD -->| header      |----ladder--->| 7 x slice: phase buffers, bottom-plate   |
+ CLK -->| clock gate  |  (rppd,      |  sampler, double-tail comparator,        |--> THERM[6:0]
+        +--+-------+--+   cap_cmim)  |  SR latch                                |
+           |CLKG   |LCLK             +------------------^-----------------------+
+           v       |                                    | PH1E PH1 PH2 CMP
+        +-------------+                                 |
+        | clock gen   |---------------------------------+----> SMPE, SMP (MDAC sampling)
+        +-------------+
+                   |LCLK
+                   v
+        +--------------------------+
+        | logic: register, bubble  |--> CODE[2:0], VALID
+        | correction, wake count   |<-- RST_N, SLEEP
+        +--------------------------+
+```
+
+The circuit is hand-written SPICE on the kit's devices (cells/), one block a file. The
+logic is SystemVerilog (rtl/), run inside the transistor benches through ngspice's
+d_cosim. The benches (benches/) are plain ngspice decks and two Python-driven searches.
+
+## Results
+
+Schematic figures, from `signoff run signoff/dawlatch.toml` (the run named in each
+row). A row marked pending stands in signoff/pending with its reason.
+
+RESULTS_TABLE
+
+## Ports
+
+| Port | Dir | Description |
+|---|---|---|
+| VDD, VSS | supply | 1.08 to 1.32 V |
+| VREFP, VREFN | in | reference, 0.85 V and 0.35 V |
+| VINP, VINN | in | differential input, full scale ±0.5 V, shared with the MDAC |
+| CLK | in | 250 MHz, 50% duty; track while high, sample on the falling edge |
+| RST_N | in | asynchronous reset of the logic, active low |
+| SLEEP | in | asynchronous power-down, active high |
+| THERM[6:0] | out | thermometer code from the latches, valid 1.4 ns after the falling CLK edge |
+| SMPE, SMP | out | sampling phases for the MDAC's bottom-plate and top-plate switches |
+| CODE[2:0] | out | count of thresholds exceeded, 1.5 clocks after sampling, never masked |
+| VALID | out | high while CODE is correct |
+
+The slices sample on the falling edge of their own PH1E, about 250 ps after the falling
+CLK edge at the slow corners. SMPE and SMP are PH1E and PH1 buffered like a slice's own
+phases, so the MDAC must sample on SMPE, not on CLK.
+
+## Use
+
+The project needs these tools of the machine: ngspice 45 with ivlng, Icarus Verilog,
+Yosys with read_slang, the IHP SG13G2 kit under PDK_ROOT, and `signoff`, the sign-off
+command. Only a run of `signoff` whose last line is SIGNOFF PASS is signed off; SIGNOFF
+OPEN means that everything that failed stands in signoff/pending.
+
+Install the Python packages and build the logic once:
+
+    python3 -m pip install -r requirements.txt && make build
+
+The main job, the full-scale sine at 250 MS/s at the typical corner, which prints the
+wrong codes and the power:
+
+    make sine
+
+The tests (pytest, then the whole sign-off run):
+
+    make test
+
+`make test` takes about an hour on 8 cores, because a clock of the whole core costs
+10 to 20 CPU seconds in ngspice. `signoff sim signoff/dawlatch.toml BENCH --corner tt`
+runs one bench at one corner.
+
+## Files
+
+| Path | Contents |
+|---|---|
+| cells/ | the blocks, one subcircuit a file; dawlatch_core holds the whole macro |
+| rtl/ | the logic and its d_cosim wrapper |
+| benches/ | sign-off benches, their fixture, and the measurement scripts |
+| design/ | design decks and design/sim.py, which runs a deck at a locked corner |
+| syn/ | the logic synthesised to kit cells as a SPICE subcircuit (make syn) |
+| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| tests/ | pytest tests, test inputs (cases), planted faults |
+| doc/ | design review, design failures, design notes |
+
+The Python packages are numpy and pytest, both served by the package registry.
