@@ -1,41 +1,54 @@
-noise: comparator input noise referred to VINP - VINN, an estimate from .noise
+dawlatch comparator input noise, referred to VINP - VINN
 .include cells/dawlatch_comparator.spice
 
-* ngspice has no periodic noise, and its devices are silent in transient. The first stage is
-* therefore frozen mid-integration: a dc sweep finds the clock level at which the tail conducts
-* and the reset pmos holds the integrating nodes at 0.7 vdd. Its input noise, load noise included,
-* is integrated up to the integrate-and-dump bandwidth of a 150 ps integration (3.33 GHz).
-* The bottom-plate kT/C of both plates is added, and the sum is divided
-* by the charge-sharing gain ci / (2 ci + cp).
-* ci: each sampling capacitor; cp: comparator input and wiring on each bottom plate
-.param ci=100f cp=60f
+* sampler charge-sharing gain CI/(CI+CR+Cp)
+.param gain=0.45
 
-VDD vdd 0 {vdd}
-VXP xp 0 dc 0.85 ac 1
-VXN xn 0 dc 0.85
-VSC sc 0 0.6
-VSCB scb 0 0
-XCMP vdd 0 xp xn sc scb outp outn dawlatch_comparator
-BKTC ktc 0 V = sqrt(2 * 1.380649e-23 * (temper + 273.15) / (2 * {ci} + {cp}))
-BGAIN gain 0 V = {ci} / (2 * {ci} + {cp})
+* ngspice has no periodic noise, so the clocked comparator is estimated from .noise:
+* the first stage is held at the midpoint of its integration (DP = DN = 0.8 vdd, tail on)
+* and its input noise is integrated up to 1/(2 tint), the noise bandwidth of an integrate-and-dump of length tint.
+.csparam gainc={gain}
+.option sparse
+
+vdd vdd 0 {vdd}
+vsc sci 0 dc {vdd} pwl(0 0 1n 0 1.03n {vdd})
+rsc sci sc 500
+vscb scb 0 dc {vdd}
+vcm xcm 0 dc {vrefp}
+vin xp xcm dc 0 ac 1
+x1 vdd 0 xp xcm sc scb outp outn dawlatch_comparator
+
+* integrating nodes held by noiseless inductors, open while tint is measured
+.model swm sw vt=0.5 vh=0.1 ron=1 roff=1e12
+vhold hold 0 dc 0
+vbias bias 0 dc 0
+lp bias bp 1
+ln bias bn 1
+sp bp x1.dp hold 0 swm
+sn bn x1.dn hold 0 swm
 
 .control
-dc vsc 0.3 1.32 2m
-let mid = (v(xcmp.dp) + v(xcmp.dn)) / 2
-let target = 0.7 * v(vdd)[0]
-meas dc frozen when mid = target fall = 1
-alter vsc dc = $&frozen
-op
-let mid = (v(xcmp.dp) + v(xcmp.dn)) / 2
-let ktc = v(ktc)
-let g = v(gain)
-noise v(xcmp.dp, xcmp.dn) vxp dec 20 1k 3.33g
-let vn = sqrt(inoise_total^2 + op1.ktc^2) / op1.g * 1000
-let cmp_uv = inoise_total * 1e6
-let ktc_uv = op1.ktc * 1e6
-echo "integrating_node_v = $&op1.mid"
-echo "comparator_input_uv = $&cmp_uv"
-echo "ktc_uv = $&ktc_uv"
-echo "vn_rms_mv = $&vn"
+save v(sc) v(x1.dp) v(x1.dn) v(vdd)
+tran 2p 1.6n
+let vsup = v(vdd)[0]
+let half = vsup/2
+let vend = 0.6*vsup
+let tsc = -1
+let tend = -1
+meas tran tsc when v(sc)=$&half rise=1
+meas tran tend when v(x1.dp)=$&vend fall=1
+let tint = tend - tsc
+if tsc > 0
+  if tint > 10p
+    let fbw = 1/(2*tint)
+    let vb = 0.8*vsup
+    alter vhold dc = 1
+    alter vbias dc = $&vb
+    noise v(x1.dp,x1.dn) vin dec 20 100k $&fbw
+    setplot noise2
+    let vn = inoise_total/gainc*1000
+    echo "vn_rms_mv = $&vn"
+  end
+end
 .endc
 .end

@@ -16,6 +16,14 @@ Clock gate switching while asleep
   running clock moves is charged from VDD while asleep. The slip is kept as a planted fault
   on the sleep_current row.
 
+Search read the latch before the slow corner decided
+  What failed: the decision search at ss_cold stopped with "trip point lies above the
+  window". Cause: each step read THERM 1.76 ns after the test sample's clock edge at the
+  pin, but at ss_cold the comparator decides about 1.6 ns after that edge and the latch
+  follows 0.15 ns later, so every step read the previous level. Fix: the step runs to
+  2.56 ns after the edge, and a step in which neither comparator output rises after the
+  comparator clock is an error, not a low decision.
+
 Operating point of the whole core at ss_cold
   What failed: the wake bench stopped at ss_cold with "Transient op failed, timestep too
   small" and NaN on every node; gmin and source stepping both failed. Each block alone
@@ -32,9 +40,10 @@ Simulation time of the whole core
   Cause: about 1100 PSP transistors (61 in each bootstrapped sampler, 28 in each kit flop
   of the THERM load) and a timestep set by the many clock edges of a clock. XSPICE also
   lowered the truncation tolerance to 1 in the benches with the logic. Fix, in part: the
-  search steps last 1.5 clocks (far-side sample at 0.2 ns, test sample at 4.2 ns); the
-  threshold search takes 5 steps over ±40 mV (2.5 mV bins, 0.7 mV rms of quantisation
-  against about 6 mV of mismatch) and the decision search 7 steps over ±24 mV; benches with
+  search steps last 1.7 clocks (far-side sample at 0.2 ns, test sample at 4.2 ns, read at
+  6.9 ns); the threshold search takes 5 steps over ±64 mV (4 mV bins, 1.2 mV rms of
+  quantisation against the 6 mV sigma budgeted) and the decision search 7 steps over
+  ±24 mV; benches with
   the logic keep the analog truncation tolerance (set xtrtol=7), a third faster; the
   synthesised logic is left out of the sine bench. The limits stay open in the pending list.
 

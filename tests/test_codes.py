@@ -147,20 +147,16 @@ def test_sine_figures(capsys):
     assert "power_mw = 1.4500" in out
 
 
-def test_garbled_bench_file_fails(monkeypatch, tmp_path):
-    (tmp_path / "sine.dat").write_text("0 1 0 x\n")
+@pytest.mark.parametrize("bench, text, message", [
+    ("sine", "0 1 0 x\n", "unparsed"),
+    ("wake", None, "no such"),
+])
+def test_bad_bench_file_fails(monkeypatch, tmp_path, bench, text, message):
+    if text is not None:
+        (tmp_path / f"{bench}.dat").write_text(text)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_VDD", "1.2")
-    monkeypatch.setattr("sys.argv", ["codes.py", "sine"])
+    monkeypatch.setattr("sys.argv", ["codes.py", bench])
     with pytest.raises(SystemExit) as stop:
         codes.main()
-    assert "unparsed" in str(stop.value)
-
-
-def test_missing_bench_file_fails(monkeypatch, tmp_path):
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
-    monkeypatch.setattr("sys.argv", ["codes.py", "wake"])
-    with pytest.raises(SystemExit) as stop:
-        codes.main()
-    assert "no such" in str(stop.value)
+    assert message in str(stop.value)

@@ -1,0 +1,72 @@
+comparator input capacitance at XP, in reset and during integration
+.include cells/dawlatch_comparator.spice
+.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+
+vdc vddc 0 {vdd}
+vbench vbench 0 {vdd}
+
+* clocks: pulses for the transient, dc values for the small-signal points
+vpsc psc 0 dc {vdd} pulse({vdd} 0 2.975n 50p 50p 1.45n 4n)
+vpscb pscb 0 dc 0 pulse(0 {vdd} 2.975n 50p 50p 1.45n 4n)
+xisc sc psc vbench 0 sg13g2_inv_4
+xiscb scb pscb vbench 0 sg13g2_inv_4
+
+vxp xp 0 dc {vrefp} ac 1
+vxn xn 0 dc {vrefp}
+
+x1 vddc 0 xp xn sc scb outp outn dawlatch_comparator
+
+* bias holders, open during the transient; they reach the internal nodes by their flattened names
+.model swm sw vt=0.5 vh=0.1 ron=1 roff=1e12
+vholdt holdt 0 dc 0
+vholdd holdd 0 dc 0
+vbt bt 0 dc 0
+vbp bp 0 dc 0
+vbn bn 0 dc 0
+lt bt bt1 1
+lp bp bp1 1
+ln bn bn1 1
+st bt1 x1.tail holdt 0 swm
+sp bp1 x1.dp holdd 0 swm
+sn bn1 x1.dn holdd 0 swm
+
+.control
+save v(x1.tail) v(x1.dp) v(x1.dn) v(sc) v(vbench)
+tran 2p 4.2n
+let vsup = v(vbench)[0]
+let vmid = 0.6*vsup
+let ttail = -1
+let tmid = -1
+meas tran vtail_reset find v(x1.tail) at=2.95n
+meas tran tmid when v(x1.dp)=$&vmid fall=1
+meas tran vtail_mid find v(x1.tail) when v(x1.dp)=$&vmid fall=1
+if tmid < 0
+  echo "cin = failed, no integration seen"
+end
+set vtr = $&vtail_reset
+set vsupv = $&vsup
+set vmidv = $&vmid
+
+* reset: sc low, scb high, tail left where the reset phase leaves it
+alter vholdt dc = 1
+alter vholdd dc = 1
+alter vbt dc = $vtr
+alter vbp dc = $vsupv
+alter vbn dc = $vsupv
+ac lin 1 100meg 100meg
+let cres = -imag(i(vxp))/(2*pi*100e6)*1e15
+
+* integration: sc high, scb low, both integrating nodes held at 0.6 vdd
+alter vpsc dc = 0
+alter vpscb dc = $vsupv
+alter vholdt dc = 0
+alter vbp dc = $vmidv
+alter vbn dc = $vmidv
+ac lin 1 100meg 100meg
+let cint = -imag(i(vxp))/(2*pi*100e6)*1e15
+
+echo "tail_reset_v = $vtr"
+echo "cin_reset_ff = $&cres"
+echo "cin_integration_ff = $&cint"
+.endc
+.end
