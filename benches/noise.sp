@@ -1,12 +1,12 @@
 dawlatch comparator input noise, referred to VINP - VINN
 .include cells/dawlatch_comparator.spice
 
-* sampler charge-sharing gain CI/(CI+CR+Cp)
-.param gain=0.45
+* sampler charge-sharing gain CI/(CI+CR+Cp): 0.40 to 0.42 with 100 fF capacitors and 34 to 48 fF of comparator input
+.param gain=0.41
 
-* ngspice has no periodic noise, so the clocked comparator is estimated from .noise:
-* the first stage is held at the midpoint of its integration (DP = DN = 0.8 vdd, tail on)
-* and its input noise is integrated up to 1/(2 tint), the noise bandwidth of an integrate-and-dump of length tint.
+* ngspice has no periodic noise, so the clocked comparator is estimated from .noise: the
+* first stage is held at mid-integration (tail on, DP = DN = 0.8 vdd, latch tail off) and its
+* input noise is integrated to 1/(2 tint), tint the measured time from SC rising to DP at 0.6 vdd.
 .csparam gainc={gain}
 .option sparse
 
@@ -18,14 +18,13 @@ vcm xcm 0 dc {vrefp}
 vin xp xcm dc 0 ac 1
 x1 vdd 0 xp xcm sc scb outp outn dawlatch_comparator
 
-* integrating nodes held by noiseless inductors, open while tint is measured
-.model swm sw vt=0.5 vh=0.1 ron=1 roff=1e12
-vhold hold 0 dc 0
+* integrating nodes held by noiseless inductors, open while tint is measured;
+* they reach the internal nodes by their flattened names
 vbias bias 0 dc 0
 lp bias bp 1
 ln bias bn 1
-sp bp x1.dp hold 0 swm
-sn bn x1.dn hold 0 swm
+rp bp x1.dp 1e12
+rn bn x1.dn 1e12
 
 .control
 save v(sc) v(x1.dp) v(x1.dn) v(vdd)
@@ -42,8 +41,10 @@ if tsc > 0
   if tint > 10p
     let fbw = 1/(2*tint)
     let vb = 0.8*vsup
-    alter vhold dc = 1
+    alter rp = 1
+    alter rn = 1
     alter vbias dc = $&vb
+    delete all
     noise v(x1.dp,x1.dn) vin dec 20 100k $&fbw
     setplot noise2
     let vn = inoise_total/gainc*1000

@@ -16,30 +16,23 @@ vxn xn 0 dc {vrefp}
 
 x1 vddc 0 xp xn sc scb outp outn dawlatch_comparator
 
-* bias holders, open during the transient; they reach the internal nodes by their flattened names
-.model swm sw vt=0.5 vh=0.1 ron=1 roff=1e12
-vholdt holdt 0 dc 0
-vholdd holdd 0 dc 0
+* bias holders, open during the transient, an ac ground when closed; they reach the
+* internal nodes by their flattened names
 vbt bt 0 dc 0
 vbp bp 0 dc 0
 vbn bn 0 dc 0
-lt bt bt1 1
-lp bp bp1 1
-ln bn bn1 1
-st bt1 x1.tail holdt 0 swm
-sp bp1 x1.dp holdd 0 swm
-sn bn1 x1.dn holdd 0 swm
+rt bt x1.tail 1e12
+rp bp x1.dp 1e12
+rn bn x1.dn 1e12
 
 .control
-save v(x1.tail) v(x1.dp) v(x1.dn) v(sc) v(vbench)
-tran 2p 4.2n
+save v(x1.tail) v(x1.dp) v(x1.dn) v(sc) v(vbench) i(vxp)
+tran 2p 8.2n
 let vsup = v(vbench)[0]
 let vmid = 0.6*vsup
-let ttail = -1
 let tmid = -1
-meas tran vtail_reset find v(x1.tail) at=2.95n
-meas tran tmid when v(x1.dp)=$&vmid fall=1
-meas tran vtail_mid find v(x1.tail) when v(x1.dp)=$&vmid fall=1
+meas tran vtail_reset find v(x1.tail) at=6.95n
+meas tran tmid when v(x1.dp)=$&vmid fall=2
 if tmid < 0
   echo "cin = failed, no integration seen"
 end
@@ -47,26 +40,29 @@ set vtr = $&vtail_reset
 set vsupv = $&vsup
 set vmidv = $&vmid
 
-* reset: sc low, scb high, tail left where the reset phase leaves it
-alter vholdt dc = 1
-alter vholdd dc = 1
+* reset: sc low, scb high, tail where a reset after a decision leaves it
+alter rt = 1
+alter rp = 1
+alter rn = 1
 alter vbt dc = $vtr
 alter vbp dc = $vsupv
 alter vbn dc = $vsupv
 ac lin 1 100meg 100meg
 let cres = -imag(i(vxp))/(2*pi*100e6)*1e15
+set cresv = $&cres
 
 * integration: sc high, scb low, both integrating nodes held at 0.6 vdd
 alter vpsc dc = 0
 alter vpscb dc = $vsupv
-alter vholdt dc = 0
+alter rt = 1e12
 alter vbp dc = $vmidv
 alter vbn dc = $vmidv
 ac lin 1 100meg 100meg
 let cint = -imag(i(vxp))/(2*pi*100e6)*1e15
+set cintv = $&cint
 
 echo "tail_reset_v = $vtr"
-echo "cin_reset_ff = $&cres"
-echo "cin_integration_ff = $&cint"
+echo "cin_reset_ff = $cresv"
+echo "cin_integration_ff = $cintv"
 .endc
 .end

@@ -5,7 +5,6 @@ comparator and latch decision time, 0.9 mV at the comparator input, both signs
 
 .param od=0.9m big=0.2
 .param cs=250f
-.param lo={vrefp-big/2} hi={vrefp+big/2}
 
 * supplies: comparator and latch counted, bench not
 vdc vddc 0 {vdd}
@@ -49,7 +48,7 @@ xwq q 0 cparasitic c=5f
 op
 let ileak = -i(vdc)*1e9
 set ileakv = $&ileak
-save v(sc) v(q) v(outp) v(outn) v(vbench) i(vdc) i(vdl)
+save v(sc) v(q) v(outp) v(outn) v(xp) v(vbench) i(vdc) i(vdl)
 tran 2p 26.5n
 let half = v(vbench)[0]/2
 let vsup = v(vbench)[0]
@@ -79,6 +78,10 @@ meas tran ql integ i(vdl) from=6.9n to=10.9n
 meas tran ireset avg i(vdc) from=10.5n to=10.9n
 meas tran ihold avg i(vdc) from=8.0n to=8.4n
 meas tran trsc trig v(sc) val=0.1 rise=2 targ v(sc) val=0.9 rise=2
+
+* kickback on the 250 fF plates over decision 1
+meas tran xpa find v(xp) at=6.9n
+meas tran xpb find v(xp) at=8.4n
 
 let ok = 1
 if tsc1 < 0
@@ -131,5 +134,7 @@ echo "q_glitch_mv = $&gmv"
 echo "energy_cmp_fj = $&ec energy_latch_fj = $&el"
 echo "i_leak_reset_na = $ileakv i_end_of_reset_na = $&irn i_hold_na = $&ihn"
 echo "sc_rise_10_90_ps = $&tr"
+let kick = (xpa - xpb)*1000
+echo "kick_cm_mv = $&kick"
 .endc
 .end

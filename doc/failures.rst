@@ -123,3 +123,52 @@ The first version of design/logic_cosim.sp measured times on the tran plot and
 then called linearize. linearize makes a new current plot, so the measured
 vectors were not found and the summary lines printed empty times. The deck
 now linearizes first and measures on the linearized plot.
+
+Comparator and SR latch
+-----------------------
+
+Offset set by the state of the SR latch
+  What failed: with the NOR inputs on the comparator's regenerating nodes, the offset deck
+  found -0.66 mV at tt with Q low and none without the latch. At ss_cold a -0.9 mV decision
+  after a -0.9 mV decision came out wrong. Cause: the gate capacitance of each NOR input
+  NMOS depends on whether its drain (Q or QB) is high or low, so the previous decision
+  loads one regenerating node more than the other. Fix: the comparator drives OUTP and
+  OUTN through two-inverter buffers whose state is the same on both sides in reset, and
+  the QB-side NOR got a tied-off third input to mirror PD. The offset without mismatch is
+  now below 10 uV at all four corners.
+
+Slow regeneration at ss_cold
+  What failed: the first sizing took 887 ps from SC to Q at 0.9 mV at ss_cold. Cause: at
+  1.08 V and -40 C, Vtn + |Vtp| is about 1.05 V, so the latch stalls near mid-rail with a
+  time constant of 70 to 120 ps. DP and DN fell in 75 ps, which gave a first-stage gain
+  of only about 4 before the latch took over. Fix: a weak tail and a W/L 100 input pair
+  for first-stage gain, wide short-L latch PMOS for regeneration while the nodes are low,
+  L = 0.25 latch NMOS for a lower threshold, and output buffers that isolate the latch
+  nodes. The delay is now 624 ps.
+
+Second-stage mismatch referred almost 1:1
+  What failed: the first mismatch run (4.5 um2 pair, 1 um switches) gave offsets from -10
+  to +12 mV at tt, and two of ten seeds had no trip point inside +-20 mV. Cause: the latch
+  PMOS overpowered the 1 um switches as soon as SCB fell, so the latch decided while the
+  first-stage gain was about 1. A 10 mV step on one latch PMOS moved the offset by 10.6 mV.
+  Fix: 5/0.2 um switches hold the latch until the first-stage gain is about 5 (2.3 mV per
+  10 mV), and the pair grew to 9 um2. The cost is about 2x energy and 4x input capacitance.
+
+Absolute length spread at L = 0.13
+  What failed: after the fix above, seeds at tt gave a wider spread than the threshold
+  terms predicted. Cause: the kit's mismatch library draws a 2 nm length spread per device
+  that does not scale with area. At L = 0.13 one latch PMOS moved the offset by 1.2 mV per
+  2 nm at tt. Fix: latch PMOS L = 0.16 and switch L = 0.2, so the length term of the latch
+  PMOS fell from 1.66 to 0.92 mV sigma at tt.
+
+Bench traps met
+  - In a .control ``let``, a comparison with ``<`` or ``>`` is parsed as an output
+    redirect. The check vanished and a file named ``0)`` was written. Fix: comparisons
+    only inside ``if`` blocks.
+  - Search state created with ``let`` after a ``tran`` lands in the tran plot, and
+    ``destroy all`` removes it. Fix: ``setplot const`` before updating the search window.
+  - A ``sw`` switch with hysteresis kept its transient state in the next operating
+    point, so the bias holders of the input-capacitance deck never closed. Fix: resistors
+    switched by ``alter`` between 1 ohm and 1 Tohm.
+  - The ``save`` list of a preceding transient leaves ``.noise`` with nothing to save
+    ("no data saved for Noise analysis"). Fix: ``delete all`` before ``noise``.
