@@ -24,7 +24,7 @@ TEST_SAMPLE = 4.2e-9
 INPUT_STEP = 1.2e-9
 STOP = 6.9e-9
 OVERDRIVE = 0.002
-SEARCH = {"threshold": (0.064, 5), "decision": (0.024, 7)}
+SEARCH = {"threshold": (0.064, 5), "decision": (0.024, 6)}
 FAR = 0.5
 PROBES = ["clk", "therm", "s1e", "sc", "outp", "outn", "smpe", "vrefp", "vrefn"]
 
@@ -118,7 +118,7 @@ class Core:
             raise SearchError(f"no decision of the test sample within {STOP * 1e9:g} ns")
         return value_at(waves["time"], waves["therm"], waves["time"][-1]) > half
 
-    def trip(self, k, window, steps, far=-FAR):
+    def trip(self, k, window, steps, far):
         ideal = k * 0.125
         return bisect(lambda v: self.decision(self.step(k, far, v), far),
                       ideal - window, ideal + window, steps)
@@ -148,7 +148,7 @@ def reference_span(waves):
 
 def run_threshold(core):
     k = 3
-    trip = core.trip(k, *SEARCH["threshold"])
+    trip = core.trip(k, *SEARCH["threshold"], far=-FAR)
     ideal = k * reference_span(core.last) / 4
     print(f"trip_mv = {trip * 1e3:.3f}")
     print(f"ideal_mv = {ideal * 1e3:.3f}")
@@ -156,21 +156,24 @@ def run_threshold(core):
 
 
 def run_decision(core):
+    """Each side is timed around its own trip point, searched after the same far-side sample,
+    because the previous sample moves the trip point."""
     worst = None
     skews = []
     for k in (0, 3):
-        trip = core.trip(k, *SEARCH["decision"])
-        print(f"trip{k}_mv = {trip * 1e3:.3f}")
-        for far, test, edge in ((-FAR, trip + OVERDRIVE, "rise"), (FAR, trip - OVERDRIVE, "fall")):
-            waves = core.step(k, far, test)
+        trips = {}
+        for far, sign, edge in ((-FAR, 1, "rise"), (FAR, -1, "fall")):
+            trips[edge] = core.trip(k, *SEARCH["decision"], far=far)
+            waves = core.step(k, far, trips[edge] + sign * OVERDRIVE)
             if core.decision(waves, far) != (edge == "rise"):
-                raise SearchError(f"slice {k:+d} decided the wrong way at {test:+.4f} V")
+                raise SearchError(f"slice {k:+d} decided the wrong way at {sign * OVERDRIVE * 1e3:+g} mV from its trip point")
             split = decision_split(waves, core.vdd, edge)
             skews.append(abs(split["skew"]))
-            tag = f"k{k}_{edge}"
-            print(f"t_{tag}_ns = {split['total'] * 1e9:.4f}")
+            print(f"trip{k}_{edge}_mv = {trips[edge] * 1e3:.3f}")
+            print(f"t_k{k}_{edge}_ns = {split['total'] * 1e9:.4f}")
             if worst is None or split["total"] > worst["total"]:
                 worst = split
+        print(f"memory{k}_mv = {(trips['rise'] - trips['fall']) * 1e3:.3f}")
     for name in ("clk_ph1e", "ph1e_cmp", "comparator", "latch"):
         print(f"split_{name}_ps = {worst[name] * 1e12:.1f}")
     print(f"sample_skew_ps = {max(skews) * 1e12:.1f}")

@@ -24,6 +24,16 @@ Search read the latch before the slow corner decided
   2.56 ns after the edge, and a step in which neither comparator output rises after the
   comparator clock is an error, not a low decision.
 
+Trip point moved by the previous sample
+  What failed: the decision bench at ss_cold and ss_hot stopped with "slice +0 decided the
+  wrong way": the trip point searched after a -0.5 V sample was +2.1 mV, so a test at
+  +0.1 mV after a +0.5 V sample, meant to be 2 mV below the trip point, decided high.
+  Cause: the previous sample moves the trip point by about 2 mV at k = 0 at the slow
+  corners, the memory of the sampler and comparator, against 0.5 mV of track residue
+  budgeted. Fix in the bench: each side is timed around its own trip point, searched after
+  the same far-side sample, and the shift is printed (memory0_mv, memory3_mv). The memory
+  itself is open.
+
 Operating point of the whole core at ss_cold
   What failed: the wake bench stopped at ss_cold with "Transient op failed, timestep too
   small" and NaN on every node; gmin and source stepping both failed. Each block alone
