@@ -24,7 +24,7 @@ TEST_SAMPLE = 4.2e-9
 INPUT_STEP = 1.2e-9
 STOP = 6.9e-9
 OVERDRIVE = 0.002
-SEARCH = {"threshold": (0.064, 5), "decision": (0.024, 6)}
+SEARCH = {"threshold": (0.064, 4), "decision": (0.024, 6)}
 FAR = 0.5
 PROBES = ["clk", "therm", "s1e", "sc", "outp", "outn", "smpe", "vrefp", "vrefn"]
 

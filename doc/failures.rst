@@ -51,8 +51,8 @@ Simulation time of the whole core
   of the THERM load) and a timestep set by the many clock edges of a clock. XSPICE also
   lowered the truncation tolerance to 1 in the benches with the logic. Fix, in part: the
   search steps last 1.7 clocks (far-side sample at 0.2 ns, test sample at 4.2 ns, read at
-  6.9 ns); the threshold search takes 5 steps over ±64 mV (4 mV bins, 1.2 mV rms of
-  quantisation against the 6 mV sigma budgeted) and the decision search 7 steps over
+  6.9 ns); the threshold search takes 4 steps over ±64 mV (8 mV bins, 2.3 mV rms of
+  quantisation, which adds 0.4 mV to a 6 mV sigma) and the decision search 6 steps over
   ±24 mV; benches with
   the logic keep the analog truncation tolerance (set xtrtol=7), a third faster; the
   synthesised logic is left out of the sine bench. The limits stay open in the pending list.
