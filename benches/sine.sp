@@ -18,8 +18,6 @@ XLOGIC vbench 0 lclk rst_n pd therm1 therm2 therm3 therm4 therm5 therm6 therm7
 
 
 .control
-* keep the analog default truncation tolerance; xspice would lower it to 1 and slow the run by a third
-set xtrtol=7
 save v(clk) v(smpe) v(pd) v(vinp) v(vinn) v(vrefp) v(vrefn) v(code0) v(code1) v(code2) v(valid) v(vdd) vdd#branch vrefps#branch vrefns#branch
 tran 50p 320n
 wrdata sine.dat v(clk) v(smpe) v(pd) v(vinp) v(vinn) v(vrefp) v(vrefn) v(code0) v(code1) v(code2) v(valid) v(vdd) vdd#branch vrefps#branch vrefns#branch

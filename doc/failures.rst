@@ -53,9 +53,16 @@ Simulation time of the whole core
   search steps last 1.7 clocks (far-side sample at 0.2 ns, test sample at 4.2 ns, read at
   6.9 ns); the threshold search takes 4 steps over ±64 mV (8 mV bins, 2.3 mV rms of
   quantisation, which adds 0.4 mV to a 6 mV sigma) and the decision search 6 steps over
-  ±24 mV; benches with
-  the logic keep the analog truncation tolerance (set xtrtol=7), a third faster; the
-  synthesised logic is left out of the sine bench. The limits stay open in the pending list.
+  ±24 mV; the synthesised logic is left out of the sine bench. The limits stay open in
+  the pending list.
+
+Icarus time reversal with the analog truncation tolerance
+  What failed: to save a third of the run time, the benches with the logic set XSPICE's
+  truncation tolerance back to the analog default (set xtrtol=7). In the CI run the wake
+  bench at ss_hot then stopped twice with "time reversal in Icarus Shim VPI": ngspice
+  rejected a timepoint 2.4 ps behind the time that Icarus had already reached. Cause:
+  Icarus cannot step back, and the looser tolerance lets ngspice reject steps after the
+  logic has advanced. Fix: the setting was removed, so XSPICE keeps its tolerance of 1.
 
 Sampler, phase buffers and clock generator
 ------------------------------------------

@@ -53,6 +53,26 @@ A ninth phase buffer, a copy of a slice's, drives SMPE and SMP from PH1E and PH1
 MDAC's sampling switches, so that the MDAC and the slices sample at one instant. The
 decision bench prints the skew between SMPE and the sampling edge of the slice it times.
 
+Decision path
+-------------
+
+The decision bench prints the split of the slowest timed decision, from the falling CLK
+edge at the pin. Runs: ``signoff sim signoff/dawlatch.toml decision --corner C`` on
+commit e3c8638.
+
+==================================  ========  ========  =========
+Step                                ss_cold   ss_hot    budget
+==================================  ========  ========  =========
+CLK pin to PH1E at the slice        395 ps    395 ps    250 ps
+PH1E to CMP at the slice            709 ps    708 ps    300 ps
+comparator, CMP to its output       659 ps    681 ps    550 ps
+latch, output to THERM              166 ps    167 ps    150 ps
+total (decision_time)               1.93 ns   1.95 ns   1.40 ns
+trip-point shift by the previous    3.75 mV   5.25 mV
+sample, k = 0
+SMPE to the slice's PH1E            30 ps     31 ps     40 ps
+==================================  ========  ========  =========
+
 Simulation speed
 ----------------
 
@@ -60,5 +80,12 @@ One step of the search (the whole core with its bench, 1.5 clocks at tt) ran in 
 41 CPU seconds: about 3000 Newton iterations at 7 to 10 ms, nine tenths of it in device
 evaluation of about 1100 PSP transistors, plus 6 s of parsing. The sine bench at tt
 (80 clocks, with the logic through d_cosim at XSPICE's truncation tolerance) took
-2699 CPU seconds, about 33 s a clock; XSPICE's tolerance was then set back to the analog
-default, which made a logic deck a third faster.
+2699 CPU seconds, about 33 s a clock. With XSPICE's tolerance set to the analog default
+the wake bench at ss_cold took 1605 CPU seconds for 354 ns, 18 CPU seconds for one clock
+of the whole core with its logic and bench (``signoff sim signoff/dawlatch.toml wake
+--corner ss_cold``); that setting was later removed (see the design failures), so a
+clock with the logic costs about 25 CPU seconds.
+
+The CI run of commit 6b71a22 on 8 cores took 71 minutes: 65 minutes of benches (the
+threshold row's 80 searches first, since rows run in the order of the specification,
+then sine, sleep and wake) and 5 minutes for the planted fault.

@@ -33,10 +33,26 @@ d_cosim. The benches (benches/) are plain ngspice decks and two Python-driven se
 
 ## Results
 
-Schematic figures, from `signoff run signoff/dawlatch.toml` (the run named in each
-row). A row marked pending stands in signoff/pending with its reason.
+Schematic figures. Run A is the CI run of commit 6b71a22 (`signoff run`, 2026-12-20); run B
+is `signoff sim signoff/dawlatch.toml decision` on commit e3c8638, whose decision bench
+times each side around its own trip point; run C is `signoff sim ... noise` on commit
+a5ca82f; run D is `signoff sim ... wake --corner ss_hot` on commit RUN_D. In run A the
+threshold search took 5 steps over ±40 mV, and the wake bench at ss_hot stopped on an
+Icarus time reversal (see the design failures). Only SIGNOFF PASS signs off, and these rows are not all met, so the macro is
+not signed off.
 
-RESULTS_TABLE
+| Row | Limit | tt | ss_cold | ss_hot | ff_hot | Run | Status |
+|---|---|---|---|---|---|---|---|
+| decision_time | ≤ 1.4 ns | 1.21 | 1.93 | 1.95 | 0.86 | A (tt, ff_hot), B | pending |
+| threshold_error, mean ± 3σ of 40 | ±30 mV | | -28.0 to 31.3 | -28.6 to 36.6 | | A | pending |
+| power | ≤ 1.6 mW | 1.81 | | | | A | pending |
+| sine_codes (wrong codes) | 0 | 0 | | | | A | met |
+| sleep_current | ≤ 2 uA | 0.30 | 0.20 | 0.31 | 1.95 | A | met |
+| wake_codes (first good sample) | ≤ 16 | 1 | 1 | WAKE_SH | 1 | A, D | met |
+| valid_codes (bad codes) | 0 | 0 | 0 | VALID_SH | 0 | A, D | met |
+| input_noise (stretch) | ≤ 1.5 mV | 0.47 | 0.36 | 0.51 | 0.56 | C | met |
+| mdac_sample_skew (own row) | ≤ 40 ps | 21 | 30 | 31 | 18 | A (tt, ff_hot), B | met |
+| model_agreement, stage_yield, logic, reset, flow | | | | | | | not built |
 
 ## Ports
 
@@ -77,8 +93,8 @@ The tests (pytest, then the whole sign-off run):
 
     make test
 
-`make test` takes about an hour on 8 cores, because a clock of the whole core costs
-10 to 20 CPU seconds in ngspice. `signoff sim signoff/dawlatch.toml BENCH --corner tt`
+`make test` takes about 80 minutes on 8 cores, because a clock of the whole core costs
+18 to 33 CPU seconds in ngspice. `signoff sim signoff/dawlatch.toml BENCH --corner tt`
 runs one bench at one corner.
 
 ## Files
@@ -94,4 +110,3 @@ runs one bench at one corner.
 | tests/ | pytest tests, test inputs (cases), planted faults |
 | doc/ | design review, design failures, design notes |
 
-The Python packages are numpy and pytest, both served by the package registry.
