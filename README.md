@@ -36,7 +36,7 @@ d_cosim. The benches (benches/) are plain ngspice decks and two Python-driven se
 Schematic figures. Run A is the CI run of commit 6b71a22 (`signoff run`, 2026-12-20); run B
 is `signoff sim signoff/dawlatch.toml decision` on commit e3c8638, whose decision bench
 times each side around its own trip point; run C is `signoff sim ... noise` on commit
-a5ca82f; run D is `signoff sim ... wake --corner ss_hot` on commit RUN_D. In run A the
+a5ca82f; run D is `signoff sim ... wake --corner ss_hot` on commit 323159a. In run A the
 threshold search took 5 steps over ±40 mV, and the wake bench at ss_hot stopped on an
 Icarus time reversal (see the design failures). Only SIGNOFF PASS signs off, and these rows are not all met, so the macro is
 not signed off.
