@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Trip-point search and decision time on the whole core.
 
-Each step is one short transient of one and a half clocks: a far-side sample,
+Each step is one short transient of 1.7 clocks: a far-side sample,
 then the test sample. The search halves a window around the ideal threshold
 of a slice.
 Run by sign-off as a command bench; it reads $SIGNOFF_HEADER and

@@ -1,6 +1,8 @@
+import numpy as np
 import pytest
 
-from search import SearchError, bisect
+from measure import MeasureError
+from search import Core, SearchError, bisect, decision_split
 
 
 def test_known_trip_point():
@@ -25,3 +27,57 @@ def test_swapped_polarity_is_caught():
 def test_empty_window():
     with pytest.raises(SearchError):
         bisect(lambda v: v > 0, 0.1, 0.1, 10)
+
+
+def edges(time, rises=(), falls=(), start=0.0, level=1.2):
+    """A logic waveform with 10 ps edges at the given times."""
+    value = np.full_like(time, start)
+    for when in sorted([(t, level) for t in rises] + [(t, 0.0) for t in falls]):
+        value = np.where(time >= when[0], when[1], value)
+    return value
+
+
+def step_waves(decide_high=True, far_high=False, therm_at=6.0e-9):
+    time = np.arange(0, 6.9e-9, 5e-12)
+    n = 1e-9
+    waves = {"time": time,
+             "clk": edges(time, rises=[2.2 * n], falls=[0.3 * n, 4.3 * n], start=1.2),
+             "s1e": edges(time, rises=[2.6 * n], falls=[0.6 * n, 4.6 * n], start=1.2),
+             "smpe": edges(time, rises=[2.62 * n], falls=[0.62 * n, 4.63 * n], start=1.2),
+             "sc": edges(time, rises=[1.3 * n, 5.3 * n], falls=[2.3 * n]),
+             "vrefp": np.full_like(time, 0.845), "vrefn": np.full_like(time, 0.355)}
+    later = [5.75 * n]
+    waves["outp"] = edges(time, rises=later if decide_high else [], falls=[])
+    waves["outn"] = edges(time, rises=[] if decide_high else later, falls=[])
+    start = 1.2 if far_high else 0.0
+    flip = [therm_at] if decide_high != far_high else []
+    waves["therm"] = edges(time, rises=flip if decide_high else [], falls=flip if not decide_high else [],
+                           start=start)
+    return waves
+
+
+def test_decision_split_known_times():
+    split = decision_split(step_waves(), 1.2, "rise")
+    assert split["clk_ph1e"] == pytest.approx(0.3e-9, abs=6e-12)
+    assert split["ph1e_cmp"] == pytest.approx(0.7e-9, abs=6e-12)
+    assert split["comparator"] == pytest.approx(0.45e-9, abs=6e-12)
+    assert split["latch"] == pytest.approx(0.25e-9, abs=6e-12)
+    assert split["total"] == pytest.approx(1.7e-9, abs=6e-12)
+    assert split["skew"] == pytest.approx(0.03e-9, abs=6e-12)
+
+
+def test_decision_split_swapped_edge_fails():
+    with pytest.raises(MeasureError):
+        decision_split(step_waves(), 1.2, "fall")
+
+
+def test_far_side_and_missing_decision(tmp_path):
+    core = Core(tmp_path, 1.2)
+    assert core.decision(step_waves(decide_high=True), -0.5) is True
+    assert core.decision(step_waves(decide_high=False, far_high=True), 0.5) is False
+    with pytest.raises(SearchError, match="far-side"):
+        core.decision(step_waves(decide_high=True), 0.5)
+    waves = step_waves(decide_high=True)
+    waves["outp"] = np.zeros_like(waves["time"])
+    with pytest.raises(SearchError, match="no decision"):
+        core.decision(waves, -0.5)
