@@ -38,8 +38,8 @@ is `signoff sim signoff/dawlatch.toml decision` on commit e3c8638, whose decisio
 times each side around its own trip point; run C is `signoff sim ... noise` on commit
 a5ca82f; run D is `signoff sim ... wake --corner ss_hot` on commit 323159a. In run A the
 threshold search took 5 steps over ±40 mV, and the wake bench at ss_hot stopped on an
-Icarus time reversal (see the design failures). Only SIGNOFF PASS signs off, and these rows are not all met, so the macro is
-not signed off.
+Icarus time reversal (see the design failures). Only SIGNOFF PASS signs off; these rows
+are not all met, so the macro is not signed off.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Run | Status |
 |---|---|---|---|---|---|---|---|
@@ -64,7 +64,7 @@ not signed off.
 | CLK | in | 250 MHz, 50% duty; track while high, sample on the falling edge |
 | RST_N | in | asynchronous reset of the logic, active low |
 | SLEEP | in | asynchronous power-down, active high |
-| THERM[6:0] | out | thermometer code from the latches, valid 1.4 ns after the falling CLK edge |
+| THERM[6:0] | out | thermometer code from the latches, due within 1.4 ns of the falling CLK edge (not met at ss, see the results) |
 | SMPE, SMP | out | sampling phases for the MDAC's bottom-plate and top-plate switches |
 | CODE[2:0] | out | count of thresholds exceeded, 1.5 clocks after sampling, never masked |
 | VALID | out | high while CODE is correct |
