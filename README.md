@@ -48,8 +48,8 @@ are not all met, so the macro is not signed off.
 | power | ≤ 1.6 mW | 1.81 | | | | A | pending |
 | sine_codes (wrong codes) | 0 | 0 | | | | A | met |
 | sleep_current | ≤ 2 uA | 0.30 | 0.20 | 0.31 | 1.95 | A | met |
-| wake_codes (first good sample) | ≤ 16 | 1 | 1 | WAKE_SH | 1 | A, D | met |
-| valid_codes (bad codes) | 0 | 0 | 0 | VALID_SH | 0 | A, D | met |
+| wake_codes (first good sample) | ≤ 16 | 1 | 1 | 1 | 1 | A, D (ss_hot) | met |
+| valid_codes (bad codes) | 0 | 0 | 0 | 0 | 0 | A, D (ss_hot) | met |
 | input_noise (stretch) | ≤ 1.5 mV | 0.47 | 0.36 | 0.51 | 0.56 | C | met |
 | mdac_sample_skew (own row) | ≤ 40 ps | 21 | 30 | 31 | 18 | A (tt, ff_hot), B | met |
 | model_agreement, stage_yield, logic, reset, flow | | | | | | | not built |
