@@ -16,7 +16,6 @@ VINN inn_s 0 SIN({vcm} -0.25 {fin})
 XLOGIC vbench 0 lclk rst_n pd therm1 therm2 therm3 therm4 therm5 therm6 therm7
 + code0 code1 code2 valid dawlatch_logic_cosim
 
-
 .control
 save v(clk) v(smpe) v(pd) v(vinp) v(vinn) v(vrefp) v(vrefn) v(code0) v(code1) v(code2) v(valid) v(vdd) vdd#branch vrefps#branch vrefns#branch
 tran 50p 320n
