@@ -3,7 +3,9 @@
 
 Each step is one short transient of 1.7 clocks: a far-side sample,
 then the test sample. The search halves a window around the ideal threshold
-of a slice.
+of a slice. One ngspice process in pipe mode holds the core for all steps
+of a slice: the netlist and its mismatch draw are read once, and each step
+alters the input sources and runs the transient again.
 Run by sign-off as a command bench; it reads $SIGNOFF_HEADER and
 $SIGNOFF_NETLIST and works in $SIGNOFF_DIR.
 """
@@ -28,7 +30,7 @@ SEARCH = {"threshold": (0.064, 4), "decision": (0.024, 6)}
 FAR = 0.5
 PROBES = ["clk", "therm", "s1e", "sc", "outp", "outn", "smpe", "vrefp", "vrefn"]
 
-STEP_DECK = """search step, slice {k:+d}, {far:+.4f} V then {test:+.6f} V
+SLICE_DECK = """search, slice {k:+d}: far-side then test sample, inputs set by each step
 .include {header}
 .include {netlist}
 .include {root}/cells/dawlatch_core.spice
@@ -37,16 +39,22 @@ STEP_DECK = """search step, slice {k:+d}, {far:+.4f} V then {test:+.6f} V
 
 VCLK clk_s 0 PULSE({{vdd}} 0 {fall} 50p 50p {low} {period})
 VSLEEP sleep_s 0 0
-VINP inp_s 0 PWL(0 {{vcm+{far}/2}} {step} {{vcm+{far}/2}} {step_end} {{vcm+{test}/2}})
-VINN inn_s 0 PWL(0 {{vcm-{far}/2}} {step} {{vcm-{far}/2}} {step_end} {{vcm-{test}/2}})
-
-.control
-save v(clk) v(therm{n}) v(xdut.xs{n}.s1e) v(xdut.xs{n}.sc) v(xdut.xs{n}.outp) v(xdut.xs{n}.outn) v(smpe) v(vrefp) v(vrefn)
-tran 50p {stop}
-wrdata {data} v(clk) v(therm{n}) v(xdut.xs{n}.s1e) v(xdut.xs{n}.sc) v(xdut.xs{n}.outp) v(xdut.xs{n}.outn) v(smpe) v(vrefp) v(vrefn)
-.endc
+* each input is a half of the differential voltage on top of vcm
+VINP inp_s vcm PWL(0 0 {step} 0 {step_end} 0)
+VINN inn_s vcm PWL(0 0 {step} 0 {step_end} 0)
 .end
 """
+
+NODES = "v(clk) v(therm{n}) v(xdut.xs{n}.s1e) v(xdut.xs{n}.sc) v(xdut.xs{n}.outp) v(xdut.xs{n}.outn) v(smpe) v(vrefp) v(vrefn)"
+
+STEP_COMMANDS = """alter @vinp[pwl] = [ 0 {inp_far} {step} {inp_far} {step_end} {inp_test} ]
+alter @vinn[pwl] = [ 0 {inn_far} {step} {inn_far} {step_end} {inn_test} ]
+tran 50p {stop}
+wrdata {data} {nodes}
+destroy all"""
+
+
+FAILURES = ("error", "timestep too small", "no such command", "interrupted", "cannot")
 
 
 class SearchError(Exception):
@@ -83,27 +91,83 @@ class Core:
         self.vdd = vdd
         self.runs = 0
         self.last = None
+        self.process = None
+        self.slice = None
+        self.log = None
+        self.said = 0
         (self.folder / ".spiceinit").write_text(spiceinit())
 
-    def step(self, k, far, test):
-        self.runs += 1
-        n = k + 4
-        name = f"step{self.runs:03d}"
-        deck = STEP_DECK.format(
-            k=k, n=n, far=far, test=test, root=ROOT,
-            header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
-            fall=FAR_SAMPLE, low=PERIOD / 2 - 50e-12, period=PERIOD, stop=STOP,
-            step=INPUT_STEP, step_end=INPUT_STEP + 50e-12,
-            data=f"{name}.dat")
+    def start(self, k):
+        """Read the core once for slice k, in an ngspice process that waits for commands."""
+        self.close()
+        name = f"slice{k:+d}"
+        deck = SLICE_DECK.format(
+            k=k, root=ROOT, header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
+            fall=FAR_SAMPLE, low=PERIOD / 2 - 50e-12, period=PERIOD,
+            step=INPUT_STEP, step_end=INPUT_STEP + 50e-12)
         (self.folder / f"{name}.sp").write_text(deck)
-        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=self.folder,
-                                capture_output=True, text=True)
-        (self.folder / f"{name}.log").write_text(result.stdout + result.stderr)
-        failed = [line for line in result.stdout.lower().splitlines()
-                  if line.strip().startswith("error") or "timestep too small" in line]
-        if result.returncode != 0 or failed:
-            raise SearchError(f"{name}: ngspice failed, see {name}.log")
-        self.last = read_wrdata(self.folder / f"{name}.dat", PROBES)
+        self.open(name)
+        self.slice = k
+        self.command(f"save {NODES.format(n=k + 4)}", name)
+
+    def open(self, name):
+        """Start ngspice on the deck name.sp in pipe mode; its output goes to name.log."""
+        self.log = open(self.folder / f"{name}.log", "w")
+        self.process = subprocess.Popen(
+            ["stdbuf", "-oL", "ngspice", "-p", f"{name}.sp"], cwd=self.folder, text=True, bufsize=1,
+            stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+        self.command("option noinit", name)
+
+    def command(self, text, name):
+        """Send commands, read until their end mark, and fail on any error that ngspice printed."""
+        self.said += 1
+        mark = f"@@ end {self.said}"
+        try:
+            self.process.stdin.write(f"{text}\necho {mark}\n")
+            self.process.stdin.flush()
+        except BrokenPipeError:
+            raise SearchError(f"{name}: ngspice has stopped, see {self.log.name}") from None
+        lines = []
+        for line in self.process.stdout:
+            self.log.write(line)
+            if line.strip() == mark:
+                break
+            lines.append(line)
+        else:
+            raise SearchError(f"{name}: ngspice stopped before the end of its commands, see {self.log.name}")
+        self.log.flush()
+        failed = [line for line in lines if any(sign in line.lower() for sign in FAILURES)]
+        if failed:
+            raise SearchError(f"{name}: ngspice failed ({failed[0].strip()}), see {self.log.name}")
+        return lines
+
+    def close(self):
+        if self.process is not None:
+            try:
+                self.process.stdin.write("quit\n")
+                self.process.stdin.close()
+            except BrokenPipeError:
+                pass
+            for line in self.process.stdout:
+                self.log.write(line)
+            self.process.wait()
+            self.log.close()
+            self.process = None
+
+    def step(self, k, far, test):
+        if self.slice != k or self.process is None:
+            self.start(k)
+        self.runs += 1
+        name = f"step{self.runs:03d}"
+        data = self.folder / f"{name}.dat"
+        commands = STEP_COMMANDS.format(
+            inp_far=far / 2, inn_far=-far / 2, inp_test=test / 2, inn_test=-test / 2,
+            step=INPUT_STEP, step_end=INPUT_STEP + 50e-12, stop=STOP,
+            data=data.name, nodes=NODES.format(n=k + 4))
+        self.command(commands, name)
+        if not data.exists():
+            raise SearchError(f"{name}: ngspice wrote no data, see {self.log.name}")
+        self.last = read_wrdata(data, PROBES)
         return self.last
 
     def decision(self, waves, far):
@@ -191,6 +255,8 @@ def main():
         {"threshold": run_threshold, "decision": run_decision}[sys.argv[1]](core)
     except (SearchError, MeasureError) as error:
         sys.exit(f"search.py: {error}")
+    finally:
+        core.close()
     print(f"ngspice_runs = {core.runs}")
 
 

@@ -1,9 +1,7 @@
-sine: full-scale sine at 250 MS/s, 7 cycles in 64 samples, logic in the loop
+sine: full-scale sine at 250 MS/s, 7 cycles in 64 samples, synthesised logic in the loop
 .include cells/dawlatch_core.spice
 .include benches/fixture.spice
-.include benches/dawlatch_logic_cosim.spice
-.model dawlatch_logic_vvp d_cosim simulation="ivlng"
-+ sim_args=["$ROOT/build/cosim/dawlatch_logic_cosim.vvp"] delay=10p
+.include build/syn/dawlatch_logic_gates.spice
 
 .param fin={7/64*250e6}
 VCLK clk_s 0 PULSE({vdd} 0 2n 50p 50p 1.95n 4n)
@@ -13,8 +11,15 @@ XRSTBUF rst_n rst_s vbench 0 sg13g2_buf_2
 VINP inp_s 0 SIN({vcm} 0.25 {fin})
 VINN inn_s 0 SIN({vcm} -0.25 {fin})
 
-XLOGIC vbench 0 lclk rst_n pd therm1 therm2 therm3 therm4 therm5 therm6 therm7
-+ code0 code1 code2 valid dawlatch_logic_cosim
+* the logic as kit cells on the measured supply, so the power figure holds it
+XGATES vdd 0 lclk rst_n pd therm1 therm2 therm3 therm4 therm5 therm6 therm7
++ code0 code1 code2 valid dawlatch_logic_gates
+
+* output loads: one kit buffer input a pin
+XOC0 code0_l code0 vbench 0 sg13g2_buf_2
+XOC1 code1_l code1 vbench 0 sg13g2_buf_2
+XOC2 code2_l code2 vbench 0 sg13g2_buf_2
+XOV valid_l valid vbench 0 sg13g2_buf_2
 
 .control
 save v(clk) v(smpe) v(pd) v(vinp) v(vinn) v(vrefp) v(vrefn) v(code0) v(code1) v(code2) v(valid) v(vdd) vdd#branch vrefps#branch vrefns#branch

@@ -12,8 +12,9 @@ XM3 TAIL SC VSS VSS sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08
 XM4 DP SC VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XM5 DN SC VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* latch tail, wide to keep TOP near VDD while the latch regenerates
-XM6 TOP SCB VDD VDD sg13_lv_pmos w=8u l=0.13u ng=4 as=2.04p ad=1.36p ps=14u pd=9.36u
+* latch tail, wide to keep TOP near VDD while the latch regenerates;
+* l 0.15 halves its off current asleep (4.3 to 2.2 nA/um at ff_hot) for 14% less drive, made up in width
+XM6 TOP SCB VDD VDD sg13_lv_pmos w=9.2u l=0.15u ng=4 as=2.35p ad=1.56p ps=15.8u pd=10.6u
 
 * latch pmos: l 0.16 halves the offset from the absolute length spread at l 0.13
 XM7 LP LN TOP VDD sg13_lv_pmos w=3.7u l=0.16u ng=2 as=1.26p ad=0.629p ps=8.76u pd=4.38u

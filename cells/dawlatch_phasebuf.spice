@@ -7,7 +7,8 @@
 
 * PH1E: S1EB drives two 12u reset PMOS and the j preset (about 30 fF)
 xe_n S1EB PH1E VSS VSS sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
-xe_p S1EB PH1E VDD VDD sg13_lv_pmos w=6u l=0.13u ng=2 as=1.53p ad=1.53p ps=10.02u pd=10.02u
+* xe_p is off asleep: l 0.15 halves its leakage (26 to 15 nA at ff_hot), width keeps the drive
+xe_p S1EB PH1E VDD VDD sg13_lv_pmos w=7u l=0.15u ng=2 as=1.785p ad=1.785p ps=11.52u pd=11.52u
 xe_tn PH1E VDD S1E VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ S1E unloaded
 xe_tp PH1E VSS S1E VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 

@@ -16,6 +16,17 @@ Clock gate switching while asleep
   running clock moves is charged from VDD while asleep. The slip is kept as a planted fault
   on the sleep_current row.
 
+Sleep current over the limit at ff_hot
+  What failed: the CI run of commit cdd19ae measured 2.03 uA asleep at ff_hot against
+  2 uA, once the synthesised logic was on VDD in the sleep bench. Cause: off-state leakage
+  of minimum-length devices at 1.32 V and 85 C. With each block on a supply of its own
+  (64 to 80 ns of the sleep bench at ff_hot) the logic drew 0.69 uA, the comparators
+  0.54 uA, the phase buffers 0.26 uA and the clock generator 0.15 uA; the comparator's
+  latch tail (8 um) and the phase buffer's S1EB pull-up (6 um) are the widest devices off
+  while asleep. Fix: both at l = 0.15 um, which halves the off current (4.3 to
+  2.2 nA/um), widened to keep their drive: 1.89 uA at ff_hot
+  (``signoff sim signoff/dawlatch.toml sleep --corner ff_hot``).
+
 Search read the latch before the slow corner decided
   What failed: the decision search at ss_cold stopped with "trip point lies above the
   window". Cause: each step read THERM 1.76 ns after the test sample's clock edge at the

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from measure import MeasureError
+from measure import MeasureError, read_wrdata, value_at
 from search import Core, SearchError, bisect, decision_split
 
 
@@ -81,3 +81,42 @@ def test_far_side_and_missing_decision(tmp_path):
     waves["outp"] = np.zeros_like(waves["time"])
     with pytest.raises(SearchError, match="no decision"):
         core.decision(waves, -0.5)
+
+
+RC_DECK = """rc
+V1 a 0 PWL(0 0 1n 0 1.05n 1)
+R1 a b 1k
+C1 b 0 1p
+.end
+"""
+
+
+def test_pipe_runs_steps_and_reads_back(tmp_path):
+    (tmp_path / "rc.sp").write_text(RC_DECK)
+    core = Core(tmp_path, 1.2)
+    core.open("rc")
+    try:
+        values = []
+        for level in (1.0, 0.5):
+            core.command(f"alter @v1[pwl] = [ 0 0 1n 0 1.05n {level} ]\ntran 10p 3n\n"
+                         "wrdata out.dat v(b)\ndestroy all", "rc")
+            waves = read_wrdata(tmp_path / "out.dat", ["b"])
+            values.append(value_at(waves["time"], waves["b"], 2.9e-9))
+    finally:
+        core.close()
+    # 1.85 ns of a 1 ns time constant: 0.843 of the step
+    assert values[0] == pytest.approx(0.843, abs=0.01)
+    assert values[1] == pytest.approx(0.5 * 0.843, abs=0.01)
+
+
+def test_pipe_error_and_stop_fail(tmp_path):
+    (tmp_path / "rc.sp").write_text(RC_DECK)
+    core = Core(tmp_path, 1.2)
+    core.open("rc")
+    try:
+        with pytest.raises(SearchError, match="no such command"):
+            core.command("frobnicate", "rc")
+        with pytest.raises(SearchError, match="stopped"):
+            core.command("quit", "rc")
+    finally:
+        core.close()
