@@ -98,5 +98,5 @@ Two further cases were found by reading the plan.
    * - S2
      - The power row leaves out the logic, about 0.1 mW on the same VDD, so a core at 1.55 mW passes while the macro draws 1.65 mW.
      - serious
-     - The logic is synthesised to kit cells and written as a SPICE subcircuit (make syn). It is on VDD in the sleep bench. In the sine bench it would double a run that already exceeds 10 CPU minutes, so it is not in the power figure yet, and the gap stands in the pending list.
-     - sleep bench; pending list (power with the logic)
+     - The logic is synthesised to kit cells and written as a SPICE subcircuit (make syn). It runs on VDD in the sine bench, whose power figure holds it (0.15 mW at tt), and in the sleep bench. The wake bench keeps it in d_cosim.
+     - power and sleep_current, sine and sleep benches

@@ -24,8 +24,8 @@ Sleep current over the limit at ff_hot
   0.54 uA, the phase buffers 0.26 uA and the clock generator 0.15 uA; the comparator's
   latch tail (8 um) and the phase buffer's S1EB pull-up (6 um) are the widest devices off
   while asleep. Fix: both at l = 0.15 um, which halves the off current (4.3 to
-  2.2 nA/um), widened to keep their drive: 1.89 uA at ff_hot
-  (``signoff sim signoff/dawlatch.toml sleep --corner ff_hot``).
+  2.2 nA/um), widened to keep their drive: 1.89 uA at ff_hot in run E (the CI of
+  commit e9c0777).
 
 Search read the latch before the slow corner decided
   What failed: the decision search at ss_cold stopped with "trip point lies above the
@@ -57,15 +57,14 @@ Simulation time of the whole core
   What failed: one clock of the whole core takes 10 to 20 CPU seconds in ngspice (about
   3000 Newton iterations for 1.6 clocks, 7 to 10 ms each, nine tenths of it in device
   evaluation), against the 2.5 s planned. The sine and wake runs therefore exceed the
-  10 CPU minute limit of one simulation, and the threshold row's 80 searches dominate CI.
-  Cause: about 1100 PSP transistors (61 in each bootstrapped sampler, 28 in each kit flop
-  of the THERM load) and a timestep set by the many clock edges of a clock. XSPICE also
-  lowered the truncation tolerance to 1 in the benches with the logic. Fix, in part: the
-  search steps last 1.7 clocks (far-side sample at 0.2 ns, test sample at 4.2 ns, read at
-  6.9 ns); the threshold search takes 4 steps over ±64 mV (8 mV bins, 2.3 mV rms of
-  quantisation, which adds 0.4 mV to a 6 mV sigma) and the decision search 6 steps over
-  ±24 mV; the synthesised logic is left out of the sine bench. The limits stay open in
-  the pending list.
+  10 CPU minute limit of one simulation, and CI the 30 minutes aimed at. Cause: about
+  1100 PSP transistors (61 in each bootstrapped sampler, 32 in each kit flop of the THERM
+  load) and a timestep set by the many clock edges of a clock. XSPICE also lowers the
+  truncation tolerance to 1 in a bench with d_cosim. Three attempts, each in the design
+  notes with its figures: the search steps last 1.7 clocks and the searches take 4 and 6
+  steps; the THERM load is a kit inverter in place of a kit flop, and the sine bench runs
+  the synthesised logic as kit cells in place of d_cosim; each search holds one ngspice
+  process. The limits stay open in the pending list.
 
 Icarus time reversal with the analog truncation tolerance
   What failed: to save a third of the run time, the benches with the logic set XSPICE's

@@ -57,35 +57,63 @@ Decision path
 -------------
 
 The decision bench prints the split of the slowest timed decision, from the falling CLK
-edge at the pin. Runs: ``signoff sim signoff/dawlatch.toml decision --corner C`` on
-commit e3c8638.
+edge at the pin. Run E, the clean-clone CI of commit e9c0777.
 
 ==================================  ========  ========  =========
 Step                                ss_cold   ss_hot    budget
 ==================================  ========  ========  =========
-CLK pin to PH1E at the slice        395 ps    395 ps    250 ps
+CLK pin to PH1E at the slice        402 ps    401 ps    250 ps
 PH1E to CMP at the slice            709 ps    708 ps    300 ps
-comparator, CMP to its output       659 ps    681 ps    550 ps
-latch, output to THERM              166 ps    167 ps    150 ps
-total (decision_time)               1.93 ns   1.95 ns   1.40 ns
+comparator, CMP to its output       662 ps    679 ps    550 ps
+latch, output to THERM              172 ps    172 ps    150 ps
+total (decision_time)               1.94 ns   1.96 ns   1.40 ns
 trip-point shift by the previous    3.75 mV   5.25 mV
 sample, k = 0
-SMPE to the slice's PH1E            30 ps     31 ps     40 ps
+SMPE to the slice's PH1E            31 ps     32 ps     40 ps
 ==================================  ========  ========  =========
 
 Simulation speed
 ----------------
 
-One step of the search (the whole core with its bench, 1.5 clocks at tt) ran in 30 to
-41 CPU seconds: about 3000 Newton iterations at 7 to 10 ms, nine tenths of it in device
-evaluation of about 1100 PSP transistors, plus 6 s of parsing. The sine bench at tt
-(80 clocks, with the logic through d_cosim at XSPICE's truncation tolerance) took
-2699 CPU seconds, about 33 s a clock. With XSPICE's tolerance set to the analog default
-the wake bench at ss_cold took 1605 CPU seconds for 354 ns, 18 CPU seconds for one clock
-of the whole core with its logic and bench (``signoff sim signoff/dawlatch.toml wake
---corner ss_cold``); that setting was later removed (see the design failures), so a
-clock with the logic costs about 25 CPU seconds.
+Cost of 6.5 clocks of the whole core with its bench at tt (26 ns,
+``python3 design/sim.py`` on a design deck, four such runs sharing the machine):
 
-The CI run of commit 6b71a22 on 8 cores took 71 minutes: 65 minutes of benches (the
-threshold row's 80 searches first, since rows run in the order of the specification,
-then sine, sleep and wake) and 5 minutes for the planted fault.
+==============================================  ======  ==========  =======  =======
+Variant                                         CPU s   Newton      ms an    CPU s a
+                                                        iterations  iter.    clock
+==============================================  ======  ==========  =======  =======
+THERM loads as kit flops, no logic              110     9813        11.2     17
+THERM loads as kit inverters, no logic          68      9948        6.9      10.5
+inverters, logic as kit cells                   152     9819        15.5     23
+kit flops, logic through d_cosim                164     17044       9.6      25
+==============================================  ======  ==========  =======  =======
+
+Nine tenths of the time is device evaluation. The seven kit flops of the old THERM
+load (224 transistors) took two fifths of each iteration; the logic as kit cells
+(about 750 transistors) doubles it; d_cosim itself costs little, but XSPICE's truncation
+tolerance of 1 takes 1.7 times the iterations.
+
+One clock of the whole core at ss_cold, without the logic, costs about 16 CPU seconds:
+the decision search at ss_cold ran 28 steps of 6.9 ns in 779 s in run E (four searches
+sharing the machine).
+
+Three attempts on the run-time limits (CI within 30 minutes on 8 cores, no simulation
+over 10 CPU minutes):
+
+1. The search steps last 1.7 clocks (far-side sample at 0.2 ns, test sample at 4.2 ns,
+   read at 6.9 ns); the threshold search takes 4 steps over ±64 mV (8 mV bins, 2.3 mV
+   rms of quantisation, which adds 0.4 mV to a 6 mV sigma) and the decision search 6 over
+   ±24 mV. CI of commit 6b71a22: 71 minutes; CI of cdd19ae: 81 minutes
+   (4839 s), after the threshold search went from 5 to 4 steps and the wake bench lost
+   the looser truncation tolerance.
+2. The THERM load is a kit inverter in place of a kit flop (above), and the sine bench
+   runs the logic as kit cells in place of d_cosim, which also puts the logic in the
+   power figure.
+3. Each search holds one ngspice process in pipe mode, which reads the core and its
+   mismatch draw once and reruns the transient with altered inputs; this saves about
+   5 s of parsing in three of every four steps.
+
+Result, run E (clean-clone CI of commit e9c0777): 63 minutes on 8 cores, 369 CPU
+minutes. Decision and threshold took 24 minutes together; the sine bench took 34 CPU
+minutes at tt, and the wake bench 29 at ss_cold and 27 at ss_hot, in parallel; the
+planted fault 5 minutes. Both limits stay open in the pending list.

@@ -195,3 +195,14 @@ code matched at each corner run.
 
 The delays run between the subcircuit's ports, through two buffers and both
 bridges. VALID rose on the 14th LCLK edge after each release in every run.
+
+Kit cells in the benches
+------------------------
+
+``make syn`` maps the logic to kit cells with Yosys (read_slang, synth, dfflibmap and
+abc on the typical Liberty) and syn/netlist_spice.py writes it as the subcircuit
+``dawlatch_logic_gates VDD VSS LCLK RST_N SLEEP THERM1 .. THERM7 CODE0 CODE1 CODE2
+VALID`` in build/syn: 74 cells, 17 of them flops, about 750 transistors. The sine and
+sleep benches run it on the measured VDD, so the power and sleep figures hold the
+logic's current. The wake bench runs the logic through d_cosim, which costs XSPICE's
+truncation tolerance but few transistors.

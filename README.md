@@ -28,30 +28,30 @@ its reference ladder, sleeps during row blanking, and flags its codes VALID with
 ```
 
 The circuit is hand-written SPICE on the kit's devices (cells/), one block a file. The
-logic is SystemVerilog (rtl/), run inside the transistor benches through ngspice's
-d_cosim. The benches (benches/) are plain ngspice decks and two Python-driven searches.
+logic is SystemVerilog (rtl/), run inside the transistor benches: synthesised to kit
+cells in the sine and sleep benches, so that power and sleep current hold it, and
+through ngspice's d_cosim in the wake bench. The benches (benches/) are plain ngspice
+decks and two Python-driven searches.
 
 ## Results
 
-Schematic figures. Run A is the CI run of commit 6b71a22 (`signoff run`, 2026-12-20); run B
-is `signoff sim signoff/dawlatch.toml decision` on commit e3c8638, whose decision bench
-times each side around its own trip point; run C is `signoff sim ... noise` on commit
-a5ca82f; run D is `signoff sim ... wake --corner ss_hot` on commit 323159a. In run A the
-threshold search took 5 steps over ±40 mV, and the wake bench at ss_hot stopped on an
-Icarus time reversal (see the design failures). Only SIGNOFF PASS signs off; these rows
-are not all met, so the macro is not signed off.
+Schematic figures from run E, a clean-clone `.ci/run` of commit e9c0777 (`signoff run`,
+2026-12-21, 63 minutes on 8 cores), which ended SIGNOFF OPEN; run C is
+`signoff sim signoff/dawlatch.toml noise` on commit a5ca82f, whose figures run E
+repeated. Only SIGNOFF PASS signs off; these rows are not all met, so the macro is not
+signed off.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Run | Status |
 |---|---|---|---|---|---|---|---|
-| decision_time | ≤ 1.4 ns | 1.21 | 1.93 | 1.95 | 0.86 | A (tt, ff_hot), B | pending |
-| threshold_error, mean ± 3σ of 40 | ±30 mV | | -28.0 to 31.3 | -28.6 to 36.6 | | A | pending |
-| power | ≤ 1.6 mW | 1.81 | | | | A | pending |
-| sine_codes (wrong codes) | 0 | 0 | | | | A | met |
-| sleep_current | ≤ 2 uA | 0.30 | 0.20 | 0.31 | 1.95 | A | met |
-| wake_codes (first good sample) | ≤ 16 | 1 | 1 | 1 | 1 | A, D (ss_hot) | met |
-| valid_codes (bad codes) | 0 | 0 | 0 | 0 | 0 | A, D (ss_hot) | met |
-| input_noise (stretch) | ≤ 1.5 mV | 0.47 | 0.36 | 0.51 | 0.56 | C | met |
-| mdac_sample_skew (own row) | ≤ 40 ps | 21 | 30 | 31 | 18 | A (tt, ff_hot), B | met |
+| decision_time | ≤ 1.4 ns | 1.23 | 1.94 | 1.96 | 0.88 | E | pending |
+| threshold_error, mean ± 3σ of 40 | ±30 mV | | -26.4 to 30.0 | -25.2 to 34.1 | | E | pending |
+| power, logic included | ≤ 1.6 mW | 2.03 | | | | E | pending |
+| sine_codes (wrong codes) | 0 | 0 | | | | E | met |
+| sleep_current | ≤ 2 uA | 0.31 | 0.21 | 0.33 | 1.89 | E | met |
+| wake_codes (first good sample) | ≤ 16 | 1 | 1 | 1 | 1 | E | met |
+| valid_codes (bad codes) | 0 | 0 | 0 | 0 | 0 | E | met |
+| input_noise (stretch) | ≤ 1.5 mV | 0.47 | 0.36 | 0.51 | 0.56 | C, E | met |
+| mdac_sample_skew (own row) | ≤ 40 ps | 22 | 31 | 32 | 19 | E | met |
 | model_agreement, stage_yield, logic, reset, flow | | | | | | | not built |
 
 ## Ports
@@ -93,8 +93,9 @@ The tests (pytest, then the whole sign-off run):
 
     make test
 
-`make test` takes about 80 minutes on 8 cores, because a clock of the whole core costs
-18 to 33 CPU seconds in ngspice. `signoff sim signoff/dawlatch.toml BENCH --corner tt`
+`make test` takes about 63 minutes on 8 cores (run E), because a clock of the whole core
+costs 10 to 23 CPU seconds in ngspice and the sine and wake runs take 27 to 34 CPU
+minutes each. `signoff sim signoff/dawlatch.toml BENCH --corner tt`
 runs one bench at one corner.
 
 ## Files
