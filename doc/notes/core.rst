@@ -75,8 +75,9 @@ SMPE to the slice's PH1E            31 ps     32 ps     40 ps
 Simulation speed
 ----------------
 
-Cost of 6.5 clocks of the whole core with its bench at tt (26 ns,
-``python3 design/sim.py`` on a design deck, four such runs sharing the machine):
+Cost of 6.5 clocks of the whole core with its bench at tt (``python3 design/sim.py
+design/core_cost.sp``, which prints ngspice's rusage; the other rows are that deck with
+the THERM load or the logic changed, four such runs sharing the machine):
 
 ==============================================  ======  ==========  =======  =======
 Variant                                         CPU s   Newton      ms an    CPU s a
