@@ -98,5 +98,5 @@ Two further cases were found by reading the plan.
    * - S2
      - The power row leaves out the logic, about 0.1 mW on the same VDD, so a core at 1.55 mW passes while the macro draws 1.65 mW.
      - serious
-     - The logic is synthesised to kit cells and written as a SPICE subcircuit (make syn). It runs on VDD in the sine bench, whose power figure holds it (0.15 mW at tt), and in the sleep bench. The wake bench keeps it in d_cosim.
+     - The logic is synthesised to kit cells and written as a SPICE subcircuit (make syn). It runs on VDD in the sine bench, whose power figure holds it (2.03 mW at tt in run E, against 1.87 mW without the logic in the CI of cdd19ae, whose circuit differed slightly), and in the sleep bench. The wake bench keeps it in d_cosim.
      - power and sleep_current, sine and sleep benches
