@@ -3,14 +3,24 @@ SYN := build/syn
 STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 LIBERTY := $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 CONFIG := signoff/dawlatch.toml
+PACKAGES := build/requirements.done
+APERTURE_CORNERS := ss_hot ff_hot
 
-.PHONY: build cosim syn test sine signoff
+.PHONY: setup build cosim syn test sine aperture signoff
+
+# sine and test set up a fresh clone themselves: python packages, then the logic
+setup: $(PACKAGES) build
 
 build: cosim syn
 
 cosim: $(COSIM)/dawlatch_logic_cosim.vvp
 
 syn: $(SYN)/dawlatch_logic_gates.spice
+
+$(PACKAGES): requirements.txt
+	mkdir -p $(@D)
+	python3 -m pip install -q --disable-pip-version-check -r requirements.txt
+	touch $@
 
 # the wrapper goes first so that its timescale covers the logic
 $(COSIM)/dawlatch_logic_cosim.vvp: rtl/dawlatch_logic_cosim.sv rtl/dawlatch_logic.sv
@@ -27,9 +37,19 @@ $(SYN)/dawlatch_logic.v: rtl/dawlatch_logic.sv
 $(SYN)/dawlatch_logic_gates.spice: $(SYN)/dawlatch_logic.v syn/netlist_spice.py
 	python3 syn/netlist_spice.py $< $(STDCELL)/spice/sg13g2_stdcell.spice $@
 
-test: build
+test: setup
 	python3 -m pytest -q tests
 	signoff run $(CONFIG)
 
-sine: build
+sine: setup
 	signoff sim $(CONFIG) sine --corner tt
+
+# aperture line, outside CI: the 121 MHz sine bench at ss_hot and ff_hot, for the input
+# seen by the slices at their own sampling edges against the mdac's sample at SMPE.
+# Figures in build/aperture/CORNER.txt; about 30 CPU minutes a corner.
+aperture: $(APERTURE_CORNERS:%=build/aperture/%.txt)
+
+build/aperture/%.txt: setup
+	mkdir -p $(@D)
+	signoff sim $(CONFIG) sine --corner $* --out build/aperture/$* > $@ 2>&1; \
+	  status=$$?; cat $@; exit $$status

@@ -20,7 +20,8 @@ RUN = 64
 NOT_FOUND = 999
 VALID_FROM = 16
 WAKE_SAMPLES = 80
-SINE_FIRST = 14
+# the sine bench's reset is released while CLK is high, so VALID flags sample 16 first
+SINE_FIRST = 17
 
 CODE_VECTORS = ["clk", "smpe", "pd", "vinp", "vinn", "vrefp", "vrefn",
                 "code0", "code1", "code2", "valid"]

@@ -1,263 +1,316 @@
 #!/usr/bin/env python3
-"""Trip-point search and decision time on the whole core.
+"""Trip-point searches and decision time, each search one transient.
 
-Each step is one short transient of 1.7 clocks: a far-side sample,
-then the test sample. The search halves a window around the ideal threshold
-of a slice. One ngspice process in pipe mode holds the core for all steps
-of a slice: the netlist and its mismatch draw are read once, and each step
-alters the input sources and runs the transient again.
-Run by sign-off as a command bench; it reads $SIGNOFF_HEADER and
+The input alternates between a far-side sample and a test sample, two clocks a test.
+ngspice runs in pipe mode and pauses after each decision: the latch is read, the next
+test level is set on a source that the input does not follow at that moment, and the
+transient resumes. Run by sign-off as a command bench; it reads $SIGNOFF_HEADER and
 $SIGNOFF_NETLIST and works in $SIGNOFF_DIR.
 """
 import os
 import pathlib
-import subprocess
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
-sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "design"))
-from sim import spiceinit  # noqa: E402
-from measure import MeasureError, crossing, crossings, mean_between, read_wrdata, value_at  # noqa: E402
+from measure import MeasureError, crossing, mean_between, read_wrdata  # noqa: E402
+from spice import Session, SpiceError  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 PERIOD = 4e-9
-FAR_SAMPLE = 0.2e-9
-TEST_SAMPLE = 4.2e-9
-INPUT_STEP = 1.2e-9
-STOP = 6.9e-9
-OVERDRIVE = 0.002
-SEARCH = {"threshold": (0.064, 4), "decision": (0.024, 6)}
+FIRST_FALL = 2.125e-9
+READ_AFTER = 1.85e-9
 FAR = 0.5
-PROBES = ["clk", "therm", "s1e", "sc", "outp", "outn", "smpe", "vrefp", "vrefn"]
+OVERDRIVE = 0.002
+THRESHOLD_WINDOW = (0.032, 0.002)
+DECISION_WINDOW = (0.016, 0.001)
+WIDENINGS = 3
+# the transient's nominal end, never reached: each bench pauses after its last test
+LONGEST = 1e-6
 
-SLICE_DECK = """search, slice {k:+d}: far-side then test sample, inputs set by each step
-.include {header}
-.include {netlist}
-.include {root}/cells/dawlatch_core.spice
-.include {root}/benches/fixture.spice
-.include {root}/benches/therm_load.spice
+CLOCK = "VCLK clk_s 0 PULSE(0 {vdd} 0.1n 50p 50p 1.95n 4n)\nVSLEEP sleep_s 0 0\n"
 
-VCLK clk_s 0 PULSE({{vdd}} 0 {fall} 50p 50p {low} {period})
-VSLEEP sleep_s 0 0
-* each input is a half of the differential voltage on top of vcm
-VINP inp_s vcm PWL(0 0 {step} 0 {step_end} 0)
-VINN inn_s vcm PWL(0 0 {step} 0 {step_end} 0)
-.end
+# the input is the far level while sel is high and the test level while it is low; sel
+# turns 1.75 ns after each sampling edge, when the decision is made and latched
+STIMULUS = """VSEL sel 0 PULSE(1 0 3.875n 50p 50p 3.95n 8n)
+VFAR far 0 DC {far}
+VTST tst 0 DC {test}
+BDIF dif 0 V = v(sel)*v(far) + (1 - v(sel))*v(tst)
+BINP inp_s 0 V = v(vcm) + 0.5*v(dif)
+BINN inn_s 0 V = v(vcm) - 0.5*v(dif)
 """
 
-NODES = "v(clk) v(therm{n}) v(xdut.xs{n}.s1e) v(xdut.xs{n}.sc) v(xdut.xs{n}.outp) v(xdut.xs{n}.outn) v(smpe) v(vrefp) v(vrefn)"
+DUTS = {
+    "core": {"files": ["cells/dawlatch_core.spice", "benches/fixture.spice", "benches/core.spice",
+                       "benches/therm_load.spice"],
+             "therm": "therm{n}", "slice": "xdut.xs{n}", "smpe": "smpe",
+             "slices": (-3, -2, -1, 0, 1, 2, 3)},
+    "slice": {"files": ["benches/fixture.spice", "benches/slice.spice"],
+              "therm": "therm", "slice": "xs", "smpe": "smpe", "slices": (3,)},
+}
 
-STEP_COMMANDS = """alter @vinp[pwl] = [ 0 {inp_far} {step} {inp_far} {step_end} {inp_test} ]
-alter @vinn[pwl] = [ 0 {inn_far} {step} {inn_far} {step_end} {inn_test} ]
-tran 50p {stop}
-wrdata {data} {nodes}
-destroy all"""
-
-
-FAILURES = ("error", "timestep too small", "no such command", "interrupted", "cannot")
+PROBES = ["clk", "vinp", "ginp", "smpe", "sc", "outp", "outn", "therm", "vrefp", "vrefn"]
 
 
 class SearchError(Exception):
     pass
 
 
-def bisect(decide, low, high, steps):
-    """Trip point of decide(v), which is true above it, to (high - low) / 2**steps.
+class TripSearch:
+    """Trip point of a decision that reads high above it.
 
-    A window whose decisions never change does not hold the trip point, which is an error.
+    The window centre +- half is halved down to one bin. A side that was never seen is
+    tested at the window's edge, and if the trip point lies beyond it the window moves
+    out by its own width, at most WIDENINGS times.
     """
-    if not low < high:
-        raise SearchError(f"empty window {low:g} to {high:g}")
-    seen = set()
-    for _ in range(steps):
-        middle = (low + high) / 2
-        above = bool(decide(middle))
-        seen.add(above)
+
+    def __init__(self, centre, half, resolution):
+        if not half > 0 or not resolution > 0:
+            raise SearchError("the window and the bin must be positive")
+        self.low, self.high = centre - half, centre + half
+        self.width = 2 * half
+        self.resolution = resolution
+        self.seen_low = self.seen_high = False
+        self.widened = 0
+        self.pending = None
+        self.trip = None
+
+    def point(self):
+        """The next level to test, or None once the trip point is known."""
+        if self.trip is not None:
+            return None
+        if self.high - self.low > self.resolution * (1 + 1e-9):
+            self.pending = (self.low + self.high) / 2
+        elif not self.seen_low:
+            self.pending = self.low
+        elif not self.seen_high:
+            self.pending = self.high
+        else:
+            self.trip = (self.low + self.high) / 2
+            return None
+        return self.pending
+
+    def feed(self, above):
+        level, self.pending = self.pending, None
+        if level is None:
+            raise SearchError("a decision came with no level pending")
         if above:
-            high = middle
+            self.seen_high = True
+            if level == self.low:
+                self.move(-1)
+            else:
+                self.high = level
         else:
-            low = middle
-    if len(seen) < 2:
-        side = "below" if seen == {True} else "above"
-        raise SearchError(f"trip point lies {side} the window")
-    return (low + high) / 2
+            self.seen_low = True
+            if level == self.high:
+                self.move(+1)
+            else:
+                self.low = level
+
+    def move(self, side):
+        if self.widened == WIDENINGS:
+            where = "below" if side < 0 else "above"
+            raise SearchError(f"trip point lies {where} the widened window")
+        self.widened += 1
+        if side < 0:
+            self.low, self.high = self.low - self.width, self.low
+            self.seen_low = False
+        else:
+            self.low, self.high = self.high, self.high + self.width
+            self.seen_high = False
 
 
-class Core:
-    """Short transients of the whole core at the corner that sign-off set."""
+def deck_text(dut, header, netlist, far, test):
+    lines = [f"search on the {dut}: a far-side and a test sample each 8 ns",
+             f".include {header}", f".include {netlist}"]
+    lines += [f".include {ROOT}/{name}" for name in DUTS[dut]["files"]]
+    lines += [CLOCK, STIMULUS.format(far=far, test=test)]
+    return "\n".join(lines)
 
-    def __init__(self, folder, vdd):
-        self.folder = pathlib.Path(folder)
+
+class Bench:
+    """One transient of the core or of one slice, paused after every sample."""
+
+    def __init__(self, folder, vdd, dut, header, netlist, k, far, extra=()):
         self.vdd = vdd
-        self.runs = 0
-        self.last = None
-        self.process = None
-        self.slice = None
-        self.log = None
-        self.said = 0
-        (self.folder / ".spiceinit").write_text(spiceinit())
+        self.dut = DUTS[dut]
+        if k not in self.dut["slices"]:
+            raise SearchError(f"the {dut} bench has no slice {k:+d}")
+        n = k + 4
+        inside = self.dut["slice"].format(n=n)
+        self.nodes = {"therm": self.dut["therm"].format(n=n), "outp": inside + ".outp",
+                      "outn": inside + ".outn", "sc": inside + ".sc", "ginp": inside + ".xsmp.gip"}
+        self.samples = 0
+        self.far = far
+        self.test = 0.0
+        self.timed = []
+        saved = ["clk", "vinp", self.nodes["ginp"], self.dut["smpe"], self.nodes["sc"], self.nodes["outp"],
+                 self.nodes["outn"], self.nodes["therm"], "vrefp", "vrefn"]
+        self.saved = [f"v({node})" for node in saved + list(extra)]
+        self.probes = PROBES + list(extra)
+        text = deck_text(dut, header, netlist, far, 0.0)
+        text += "\n.save " + " ".join(self.saved) + "\n.end\n"
+        self.folder = pathlib.Path(folder)
+        (self.folder / "search.sp").write_text(text)
+        self.session = Session(self.folder, "search")
 
-    def start(self, k):
-        """Read the core once for slice k, in an ngspice process that waits for commands."""
-        self.close()
-        name = f"slice{k:+d}"
-        deck = SLICE_DECK.format(
-            k=k, root=ROOT, header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
-            fall=FAR_SAMPLE, low=PERIOD / 2 - 50e-12, period=PERIOD,
-            step=INPUT_STEP, step_end=INPUT_STEP + 50e-12)
-        (self.folder / f"{name}.sp").write_text(deck)
-        self.open(name)
-        self.slice = k
-        self.command(f"save {NODES.format(n=k + 4)}", name)
+    def read(self, falling):
+        """Decision of the sample taken at the falling edge of that time."""
+        self.session.pause_at(falling + READ_AFTER, f"50p {LONGEST:.6g}")
+        nodes = self.nodes
+        values = self.session.values([f"v({nodes['outp']})", f"v({nodes['outn']})", f"v({nodes['therm']})"])
+        half = self.vdd / 2
+        outp, outn, therm = (values[f"v({nodes[side]})"] > half for side in ("outp", "outn", "therm"))
+        if outp == outn:
+            raise SearchError(f"the comparator has not decided the sample of {falling * 1e9:.3f} ns")
+        if outp != therm:
+            raise SearchError(f"THERM disagrees with the comparator after the sample of {falling * 1e9:.3f} ns")
+        return therm
 
-    def open(self, name):
-        """Start ngspice on the deck name.sp in pipe mode; its output goes to name.log."""
-        self.log = open(self.folder / f"{name}.log", "w")
-        self.process = subprocess.Popen(
-            ["stdbuf", "-oL", "ngspice", "-p", f"{name}.sp"], cwd=self.folder, text=True, bufsize=1,
-            stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
-        self.command("option noinit", name)
+    def sample(self):
+        """A far-side sample, then the test sample at level; returns the test's decision and its edge."""
+        far_fall = FIRST_FALL + 8e-9 * self.samples
+        test_fall = far_fall + PERIOD
+        self.samples += 1
+        if self.read(far_fall) != (self.far > 0):
+            raise SearchError(f"far-side sample at {self.far:+g} V decided the wrong way")
+        above = self.read(test_fall)
+        return above, test_fall
 
-    def command(self, text, name):
-        """Send commands, read until their end mark, and fail on any error that ngspice printed."""
-        self.said += 1
-        mark = f"@@ end {self.said}"
-        try:
-            self.process.stdin.write(f"{text}\necho {mark}\n")
-            self.process.stdin.flush()
-        except BrokenPipeError:
-            raise SearchError(f"{name}: ngspice has stopped, see {self.log.name}") from None
-        lines = []
-        for line in self.process.stdout:
-            self.log.write(line)
-            if line.strip() == mark:
-                break
-            lines.append(line)
+    def set_next(self, level, far=None):
+        """Levels for the next pair of samples, set while neither source is followed."""
+        commands = [f"alter VTST dc = {level:.9g}"]
+        if far is not None and far != self.far:
+            commands.append(f"alter VFAR dc = {far:.9g}")
+            self.far = far
+        self.session.command("\n".join(commands))
+
+    def trip(self, centre, window, far):
+        search = TripSearch(centre, *window)
+        level = search.point()
+        if self.samples == 0:
+            if far != self.far:
+                raise SearchError("the first far level is set in the deck")
+            self.session.command(f"alter VTST dc = {level:.9g}")
         else:
-            raise SearchError(f"{name}: ngspice stopped before the end of its commands, see {self.log.name}")
-        self.log.flush()
-        failed = [line for line in lines if any(sign in line.lower() for sign in FAILURES)]
-        if failed:
-            raise SearchError(f"{name}: ngspice failed ({failed[0].strip()}), see {self.log.name}")
-        return lines
+            self.set_next(level, far)
+        while level is not None:
+            above, _ = self.sample()
+            search.feed(above)
+            level = search.point()
+            if level is not None:
+                self.set_next(level)
+        return search.trip
+
+    def timed_sample(self, level):
+        """A test sample whose waveforms are kept for the decision split."""
+        self.set_next(level)
+        above, edge = self.sample()
+        self.timed.append(edge)
+        return above
+
+    def waves(self):
+        """Waveforms up to the last pause; the transient is not run to its end."""
+        data = self.folder / "search.dat"
+        self.session.command(f"wrdata {data.name} " + " ".join(self.saved))
+        return read_wrdata(data, self.probes)
 
     def close(self):
-        if self.process is not None:
-            try:
-                self.process.stdin.write("quit\n")
-                self.process.stdin.close()
-            except BrokenPipeError:
-                pass
-            for line in self.process.stdout:
-                self.log.write(line)
-            self.process.wait()
-            self.log.close()
-            self.process = None
-
-    def step(self, k, far, test):
-        if self.slice != k or self.process is None:
-            self.start(k)
-        self.runs += 1
-        name = f"step{self.runs:03d}"
-        data = self.folder / f"{name}.dat"
-        commands = STEP_COMMANDS.format(
-            inp_far=far / 2, inn_far=-far / 2, inp_test=test / 2, inn_test=-test / 2,
-            step=INPUT_STEP, step_end=INPUT_STEP + 50e-12, stop=STOP,
-            data=data.name, nodes=NODES.format(n=k + 4))
-        self.command(commands, name)
-        if not data.exists():
-            raise SearchError(f"{name}: ngspice wrote no data, see {self.log.name}")
-        self.last = read_wrdata(data, PROBES)
-        return self.last
-
-    def decision(self, waves, far):
-        """Latch levels after the far-side and the test sample; the far one must match its side."""
-        half = self.vdd / 2
-        after_far = value_at(waves["time"], waves["therm"], TEST_SAMPLE - 0.1e-9) > half
-        if after_far != (far > 0):
-            raise SearchError(f"far-side sample at {far:+g} V decided {'high' if after_far else 'low'}")
-        strobe = crossing(waves["time"], waves["sc"], half, "rise", after=TEST_SAMPLE)
-        decided = [crossings(waves["time"], waves[side], half, "rise") for side in ("outp", "outn")]
-        if not any(times[times > strobe].size for times in decided):
-            raise SearchError(f"no decision of the test sample within {STOP * 1e9:g} ns")
-        return value_at(waves["time"], waves["therm"], waves["time"][-1]) > half
-
-    def trip(self, k, window, steps, far):
-        ideal = k * 0.125
-        return bisect(lambda v: self.decision(self.step(k, far, v), far),
-                      ideal - window, ideal + window, steps)
+        self.session.close()
 
 
-def decision_split(waves, vdd, edge):
-    """Times from the falling clock at the pin: sampling phase, comparator clock, comparator, latch."""
+def decision_split(waves, vdd, edge, falling):
+    """Times from the falling clock at the pin: sampling edge, comparator clock, comparator, latch.
+
+    The sampling edge is the input switches' gate falling to VDD/2 above the input.
+    """
     half = vdd / 2
     t = waves["time"]
-    clock = crossing(t, waves["clk"], half, "fall", after=TEST_SAMPLE - 1e-9)
-    sample = crossing(t, waves["s1e"], half, "fall", after=clock - 0.2e-9)
-    strobe = crossing(t, waves["sc"], half, "rise", after=sample)
+    after = falling - 0.5e-9
+    clock = crossing(t, waves["clk"], half, "fall", after=after)
+    sample = crossing(t, waves["ginp"] - waves["vinp"], half, "fall", after=clock - 0.2e-9)
+    strobe = crossing(t, waves["sc"], half, "rise", after=sample - 0.2e-9)
     side = "outp" if edge == "rise" else "outn"
     comparator = crossing(t, waves[side], half, "rise", after=strobe)
     therm = crossing(t, waves["therm"], half, edge, after=clock)
     port = crossing(t, waves["smpe"], half, "fall", after=clock - 0.2e-9)
-    return {"clk_ph1e": sample - clock, "ph1e_cmp": strobe - sample,
+    return {"clk_sample": sample - clock, "sample_cmp": strobe - sample,
             "comparator": comparator - strobe, "latch": therm - comparator,
             "total": therm - clock, "skew": port - sample}
 
 
-def reference_span(waves):
+def reference_span(waves, start, stop):
     t = waves["time"]
-    start, stop = TEST_SAMPLE - PERIOD / 2, TEST_SAMPLE
     return mean_between(t, waves["vrefp"], start, stop) - mean_between(t, waves["vrefn"], start, stop)
 
 
-def run_threshold(core):
+def environment():
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD"):
+        if name not in os.environ:
+            sys.exit(f"search.py: {name} is not set; run it from sign-off")
+    return (os.environ["SIGNOFF_DIR"], float(os.environ["SIGNOFF_VDD"]),
+            os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
+
+
+def run_threshold(folder, vdd, header, netlist, dut="core"):
+    """Trip point of the k = +3 slice after a sample at the other end of the range."""
     k = 3
-    trip = core.trip(k, *SEARCH["threshold"], far=-FAR)
-    ideal = k * reference_span(core.last) / 4
+    bench = Bench(folder, vdd, dut, header, netlist, k, -FAR)
+    try:
+        trip = bench.trip(k * 0.125, THRESHOLD_WINDOW, -FAR)
+        tests = bench.samples
+        waves = bench.waves()
+    finally:
+        bench.close()
+    ideal = k * reference_span(waves, FIRST_FALL, FIRST_FALL + 8e-9 * tests) / 4
+    print(f"tests = {tests}")
     print(f"trip_mv = {trip * 1e3:.3f}")
     print(f"ideal_mv = {ideal * 1e3:.3f}")
     print(f"error_mv = {(trip - ideal) * 1e3:.3f}")
 
 
-def run_decision(core):
-    """Each side is timed around its own trip point, searched after the same far-side sample,
-    because the previous sample moves the trip point."""
+def run_decision(folder, vdd, header, netlist, dut="core"):
+    """Each side is timed at 2 mV past its own trip point, searched after the same far-side
+    sample, because the previous sample can move the trip point."""
+    slices = (0, 3) if dut == "core" else (3,)
     worst = None
     skews = []
-    for k in (0, 3):
+    for k in slices:
         trips = {}
-        for far, sign, edge in ((-FAR, 1, "rise"), (FAR, -1, "fall")):
-            trips[edge] = core.trip(k, *SEARCH["decision"], far=far)
-            waves = core.step(k, far, trips[edge] + sign * OVERDRIVE)
-            if core.decision(waves, far) != (edge == "rise"):
-                raise SearchError(f"slice {k:+d} decided the wrong way at {sign * OVERDRIVE * 1e3:+g} mV from its trip point")
-            split = decision_split(waves, core.vdd, edge)
+        bench = Bench(folder, vdd, dut, header, netlist, k, -FAR)
+        try:
+            sides = ((-FAR, 1, "rise"), (FAR, -1, "fall"))
+            for far, sign, edge in sides:
+                trips[edge] = bench.trip(k * 0.125, DECISION_WINDOW, far)
+                if bench.timed_sample(trips[edge] + sign * OVERDRIVE) != (edge == "rise"):
+                    raise SearchError(f"slice {k:+d} decided the wrong way at {sign * OVERDRIVE * 1e3:+g} mV "
+                                      "from its trip point")
+            waves = bench.waves()
+        finally:
+            bench.close()
+        for (far, sign, edge), falling in zip(sides, bench.timed):
+            split = decision_split(waves, vdd, edge, falling)
             skews.append(abs(split["skew"]))
             print(f"trip{k}_{edge}_mv = {trips[edge] * 1e3:.3f}")
             print(f"t_k{k}_{edge}_ns = {split['total'] * 1e9:.4f}")
             if worst is None or split["total"] > worst["total"]:
                 worst = split
         print(f"memory{k}_mv = {(trips['rise'] - trips['fall']) * 1e3:.3f}")
-    for name in ("clk_ph1e", "ph1e_cmp", "comparator", "latch"):
+    for name in ("clk_sample", "sample_cmp", "comparator", "latch"):
         print(f"split_{name}_ps = {worst[name] * 1e12:.1f}")
     print(f"sample_skew_ps = {max(skews) * 1e12:.1f}")
     print(f"t_dec_ns = {worst['total'] * 1e9:.4f}")
 
 
 def main():
-    if len(sys.argv) != 2 or sys.argv[1] not in ("threshold", "decision"):
-        sys.exit("usage: search.py threshold|decision")
-    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD"):
-        if name not in os.environ:
-            sys.exit(f"search.py: {name} is not set; run it from sign-off")
-    core = Core(os.environ["SIGNOFF_DIR"], float(os.environ["SIGNOFF_VDD"]))
+    runs = {"threshold": run_threshold, "decision": run_decision}
+    if len(sys.argv) not in (2, 3) or sys.argv[1] not in runs or sys.argv[2:] not in ([], ["slice"], ["core"]):
+        sys.exit("usage: search.py threshold|decision [core|slice]")
+    dut = sys.argv[2] if len(sys.argv) == 3 else "core"
+    folder, vdd, header, netlist = environment()
     try:
-        {"threshold": run_threshold, "decision": run_decision}[sys.argv[1]](core)
-    except (SearchError, MeasureError) as error:
+        runs[sys.argv[1]](folder, vdd, header, netlist, dut)
+    except (SearchError, SpiceError, MeasureError) as error:
         sys.exit(f"search.py: {error}")
-    finally:
-        core.close()
-    print(f"ngspice_runs = {core.runs}")
 
 
 if __name__ == "__main__":

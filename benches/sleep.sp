@@ -1,8 +1,8 @@
 sleep: asleep with the clock and a full-scale sine running, entered from conversion
 .include cells/dawlatch_core.spice
 .include benches/fixture.spice
+.include benches/core.spice
 .include build/syn/dawlatch_logic_gates.spice
-.include benches/therm_load.spice
 
 .param fin={7/64*250e6}
 VCLK clk_s 0 PULSE({vdd} 0 2n 50p 50p 1.95n 4n)

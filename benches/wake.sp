@@ -1,6 +1,7 @@
 wake: awake, asleep, then SLEEP released 50 ps after a rising clock edge, ramp across all thresholds
 .include cells/dawlatch_core.spice
 .include benches/fixture.spice
+.include benches/core.spice
 .include benches/dawlatch_logic_cosim.spice
 .model dawlatch_logic_vvp d_cosim simulation="ivlng"
 + sim_args=["$ROOT/build/cosim/dawlatch_logic_cosim.vvp"] delay=10p

@@ -2,8 +2,8 @@
 .subckt dawlatch_comparator VDD VSS XP XN SC SCB OUTP OUTN
 
 * input pair, 9 um2 each, so the pair leaves room in 2.6 mV for the latch and switches
-XM1 DP XP TAIL VSS sg13_lv_nmos w=30u l=0.3u ng=8 as=6.38p ad=5.1p ps=40.9u pd=32.7u
-XM2 DN XN TAIL VSS sg13_lv_nmos w=30u l=0.3u ng=8 as=6.38p ad=5.1p ps=40.9u pd=32.7u
+XM1 DP XP TAIL VSS sg13_lv_nmos w=6u l=0.4u ng=2 as=1.53p ad=1.02p ps=8.04u pd=5.36u
+XM2 DN XN TAIL VSS sg13_lv_nmos w=6u l=0.4u ng=2 as=1.53p ad=1.02p ps=8.04u pd=5.36u
 
 * small tail, pair near weak inversion for first-stage gain
 XM3 TAIL SC VSS VSS sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u

@@ -1,112 +1,81 @@
-* dawlatch_sampler: switched-capacitor sampling network of one slice
-* track (PH1): CIP, CIN, CRP, CRN top plates follow VINP, VINN, TP, TN; XP, XN held at VREFP (PH1E)
-* sample: S1EB rises, bottom plates open first; then the top switches open
-* join (PH2): four top plates to node j, XP - XN = CI/(CI+CR+Cp) (VINP - VINN - (TP - TN))
-* XP = bottom of CIN and CRP, XN = bottom of CIP and CRN
-* S1E is not used here (single PMOS reset switch); the port stays for the interface
-* every switch that passes 0.35 to 0.85 V is an NMOS with a bootstrapped gate (notes: switch sweep)
-* junctions: (ng+1)/2 strips of 0.34u per terminal, as=ad=0.17u*w*(ng+1)/ng, ps=pd=(ng+1)*(w/ng+0.34u)
-.subckt dawlatch_sampler VDD VSS VINP VINN TP TN VREFP S1E S1EB S1 S1B S2 S2B XP XN
+* junctions: as=ad=0.17u*w*(ng+1)/ng, ps=pd=(ng+1)*(w/ng+0.34u)
 
-* CI = CR = 100 fF: kT/C 0.30 mV rms per side at 27 C, g about 0.46; 125 fF costs 25% more switch drive
-xcip XN tip cap_cmim w=8.165u l=8.165u
-xcin XP tin cap_cmim w=8.165u l=8.165u
-xcrp XP trp cap_cmim w=8.165u l=8.165u
-xcrn XN trn cap_cmim w=8.165u l=8.165u
+* input bootstrap: G = VIN + 0.8 VDD while tracking, 0 once SB rises. S is the on phase and
+* SN its complement. The top pmos turns on first, while the bottom plate is still held at
+* ground, and one gate later (SN) the bottom plate leaves ground and meets VIN. SBE rises with
+* SB: the bottom plate leaves VIN before G falls, because the pull-down drains the top plate
+* until the top pmos is off, and that charge must not come from the input at the sampling
+* instant. SBD is SB two gates later: the bottom plate is grounded again only once G is down.
+.subckt dawlatch_inboot VDD VSS VIN SB SBE S SN SBD G
+xcb bt bb cap_cmim w=7.305u l=7.305u $ 80 fF against 15 fF of gate and its own nodes
+xmbt bt G VDD bt sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xmbb bb SBD mb VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xmbc mb SN VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xmbp VIN SBE bq VDD sg13_lv_pmos w=4u l=0.13u ng=2 as=1.02p ad=1.02p ps=7.02u pd=7.02u $ high inputs
+xmbq bq SN bb VDD sg13_lv_pmos w=4u l=0.13u ng=2 as=1.02p ad=1.02p ps=7.02u pd=7.02u
+xmbi VIN G bb VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ low inputs; small, as it is on while G falls
+xmg G gp bt bt sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+xmgu gp S VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xmgn gp S bb VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmgm gp G bb VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xmpc G VDD m VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ cascode: Vds within VDD
+xmpd m SB VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ the sampling edge
+xwbt bt VSS cparasitic c=1f
+xwbb bb VSS cparasitic c=1f
+.ends dawlatch_inboot
 
-* bottom-plate reset to VREFP, on while S1EB low; carries two caps, 12u for the ss_cold memory step
-xmrp XP S1EB VREFP VDD sg13_lv_pmos w=12u l=0.13u ng=3 as=2.72p ad=2.72p ps=17.36u pd=17.36u
-xmrn XN S1EB VREFP VDD sg13_lv_pmos w=12u l=0.13u ng=3 as=2.72p ad=2.72p ps=17.36u pd=17.36u
-* join node preset to VREFP: holds j between joins and returns part of the top-switch injection
-xmjp j S1EB VREFP VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* tap bootstrap: G = T + 0.8 VDD while S (RST) is high, 0 while SB is high. The bottom plate
+* is grounded only while X (tracking) is high, after the switch is off, so that the tap is not
+* pulled down while the capacitors take their charge from it.
+.subckt dawlatch_tapboot VDD VSS T S SB X G
+xcb bt bb cap_cmim w=7.305u l=7.305u $ 80 fF against 15 fF of gate and its own nodes
+xmbt bt G VDD bt sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmbb bb X VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmbi T G bb VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmbp T SB bb VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ start above 0.6 V
+xmg G gp bt bt sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmgu gp S VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xmgn gp S bb VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xmgm gp G bb VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xmpc G VDD m VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ cascode: Vds within VDD
+xmpd m SB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xwbt bt VSS cparasitic c=1f
+xwbb bb VSS cparasitic c=1f
+.ends dawlatch_tapboot
 
-* input switch VINP -> tip, gate bootstrapped to VINP + 0.85 VDD while S1 high
-xmis_p VINP gip tip VSS sg13_lv_nmos w=3.5u l=0.2u ng=1 as=1.19p ad=1.19p ps=7.68u pd=7.68u $ about 0.5 kohm at ss_cold, 0.35 to 0.85 V
-xcb_ip btip bbip cap_cmim w=9.309u l=9.309u $ 130 fF, boost ratio 0.85 over the gate load
-xmbt_ip btip gip VDD btip sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ recharge to VDD, off phase
-xmbb_ip bbip S1B VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmbi_ip VINP gip bbip VSS sg13_lv_nmos w=0.7u l=0.13u ng=1 as=0.238p ad=0.238p ps=2.08u pd=2.08u
-xmbp_ip VINP S1B bbip VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ start-up above 0.6 V
-xmg_ip gip gpip btip btip sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmgu_ip gpip S1 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xmgn_ip gpip S1 bbip VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xmgm_ip gpip gip bbip VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ holds gp at VINP
-xmpc_ip gip VDD mip VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ cascode: Vds within VDD
-xmpd_ip mip S1B VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xwbt_ip btip VSS cparasitic c=1f
-xwbb_ip bbip VSS cparasitic c=1f
+* CP, CN hold VREFP - T through RST, then carry the input onto XP, XN, the comparator gates:
+* XP - XN = g ((VINP - VINN) - (TP - TN)). AP, AN float after sampling on their hold capacitors.
+.subckt dawlatch_sampler VDD VSS VINP VINN TP TN VREFP RST RSTB TRKB TRKE TRKS TRKSB TRK TRKBD XP XN
 
-* input switch VINN -> tin, same
-xmis_n VINN gin tin VSS sg13_lv_nmos w=3.5u l=0.2u ng=1 as=1.19p ad=1.19p ps=7.68u pd=7.68u
-xcb_in btin bbin cap_cmim w=9.309u l=9.309u
-xmbt_in btin gin VDD btin sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmbb_in bbin S1B VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmbi_in VINN gin bbin VSS sg13_lv_nmos w=0.7u l=0.13u ng=1 as=0.238p ad=0.238p ps=2.08u pd=2.08u
-xmbp_in VINN S1B bbin VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmg_in gin gpin btin btin sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmgu_in gpin S1 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xmgn_in gpin S1 bbin VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xmgm_in gpin gin bbin VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xmpc_in gin VDD min VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmpd_in min S1B VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xwbt_in btin VSS cparasitic c=1f
-xwbb_in bbin VSS cparasitic c=1f
+* 80 fF: kT/C 0.23 mV, and the reset settles within the 0.45 ns that the tap switches get at
+* ss; top plate on the comparator side
+xcp XP AP cap_cmim w=7.305u l=7.305u
+xcn XN AN cap_cmim w=7.305u l=7.305u
+* 25 fF hold: AP keeps the sample while the pair draws its channel charge, so XP, XN see about
+* 20 fF in series instead of the 5 fF of the switch junctions
+xhp AP VSS cap_cmim w=4.08u l=4.08u
+xhn AN VSS cap_cmim w=4.08u l=4.08u
 
-* tap switch TP -> trp: matched to the input switch; T4 = 0.6 V is the worst node at ss_cold
-xmrs_p TP grp trp VSS sg13_lv_nmos w=3.5u l=0.2u ng=1 as=1.19p ad=1.19p ps=7.68u pd=7.68u
-xcb_rp btrp bbrp cap_cmim w=9.309u l=9.309u
-xmbt_rp btrp grp VDD btrp sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmbb_rp bbrp S1B VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmbi_rp TP grp bbrp VSS sg13_lv_nmos w=0.7u l=0.13u ng=1 as=0.238p ad=0.238p ps=2.08u pd=2.08u
-xmbp_rp TP S1B bbrp VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmg_rp grp gprp btrp btrp sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmgu_rp gprp S1 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xmgn_rp gprp S1 bbrp VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xmgm_rp gprp grp bbrp VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xmpc_rp grp VDD mrp VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmpd_rp mrp S1B VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xwbt_rp btrp VSS cparasitic c=1f
-xwbb_rp bbrp VSS cparasitic c=1f
+* XP, XN reset to VREFP; released before the taps, so the tap switches' charge is lost
+xmrp XP RSTB VREFP VDD sg13_lv_pmos w=12u l=0.13u ng=4 as=2.55p ad=2.55p ps=16.7u pd=16.7u
+xmrn XN RSTB VREFP VDD sg13_lv_pmos w=12u l=0.13u ng=4 as=2.55p ad=2.55p ps=16.7u pd=16.7u
 
-* tap switch TN -> trn, same
-xmrs_n TN grn trn VSS sg13_lv_nmos w=3.5u l=0.2u ng=1 as=1.19p ad=1.19p ps=7.68u pd=7.68u
-xcb_rn btrn bbrn cap_cmim w=9.309u l=9.309u
-xmbt_rn btrn grn VDD btrn sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmbb_rn bbrn S1B VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmbi_rn TN grn bbrn VSS sg13_lv_nmos w=0.7u l=0.13u ng=1 as=0.238p ad=0.238p ps=2.08u pd=2.08u
-xmbp_rn TN S1B bbrn VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmg_rn grn gprn btrn btrn sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmgu_rn gprn S1 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xmgn_rn gprn S1 bbrn VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xmgm_rn gprn grn bbrn VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xmpc_rn grn VDD mrn VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmpd_rn mrn S1B VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xwbt_rn btrn VSS cparasitic c=1f
-xwbb_rn bbrn VSS cparasitic c=1f
+* input switches: 3 um for 25 ps of tracking at ss_hot on about 45 fF
+xmip VINP gip AP VSS sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xmin VINN gin AN VSS sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xbip VDD VSS VINP TRKB TRKE TRKS TRKSB TRKBD gip dawlatch_inboot
+xbin VDD VSS VINN TRKB TRKE TRKS TRKSB TRKBD gin dawlatch_inboot
 
-* join: four matched 1u/0.2u switches on one gate gj = VREFP + 0.65 VDD, so gj - 0.6 V stays within VDD
-* one shared gate keeps the four drives equal; 1u sets the join to about 100 ps and balances
-* the top-switch injection, so XP and XN stay near VREFP
-xmjs_ip tip gj j VSS sg13_lv_nmos w=1u l=0.2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmjs_in tin gj j VSS sg13_lv_nmos w=1u l=0.2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmjs_rp trp gj j VSS sg13_lv_nmos w=1u l=0.2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmjs_rn trn gj j VSS sg13_lv_nmos w=1u l=0.2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xcb_j btj bbj cap_cmim w=5.774u l=5.774u $ 50 fF: gj = VREFP + 0.65 VDD
-xmbt_j btj gj VDD btj sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmbb_j bbj S2B VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmbi_j VREFP gj bbj VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmbp_j VREFP S2B bbj VDD sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u $ lifts bbj to VREFP fast
-xmg_j gj gpj btj btj sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
-xmgu_j gpj S2 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xmgn_j gpj S2 bbj VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmgm_j gpj gj bbj VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xmpc_j gj VDD mj VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmpd_j mj S2B VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xwbt_j btj VSS cparasitic c=1f
-xwbb_j bbj VSS cparasitic c=1f
+* tap switches: 105 fF moved through up to 0.45 V within RST, time constant near 60 ps at ss
+* with the reset pmos
+xmtp TP gtp AP VSS sg13_lv_nmos w=6u l=0.13u ng=2 as=1.53p ad=1.53p ps=10u pd=10u
+xmtn TN gtn AN VSS sg13_lv_nmos w=6u l=0.13u ng=2 as=1.53p ad=1.53p ps=10u pd=10u
+xbtp VDD VSS TP RST RSTB TRK gtp dawlatch_tapboot
+xbtn VDD VSS TN RST RSTB TRK gtn dawlatch_tapboot
 
 * wire loads until layout
 xwxp XP VSS cparasitic c=2f
 xwxn XN VSS cparasitic c=2f
-xwj j VSS cparasitic c=2f
+xwap AP VSS cparasitic c=2f
+xwan AN VSS cparasitic c=2f
 .ends dawlatch_sampler

@@ -1,57 +1,61 @@
-comparator and latch decision time, 0.9 mV at the comparator input, both signs
+comparator and latch in the slice's input context: delay, energy, common-mode fall, gain
 .include cells/dawlatch_comparator.spice
 .include cells/dawlatch_srlatch.spice
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include design/comparator_fixture.sp
 
-.param od=0.9m big=0.2
-.param cs=250f
+* differential input on AP - AN, one a 4 ns cycle: -big, +od, +od, +big, -od, -od
+.param od=2m big=0.2
+.param d0={-big} d1={od} d2={od} d3={big} d4={-od} d5={-od}
 
-* supplies: comparator and latch counted, bench not
+* supplies: comparator and latch counted, sc driver apart, bench not
 vdc vddc 0 {vdd}
 vdl vddl 0 {vdd}
+vds vdds 0 {vdd}
 vbench vbench 0 {vdd}
+vref vrefp 0 {vrefp}
 
-* clocks: bench inverters, sc rises at 3 ns + 4 ns n, high 1.5 ns
-vpsc psc 0 pulse({vdd} 0 2.975n 50p 50p 1.45n 4n)
-vpscb pscb 0 pulse(0 {vdd} 2.975n 50p 50p 1.45n 4n)
-xisc sc psc vbench 0 sg13g2_inv_4
-xiscb scb pscb vbench 0 sg13g2_inv_4
-xwsc sc 0 cparasitic c=2f
-xwscb scb 0 cparasitic c=2f
+* cycle k at 4 ns k: xp reset 0.1 to 1.5 ns, ap set from 0.1 ns (input from 1.6 ns) until
+* clkg falls near 1.95 ns, the sampling instant; sc rises one nor delay later, high until 3.9 ns
+vswx swx 0 pulse(0 1 0.1n 20p 20p 1.38n 4n)
+vswa swa 0 pulse(0 1 0.1n 20p 20p 2.1n 4n)
+vck ck 0 pulse(0 {vdd} 1.93n 30p 30p 1.92n 4n)
+xick clkg ck vbench 0 sg13g2_inv_2
+xclk vdds 0 clkg sc scb dawlatch_cmp_clock
+vinp sp 0 pwl(0 {vcm} 0.2n {vcm} 1.6n {vcm} 1.65n {vcm+d0/2} 4.15n {vcm+d0/2} 4.2n {vcm}
++ 5.6n {vcm} 5.65n {vcm+d1/2} 8.15n {vcm+d1/2} 8.2n {vcm} 9.6n {vcm} 9.65n {vcm+d2/2} 12.15n {vcm+d2/2}
++ 12.2n {vcm} 13.6n {vcm} 13.65n {vcm+d3/2} 16.15n {vcm+d3/2} 16.2n {vcm} 17.6n {vcm}
++ 17.65n {vcm+d4/2} 20.15n {vcm+d4/2} 20.2n {vcm} 21.6n {vcm} 21.65n {vcm+d5/2})
+vinn sn 0 pwl(0 {vcm} 0.2n {vcm} 1.6n {vcm} 1.65n {vcm-d0/2} 4.15n {vcm-d0/2} 4.2n {vcm}
++ 5.6n {vcm} 5.65n {vcm-d1/2} 8.15n {vcm-d1/2} 8.2n {vcm} 9.6n {vcm} 9.65n {vcm-d2/2} 12.15n {vcm-d2/2}
++ 12.2n {vcm} 13.6n {vcm} 13.65n {vcm-d3/2} 16.15n {vcm-d3/2} 16.2n {vcm} 17.6n {vcm}
++ 17.65n {vcm-d4/2} 20.15n {vcm-d4/2} 20.2n {vcm} 21.6n {vcm} 21.65n {vcm-d5/2})
+xfix vbench 0 vrefp xp xn ap an sp sn swx swa clkg dawlatch_cmp_fixture
 
-* inputs: 250 fF plates, set through a bench switch during reset, floating while sc is high
-* sequence: -big, +od, +od, +big, -od, -od
-vsw swc 0 pulse(0 1 0.8n 20p 20p 1.86n 4n)
-.model swm sw vt=0.5 vh=0.1 ron=200 roff=1e12
-vinp sp 0 pwl(0 {vrefp-big/2} 4.5n {vrefp-big/2} 4.55n {vrefp+od/2} 12.5n {vrefp+od/2} 12.55n {vrefp+big/2}
-+ 16.5n {vrefp+big/2} 16.55n {vrefp-od/2})
-vinn sn 0 pwl(0 {vrefp+big/2} 4.5n {vrefp+big/2} 4.55n {vrefp-od/2} 12.5n {vrefp-od/2} 12.55n {vrefp-big/2}
-+ 16.5n {vrefp-big/2} 16.55n {vrefp+od/2})
-s1 sp xp swc 0 swm
-s2 sn xn swc 0 swm
-cxp xp 0 {cs}
-cxn xn 0 {cs}
-
-* latch clear at start
+* latch cleared at start
 vpd pdi 0 pwl(0 {vdd} 0.5n {vdd} 0.55n 0)
 rpd pdi pd 1k
 
 x1 vddc 0 xp xn sc scb outp outn dawlatch_comparator
 x2 vddl 0 outp outn pd q qb dawlatch_srlatch
+xwop outp 0 cparasitic c=2f
+xwon outn 0 cparasitic c=2f
 
 * therm load
-xff ffq 0 q vbench vbench 0 sg13g2_dfrbpq_1
+xinv invy q vbench 0 sg13g2_inv_1
 xbuf bufx q vbench 0 sg13g2_buf_2
-xwq q 0 cparasitic c=5f
+xwq q 0 cparasitic c=10f
 
 .control
 op
-let ileak = -i(vdc)*1e9
+let ileak = -(i(vdc) + i(vdl))*1e9
 set ileakv = $&ileak
-save v(sc) v(q) v(outp) v(outn) v(xp) v(vbench) i(vdc) i(vdl)
-tran 2p 26.5n
+save v(sc) v(clkg) v(q) v(outp) v(outn) v(xp) v(xn) v(ap) v(an) v(vbench) i(vdc) i(vdl) i(vds)
+tran 2p 24n
 let half = v(vbench)[0]/2
 let vsup = v(vbench)[0]
+let cm = (v(xp) + v(xn))/2
+let dx = v(xp) - v(xn)
+let da = v(ap) - v(an)
 
 * sentinels, since a failed meas keeps its old value
 let tsc1 = -1
@@ -66,22 +70,33 @@ meas tran tq1 when v(q)=$&half rise=1
 meas tran tsc4 when v(sc)=$&half rise=5
 meas tran to4 when v(outn)=$&half rise=2
 meas tran tq4 when v(q)=$&half fall=1
+meas tran tsc0 when v(sc)=$&half rise=1
+meas tran tck0 when v(clkg)=0.55 fall=1
 
 * q must hold through the same-sign and far-side decisions
-meas tran qmax0 max v(q) from=1n to=6.9n
-meas tran qmin2 min v(q) from=10.9n to=18.9n
-meas tran qmax5 max v(q) from=22.9n to=26.5n
+meas tran qmax0 max v(q) from=1n to=5.9n
+meas tran qmin2 min v(q) from=9.9n to=17.9n
+meas tran qmax5 max v(q) from=21.9n to=24n
 
-* supply charge over cycle 1, and leakage windows
-meas tran qc integ i(vdc) from=6.9n to=10.9n
-meas tran ql integ i(vdl) from=6.9n to=10.9n
-meas tran ireset avg i(vdc) from=10.5n to=10.9n
-meas tran ihold avg i(vdc) from=8.0n to=8.4n
-meas tran trsc trig v(sc) val=0.1 rise=2 targ v(sc) val=0.9 rise=2
+* supply charge over cycle 1 (latch flips) and cycle 2 (latch holds)
+meas tran qc1 integ i(vdc) from=4n to=8n
+meas tran ql1 integ i(vdl) from=4n to=8n
+meas tran qc2 integ i(vdc) from=8n to=12n
+meas tran ql2 integ i(vdl) from=8n to=12n
+meas tran qs1 integ i(vds) from=4n to=8n
+meas tran ihold avg i(vdc) from=7.5n to=7.85n
+meas tran ireset avg i(vdc) from=9.6n to=9.9n
 
-* kickback on the 250 fF plates over decision 1
-meas tran xpa find v(xp) at=6.9n
-meas tran xpb find v(xp) at=8.4n
+* inputs of decision 1: before sc (the sampling instant), 50 ps after sc, at the decision
+meas tran tck1 when v(clkg)=0.55 fall=2
+meas tran da1 find da at=$&tck1
+meas tran dxs find dx at=$&tck1
+meas tran cms find cm at=$&tck1
+let t50 = tsc1 + 50p
+meas tran dx50 find dx at=$&t50
+meas tran cmd find cm at=$&to1
+meas tran cmmin min cm from=$&tck1 to=7.9n
+meas tran cme find cm at=7.88n
 
 let ok = 1
 if tsc1 < 0
@@ -90,7 +105,7 @@ end
 if tq1 < tsc1
   let ok = 0
 end
-if tq1 > tsc1 + 3n
+if tq1 > tsc1 + 1.9n
   let ok = 0
 end
 if tsc4 < 0
@@ -99,7 +114,7 @@ end
 if tq4 < tsc4
   let ok = 0
 end
-if tq4 > tsc4 + 3n
+if tq4 > tsc4 + 1.9n
   let ok = 0
 end
 let glitch = qmax0
@@ -118,23 +133,28 @@ let tdp = (tq1 - tsc1)*1e12
 let tdn = (tq4 - tsc4)*1e12
 let tcp = (to1 - tsc1)*1e12
 let tcn = (to4 - tsc4)*1e12
-let tlp = tdp - tcp
-let tln = tdn - tcn
-let ec = -qc*vsup*1e15
-let el = -ql*vsup*1e15
-let gmv = glitch*1000
+let ec1 = -qc1*vsup*1e15
+let el1 = -ql1*vsup*1e15
+let ec2 = -qc2*vsup*1e15
+let el2 = -ql2*vsup*1e15
+let es1 = -qs1*vsup*1e15
+let et1 = ec1 + el1
 let irn = -ireset*1e9
 let ihn = -ihold*1e9
-let tr = trsc*1e12/0.8
-echo "t_dec_pos_ps = $&tdp"
-echo "t_dec_neg_ps = $&tdn"
-echo "t_cmp_pos_ps = $&tcp t_latch_pos_ps = $&tlp"
-echo "t_cmp_neg_ps = $&tcn t_latch_neg_ps = $&tln"
-echo "q_glitch_mv = $&gmv"
-echo "energy_cmp_fj = $&ec energy_latch_fj = $&el"
+let tsamp = (tsc0 - tck0)*1e12
+let g0 = dxs/da1
+let g50 = dx50/da1
+let cfd = (cms - cmd)*1000
+let cfm = (cms - cmmin)*1000
+let cfe = (cms - cme)*1000
+echo "t_sc_to_out_pos_ps = $&tcp t_sc_to_q_pos_ps = $&tdp"
+echo "t_sc_to_out_neg_ps = $&tcn t_sc_to_q_neg_ps = $&tdn"
+echo "q_glitch_mv = $&glitch"
+echo "energy_flip_fj = $&et1 e_cmp_flip = $&ec1 e_latch_flip = $&el1 e_sc_driver = $&es1"
+echo "e_cmp_hold_fj = $&ec2 e_latch_hold_fj = $&el2"
 echo "i_leak_reset_na = $ileakv i_end_of_reset_na = $&irn i_hold_na = $&ihn"
-echo "sc_rise_10_90_ps = $&tr"
-let kick = (xpa - xpb)*1000
-echo "kick_cm_mv = $&kick"
+echo "sc_after_sampling_ps = $&tsamp"
+echo "cm_before_sc_v = $&cms cm_fall_at_decision_mv = $&cfd cm_fall_max_mv = $&cfm cm_fall_end_mv = $&cfe"
+echo "gain_before_sc = $&g0 gain_sc_50ps = $&g50"
 .endc
 .end

@@ -1,92 +1,126 @@
-comparator input offset, bisection on the differential input
+comparator offset referred to AP - AN, bisection with the sr latch low and high before the test
 .include cells/dawlatch_comparator.spice
 .include cells/dawlatch_srlatch.spice
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include design/comparator_fixture.sp
 
-.param cs=250f
-.csparam vcmin={vrefp}
+.param big=0.2
+.csparam vcmc={vcm}
 
 vdc vddc 0 {vdd}
 vdl vddl 0 {vdd}
+vds vdds 0 {vdd}
 vbench vbench 0 {vdd}
+vref vrefp 0 {vrefp}
 
-* one decision: sc rises at 3 ns
-vpsc psc 0 pulse({vdd} 0 2.975n 50p 50p 1.45n 4n)
-vpscb pscb 0 pulse(0 {vdd} 2.975n 50p 50p 1.45n 4n)
-xisc sc psc vbench 0 sg13g2_inv_4
-xiscb scb pscb vbench 0 sg13g2_inv_4
-xwsc sc 0 cparasitic c=2f
-xwscb scb 0 cparasitic c=2f
+* two cycles as in comparator_decision.sp: a far-side decision sets the latch, then the test
+vswx swx 0 pulse(0 1 0.1n 20p 20p 1.38n 4n)
+vswa swa 0 pulse(0 1 0.1n 20p 20p 2.1n 4n)
+vck ck 0 pulse(0 {vdd} 1.93n 30p 30p 1.92n 4n)
+xick clkg ck vbench 0 sg13g2_inv_2
+xclk vdds 0 clkg sc scb dawlatch_cmp_clock
 
-* inputs: 250 fF plates, set through a bench switch, floating while sc is high
-vsw swc 0 pulse(0 1 0.8n 20p 20p 1.86n 4n)
-.model swm sw vt=0.5 vh=0.1 ron=200 roff=1e12
-vinp sp 0 {vrefp}
-vinn sn 0 {vrefp}
-s1 sp xp swc 0 swm
-s2 sn xn swc 0 swm
-cxp xp 0 {cs}
-cxn xn 0 {cs}
+* ap - an = 2 vpre in cycle 0, whose sign chooses the latch state, then 2 vt from 5.6 ns;
+* both are altered by the search
+vpre pre 0 pwl(0 0 1.6n 0 1.65n {big/2} 4.15n {big/2} 4.2n 0)
+vtp spa pre pwl(0 0 5.6n 0 5.65n 0)
+vtn sna npre pwl(0 0 5.6n 0 5.65n 0)
+epre npre 0 pre 0 -1
+vcp sp spa {vcm}
+vcn sn sna {vcm}
+xfix vbench 0 vrefp xp xn ap an sp sn swx swa clkg dawlatch_cmp_fixture
 
 vpd pdi 0 pwl(0 {vdd} 0.5n {vdd} 0.55n 0)
 rpd pdi pd 1k
 
 x1 vddc 0 xp xn sc scb outp outn dawlatch_comparator
 x2 vddl 0 outp outn pd q qb dawlatch_srlatch
-xff ffq 0 q vbench vbench 0 sg13g2_dfrbpq_1
+xwop outp 0 cparasitic c=2f
+xwon outn 0 cparasitic c=2f
+xinv invy q vbench 0 sg13g2_inv_1
 xbuf bufx q vbench 0 sg13g2_buf_2
-xwq q 0 cparasitic c=5f
+xwq q 0 cparasitic c=10f
 
 .control
 save v(outp) v(outn) v(q)
-let lo = -20m
-let hi = 20m
-let bracket = 0
-
-* bracket ends first, then 12 halvings to 10 uV
-let vd = lo
-let k = 0
-while k < 14
-  if k = 1
-    let vd = hi
-  end
-  if k > 1
+let res = vector(2)
+let st = 0
+while st < 2
+  * st 0: far side low, q low before the test; st 1: far side high, q high
+  let sgn = 2*st - 1
+  let vpk = sgn*0.1
+  alter @vpre[pwl] = [ 0 0 1.6n 0 1.65n $&vpk 4.15n $&vpk 4.2n 0 ]
+  let lo = -30m
+  let hi = 30m
+  let bracket = 0
+  let qok = 1
+  let k = 0
+  * both ends first, then 10 halvings to 0.06 mV
+  while k < 12
     let vd = (lo + hi)/2
-  end
-  let vp = vcmin + vd/2
-  let vn = vcmin - vd/2
-  alter vinp dc = $&vp
-  alter vinn dc = $&vn
-  tran 2p 4.4n
-  let dout = v(outp)[length(v(outp))-1] - v(outn)[length(v(outn))-1]
-  set dsv = $&dout
-  setplot const
-  let dout = $dsv
-  if k = 0
-    if dout < 0
-      let bracket = bracket + 1
+    if k = 0
+      let vd = lo
     end
-  end
-  if k = 1
-    if dout > 0
-      let bracket = bracket + 1
+    if k = 1
+      let vd = hi
     end
-  end
-  if k > 1
-    if dout > 0
-      let hi = vd
+    let vh = vd/2
+    let vhn = -vd/2
+    alter @vtp[pwl] = [ 0 0 5.6n 0 5.65n $&vh ]
+    alter @vtn[pwl] = [ 0 0 5.6n 0 5.65n $&vhn ]
+    tran 10p 7.8n
+    let dout = v(outp)[length(v(outp))-1] - v(outn)[length(v(outn))-1]
+    let qpre = v(q)[length(v(q))-1]
+    meas tran qpre find v(q) at=5.9n
+    set dsv = $&dout
+    set qpv = $&qpre
+    setplot const
+    let dout = $dsv
+    let qpre = $qpv
+    if st = 0
+      if qpre > 0.3
+        let qok = 0
+      end
     else
-      let lo = vd
+      if qpre < 0.7
+        let qok = 0
+      end
     end
+    if k = 0
+      if dout < 0
+        let bracket = bracket + 1
+      end
+    end
+    if k = 1
+      if dout > 0
+        let bracket = bracket + 1
+      end
+    end
+    if k > 1
+      if dout > 0
+        let hi = vd
+      else
+        let lo = vd
+      end
+    end
+    destroy all
+    let k = k + 1
   end
-  destroy all
-  let k = k + 1
+  if bracket = 2
+    let res[st] = (lo + hi)/2*1000
+  else
+    let res[st] = 999
+  end
+  if qok = 0
+    let res[st] = 998
+  end
+  let st = st + 1
 end
-let vos = (lo + hi)/2*1000
-if bracket = 2
-  echo "offset_mv = $&vos"
-else
-  echo "offset_mv = failed, no trip inside +-20 mV"
-end
+let vos = (res[0] + res[1])/2
+let dq = res[1] - res[0]
+let r0 = res[0]
+let r1 = res[1]
+echo "offset_q_low_mv = $&r0"
+echo "offset_q_high_mv = $&r1"
+echo "offset_mv = $&vos latch_state_shift_mv = $&dq"
 .endc
 .end

@@ -6,14 +6,18 @@ temperature, supply and reference parameters, and $ROOT becomes the project's
 root. Used while sizing blocks.
 """
 import argparse
+import os
 import pathlib
 import subprocess
 import sys
 import tomllib
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+from spice import spiceinit  # noqa: E402
+
 MODELS = "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models"
-OSDI = ["mosvar", "psp103", "psp103_nqs", "r3_cmc"]
+CELLS = ["dawlatch_header", "dawlatch_ladder", "dawlatch_clkgen", "dawlatch_slice"]
 RES_CAP = {"wcs": "wcs", "bcs": "bcs", None: "typ"}
 
 
@@ -23,7 +27,6 @@ def corners():
 
 
 def header(corner, mismatch=False, seed=1, options="method=gear reltol=1e-4 rshunt=1e12"):
-    import os
     models = MODELS.replace("$PDK_ROOT", os.environ["PDK_ROOT"])
     process = corner["process"] + ("_mismatch" if mismatch else "")
     res = RES_CAP[corner.get("res")]
@@ -42,13 +45,9 @@ def header(corner, mismatch=False, seed=1, options="method=gear reltol=1e-4 rshu
     return "\n".join(lines) + "\n"
 
 
-def spiceinit():
-    import os
-    osdi = f"{os.environ['PDK_ROOT']}/ihp-sg13g2/libs.tech/ngspice/osdi"
-    lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10"]
-    lines += [f"osdi {osdi}/{name}.osdi" for name in OSDI]
-    lines.append(f"setcs sourcepath = ( $sourcepath '{ROOT}' )")
-    return "\n".join(lines) + "\n"
+def netlist():
+    """The listed cells as schematics, what sign-off's netlist holds for a schematic run."""
+    return "".join(f".include {ROOT}/cells/{cell}.spice\n" for cell in CELLS)
 
 
 def run(deck, corner_name, out=None, mismatch=False, seed=1, quiet=False):

@@ -114,9 +114,9 @@ Budgets not met (open)
   668 to 673 ps against 300, the k = +3 residue 1.35 mV against 0.5, and the tt power of
   clkgen, phase buffers and switches 0.94 mW against 0.55. Cause: 95 ps per fan-out-four
   stage at ss_cold, the extra gate delays of bootstrapped switches, and switch sizes set
-  by the mid-rail memory step in a 1.33 ns track window. Fix: none yet; proposed to the
-  lead: let PH1E rise before PH2 falls so the join resets the capacitors (no memory step),
-  or budget about 650 ps for PH1E to CMP at ss.
+  by the mid-rail memory step in a 1.33 ns track window. Fix: none yet; proposed for the
+  second version of the sampler: let PH1E rise before PH2 falls so the join resets the
+  capacitors (no memory step), or budget about 650 ps for PH1E to CMP at ss.
 
 Logic
 -----

@@ -7,13 +7,13 @@ module dawlatch_logic (
     output logic       VALID
 );
 
-  // VALID rises on the 14th LCLK edge that sees SLEEP low (2 synchroniser
-  // edges, 11 counts, 1 VALID flop) and flags the code sampled 1.5 clocks
+  // VALID rises on the 17th LCLK edge that sees SLEEP low (2 synchroniser
+  // edges, 14 counts, 1 VALID flop) and flags the code sampled 1.5 clocks
   // before that edge. The first such edge comes just before sample 1 for a
   // release while CLK is low and just after it for a release while CLK is
-  // high, so the first flagged sample is 14 - 2 = 12 or 14 - 1 = 13, inside
-  // 9 (ladder recharged) to 16 (specification) with 3 samples to spare.
-  localparam int WakeCount = 11;
+  // high, so the first flagged sample is 17 - 2 = 15 or 17 - 1 = 16: the
+  // specification's 16 clocks after wake, well after 9 (ladder recharged).
+  localparam int WakeCount = 14;
 
   logic [6:0] therm_q;
   logic [6:0] therm_fixed;

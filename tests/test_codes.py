@@ -1,9 +1,13 @@
+import pathlib
+import re
+
 import numpy as np
 import pytest
 
 import codes
 from codes import MeasureError, Samples, allowed_codes, bad_codes, first_good_sample
 
+ROOT = pathlib.Path(__file__).resolve().parent.parent
 PERIOD = 4e-9
 VDD = 1.2
 SPAN = 0.5
@@ -137,7 +141,7 @@ def test_sleep_window_must_be_asleep(capsys):
 
 
 def test_sine_figures(capsys):
-    values = [0.5 * np.sin(2 * np.pi * 7 * n / 64) for n in range(82)]
+    values = [0.5 * np.sin(2 * np.pi * 31 * n / 64) for n in range(82)]
     waves = synth(values)
     waves.update({"vdd": np.full_like(waves["time"], 1.2), "ivdd": np.full_like(waves["time"], -1e-3),
                   "ivrefp": np.full_like(waves["time"], -0.5e-3), "ivrefn": np.full_like(waves["time"], 0.5e-3)})
@@ -145,6 +149,20 @@ def test_sine_figures(capsys):
     out = capsys.readouterr().out
     assert "wrong_codes = 0" in out
     assert "power_mw = 1.4500" in out
+
+
+def test_sine_deck_holds_the_window():
+    """The last judged sample's code is read back before benches/sine.sp ends."""
+    deck = (ROOT / "benches/sine.sp").read_text()
+    delay, width, period = map(float, re.search(
+        r"^VCLK clk_s 0 PULSE\(\{vdd\} 0 (\S+)n 50p 50p (\S+)n (\S+)n\)", deck, re.M).groups())
+    stop = float(re.search(r"^tran 50p (\S+)n", deck, re.M).group(1))
+    last = codes.SINE_FIRST - 1 + codes.RUN
+    # sample n is taken at the falling edge delay + (n - 1) period and read before the
+    # third rising edge after it, which ends width + 100 ps after a falling edge
+    assert delay + (last - 1) * period + width + 0.1 + 2 * period < stop
+    # VALID flags sample 16 first after the deck's reset
+    assert codes.SINE_FIRST > 16
 
 
 @pytest.mark.parametrize("bench, text, message", [

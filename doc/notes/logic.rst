@@ -60,6 +60,8 @@ ones (THERM = 0001011 gives CODE = 3).
      - next rising LCLK edge, 2 ns after sampling
    * - CODE and VALID for sample n
      - second rising LCLK edge after sampling (1.5 clocks), held for one clock
+   * - VALID after SLEEP or RST_N falls
+     - 17th rising LCLK edge that sees it low; first flagged sample 15 or 16
 
 Wake sequence
 -------------
@@ -67,20 +69,21 @@ Wake sequence
 SLEEP clears the synchroniser, the 4-bit wake counter and VALID through an
 asynchronous reset, because LCLK is stopped while SLEEP is high. The first
 LCLK edge that sees SLEEP low clears the first synchroniser flop, the second
-clears the second, the next 11 edges count, and the 14th edge sets VALID.
+clears the second, the next 14 edges count, and the 17th edge sets VALID.
 VALID flags the code sampled 1.5 clocks before that edge. Samples are numbered
 by falling CLK edge from the release, so the first LCLK edge that sees SLEEP
 low comes just before sample 1 for a release while CLK is low and just after it
-for a release while CLK is high. The first flagged sample is therefore 12 or
-13, inside the window from 9 (the ladder needs 8 samples to recharge) to 16
-(the specification), with 3 samples to spare at each end. The worst release
+for a release while CLK is high. The first flagged sample is therefore 15 or
+16: the specification raises VALID 16 clocks after wake, and the ladder, which
+needs 8 samples to recharge, is settled from sample 9. The worst release
 phase is just after a rising edge.
 
 An LCLK held low while asleep rises again at a release during the high half of
-CLK, and that edge counts as the first, which gives sample 12. The Icarus
-testbench tests/logic/dawlatch_logic_tb.sv (LCLK 50 ps behind CLK, run by
-tests/test_logic_rtl.py) gives the first flagged sample below, and also checks
-CODE for every single-bubble pattern.
+CLK, and that edge counts as the first, which gives sample 15. A release of
+RST_N runs the same sequence. The Icarus testbench
+tests/logic/dawlatch_logic_tb.sv (LCLK 50 ps behind CLK, run by
+tests/test_logic_rtl.py) gives the first flagged sample below and fails on any
+other, and also checks CODE for every single-bubble pattern.
 
 .. list-table::
    :header-rows: 1
@@ -91,13 +94,13 @@ CODE for every single-bubble pattern.
      - First flagged sample
    * - 50, 1000, 1950 ps
      - high
-     - 13
+     - 16
    * - 2050, 3950 ps
      - high
-     - 12
+     - 15
    * - 50, 2050 ps
      - low
-     - 12
+     - 15
 
 SLEEP asserted in the middle of a clock drops VALID at once.
 
@@ -162,7 +165,8 @@ rising LCLK edge, raised again in the middle of a clock, and released again at
 95.14 ns, 2046 ps after a rising edge and so about 46 ps after the falling one
 (42 to 46 ps over the corners, at the ports). The deck prints CODE and VALID
 once a clock and checks the 37 codes read against the RTL's sequence. Every
-code matched at each corner run.
+code matched at each corner run. The runs below are of commit 7639e43, whose
+wake count was 11.
 
 .. list-table::
    :header-rows: 1
@@ -195,6 +199,9 @@ code matched at each corner run.
 
 The delays run between the subcircuit's ports, through two buffers and both
 bridges. VALID rose on the 14th LCLK edge after each release in every run.
+At the count of 14 it rises three clocks later, after the deck's 156 ns end for
+release 2, and the deck's check still expects samples 13 and 12 (now 16 and
+15): the deck needs a longer run and those two numbers before it runs again.
 
 Kit cells in the benches
 ------------------------
@@ -202,7 +209,7 @@ Kit cells in the benches
 ``make syn`` maps the logic to kit cells with Yosys (read_slang, synth, dfflibmap and
 abc on the typical Liberty) and syn/netlist_spice.py writes it as the subcircuit
 ``dawlatch_logic_gates VDD VSS LCLK RST_N SLEEP THERM1 .. THERM7 CODE0 CODE1 CODE2
-VALID`` in build/syn: 74 cells, 17 of them flops, about 750 transistors. The sine and
-sleep benches run it on the measured VDD, so the power and sleep figures hold the
-logic's current. The wake bench runs the logic through d_cosim, which costs XSPICE's
-truncation tolerance but few transistors.
+VALID`` in build/syn: 72 cells, 17 of them flops, 882 transistors (make syn of
+2026-12-21). The sine and sleep benches run it on the measured VDD, so the power and
+sleep figures hold the logic's current. The wake bench runs the logic through d_cosim,
+which costs XSPICE's truncation tolerance but few transistors.

@@ -123,7 +123,7 @@ PH1 off, the non-overlap and the join turn-on therefore take about 570 ps after 
 sampling edge at ss, so CMP cannot follow PH1E by 300 ps without firing before the join starts;
 it was set to follow the join turn-on. The same chain at the rising edge leaves
 1.33 ns of tracking at ss, which is what makes the memory step expensive. Options for
-the lead, none taken here: let PH1E rise while PH2 is still high (the join then resets
+the second version of the sampler, none taken in this one: let PH1E rise while PH2 is still high (the join then resets
 every capacitor to the same charge, the memory step disappears and the input, tap and
 reset switches could shrink to about half, an estimate of 0.2 mW less, not simulated); or give PH1E to CMP
 about 650 ps at ss in the decision budget.

@@ -70,7 +70,11 @@ module dawlatch_logic_tb;
 
   // wake window
   // Samples are numbered by falling CLK edge from the release. An LCLK edge
-  // flags the sample before the newest one taken.
+  // flags the sample before the newest one taken. The first flagged sample
+  // must be the 15th or the 16th at every release phase.
+  localparam int FirstFlaggedMin = 15;
+  localparam int FirstFlaggedMax = 16;
+
   task automatic wake(input int phase, input logic high, input int want);
     int taken;
     int first;
@@ -97,7 +101,7 @@ module dawlatch_logic_tb;
     disable fork;
     $display("release %0d ps after rising CLK, LCLK stopped %s: first flagged sample %0d",
              phase, high ? "high" : "low", first);
-    if (first < 9 || first > 16 || first != want) begin
+    if (first < FirstFlaggedMin || first > FirstFlaggedMax || first != want) begin
       $display("FAIL first flagged sample %0d, want %0d", first, want);
       errors++;
     end
@@ -117,13 +121,13 @@ module dawlatch_logic_tb;
     repeat (3) @(posedge clk);
     checking = 1'b0;
 
-    wake(50, 1'b1, 13);
-    wake(1000, 1'b1, 13);
-    wake(1950, 1'b1, 13);
-    wake(2050, 1'b1, 12);
-    wake(3950, 1'b1, 12);
-    wake(50, 1'b0, 12);
-    wake(2050, 1'b0, 12);
+    wake(50, 1'b1, 16);
+    wake(1000, 1'b1, 16);
+    wake(1950, 1'b1, 16);
+    wake(2050, 1'b1, 15);
+    wake(3950, 1'b1, 15);
+    wake(50, 1'b0, 15);
+    wake(2050, 1'b0, 15);
 
     // sleep entry mid-clock
     @(posedge clk);

@@ -1,0 +1,31 @@
+* one slice, k = +3, on the real header, ladder and clock generator. The six other slices
+* are stand-in capacitors on the shared lines, and the row's wire loads are the core's.
+XHDR vdd 0 vrefp pd clk ladtop clkg clkgb lclk dawlatch_header
+XLAD ladtop vrefn 0 t1 t2 t3 t4 t5 t6 t7 dawlatch_ladder
+XCKG vdd 0 clk pd clkg rst trkb trke smpe smp dawlatch_clkgen
+XS vdd 0 vinp vinn t7 t1 vrefp clkgb rst trkb trke pd therm dawlatch_slice
+
+* six slices' gate loads
+XLCLKGB clkgb 0 cparasitic c=36f
+XLRST rst 0 cparasitic c=72f
+XLTRKB trkb 0 cparasitic c=60f
+XLTRKE trke 0 cparasitic c=60f
+
+* wire loads of the row
+XWCLK clk 0 cparasitic c=10f
+XWCLKG clkg 0 cparasitic c=10f
+XWCLKGB clkgb 0 cparasitic c=60f
+XWRST rst 0 cparasitic c=60f
+XWTRKB trkb 0 cparasitic c=60f
+XWTRKE trke 0 cparasitic c=60f
+XWINP vinp 0 cparasitic c=60f
+XWINN vinn 0 cparasitic c=60f
+XWT1 t1 0 cparasitic c=16f
+XWT7 t7 0 cparasitic c=16f
+XWTH therm 0 cparasitic c=10f
+
+* loads as in the core bench
+XSMPEL smpe_o smpe vbench 0 sg13g2_buf_4
+XSMPL smp_o smp vbench 0 sg13g2_buf_4
+XTHF therm_o therm vbench 0 sg13g2_inv_1
+XTHB therm_b therm vbench 0 sg13g2_buf_2

@@ -80,12 +80,11 @@ Yosys with read_slang, the IHP SG13G2 kit under PDK_ROOT, and `signoff`, the sig
 command. Only a run of `signoff` whose last line is SIGNOFF PASS is signed off; SIGNOFF
 OPEN means that everything that failed stands in signoff/pending.
 
-Install the Python packages and build the logic once:
+Both commands below set a fresh clone up themselves: they install the Python packages
+of requirements.txt and build the logic (`make build`) before they run.
 
-    python3 -m pip install -r requirements.txt && make build
-
-The main job, the full-scale sine at 250 MS/s at the typical corner, which prints the
-wrong codes and the power:
+The main job, the full-scale sine at 250 MS/s (31 cycles in 64 samples, 121.1 MHz) at
+the typical corner, which prints the wrong codes and the power:
 
     make sine
 
@@ -96,7 +95,8 @@ The tests (pytest, then the whole sign-off run):
 `make test` takes about 63 minutes on 8 cores (run E), because a clock of the whole core
 costs 10 to 23 CPU seconds in ngspice and the sine and wake runs take 27 to 34 CPU
 minutes each. `signoff sim signoff/dawlatch.toml BENCH --corner tt`
-runs one bench at one corner.
+runs one bench at one corner. `make aperture`, outside CI, runs the sine bench at
+ss_hot and ff_hot and writes its figures to build/aperture/.
 
 ## Files
 
