@@ -1,8 +1,11 @@
 dawlatch comparator input noise, referred to VINP - VINN
 .include cells/dawlatch_comparator.spice
 
-* sampler charge-sharing gain CI/(CI+CR+Cp): 0.40 to 0.42 with 100 fF capacitors and 34 to 48 fF of comparator input
-.param gain=0.41
+* gain from AP - AN at the sampling instant to the comparator gates during the decision:
+* 10 mV on one input device's threshold moves the trip point by 11.6 to 11.9 mV at all four
+* corners (design/comparator_offset.sp), so 0.85; the sampler's own gain from VINP - VINN
+* to AP - AN is 1
+.param gain=0.85
 
 * ngspice has no periodic noise, so the clocked comparator is estimated from .noise: the
 * first stage is held at mid-integration (tail on, DP = DN = 0.8 vdd, latch tail off) and its

@@ -24,6 +24,9 @@ OVERDRIVE = 0.002
 THRESHOLD_WINDOW = (0.032, 0.002)
 DECISION_WINDOW = (0.016, 0.001)
 WIDENINGS = 3
+# the decision bench times edges, so it runs at the tighter tolerance that the other benches
+# trade for speed (design notes, simulation speed)
+TIMING_OPTIONS = "reltol=1e-4"
 # the transient's nominal end, never reached: each bench pauses after its last test
 LONGEST = 1e-6
 
@@ -44,7 +47,8 @@ DUTS = {
                        "benches/therm_load.spice"],
              "therm": "therm{n}", "slice": "xdut.xs{n}", "smpe": "smpe",
              "slices": (-3, -2, -1, 0, 1, 2, 3)},
-    "slice": {"files": ["benches/fixture.spice", "benches/slice.spice"],
+    "slice": {"files": ["cells/dawlatch_header.spice", "cells/dawlatch_ladder.spice", "cells/dawlatch_clkgen.spice",
+                        "benches/fixture.spice", "benches/slice.spice"],
               "therm": "therm", "slice": "xs", "smpe": "smpe", "slices": (3,)},
 }
 
@@ -119,9 +123,11 @@ class TripSearch:
             self.seen_high = False
 
 
-def deck_text(dut, header, netlist, far, test):
+def deck_text(dut, header, netlist, far, test, options=""):
     lines = [f"search on the {dut}: a far-side and a test sample each 8 ns",
              f".include {header}", f".include {netlist}"]
+    if options:
+        lines.append(f".option {options}")
     lines += [f".include {ROOT}/{name}" for name in DUTS[dut]["files"]]
     lines += [CLOCK, STIMULUS.format(far=far, test=test)]
     return "\n".join(lines)
@@ -130,7 +136,7 @@ def deck_text(dut, header, netlist, far, test):
 class Bench:
     """One transient of the core or of one slice, paused after every sample."""
 
-    def __init__(self, folder, vdd, dut, header, netlist, k, far, extra=()):
+    def __init__(self, folder, vdd, dut, header, netlist, k, far, extra=(), options=""):
         self.vdd = vdd
         self.dut = DUTS[dut]
         if k not in self.dut["slices"]:
@@ -147,7 +153,7 @@ class Bench:
                  self.nodes["outn"], self.nodes["therm"], "vrefp", "vrefn"]
         self.saved = [f"v({node})" for node in saved + list(extra)]
         self.probes = PROBES + list(extra)
-        text = deck_text(dut, header, netlist, far, 0.0)
+        text = deck_text(dut, header, netlist, far, 0.0, options)
         text += "\n.save " + " ".join(self.saved) + "\n.end\n"
         self.folder = pathlib.Path(folder)
         (self.folder / "search.sp").write_text(text)
@@ -276,7 +282,7 @@ def run_decision(folder, vdd, header, netlist, dut="core"):
     skews = []
     for k in slices:
         trips = {}
-        bench = Bench(folder, vdd, dut, header, netlist, k, -FAR)
+        bench = Bench(folder, vdd, dut, header, netlist, k, -FAR, options=TIMING_OPTIONS)
         try:
             sides = ((-FAR, 1, "rise"), (FAR, -1, "fall"))
             for far, sign, edge in sides:

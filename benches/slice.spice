@@ -1,5 +1,6 @@
-* one slice, k = +3, on the real header, ladder and clock generator. The six other slices
-* are stand-in capacitors on the shared lines, and the row's wire loads are the core's.
+* one slice, k = +3, on the header, ladder and clock generator as schematics; the slice comes
+* from the netlist that the bench is given. The six other slices are stand-in capacitors on
+* the shared lines, and the row's wire loads are the core's.
 XHDR vdd 0 vrefp pd clk ladtop clkg clkgb lclk dawlatch_header
 XLAD ladtop vrefn 0 t1 t2 t3 t4 t5 t6 t7 dawlatch_ladder
 XCKG vdd 0 clk pd clkg rst trkb trke smpe smp dawlatch_clkgen

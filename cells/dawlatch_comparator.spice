@@ -1,41 +1,43 @@
 * junctions: 0.34 um strips of w/ng, drain on ng/2 strips, source on ng/2+1
 .subckt dawlatch_comparator VDD VSS XP XN SC SCB OUTP OUTN
 
-* input pair, 9 um2 each, so the pair leaves room in 2.6 mV for the latch and switches
-XM1 DP XP TAIL VSS sg13_lv_nmos w=6u l=0.4u ng=2 as=1.53p ad=1.02p ps=8.04u pd=5.36u
-XM2 DN XN TAIL VSS sg13_lv_nmos w=6u l=0.4u ng=2 as=1.53p ad=1.02p ps=8.04u pd=5.36u
+* input pair, 2.4 um2 each: its channel charge comes off the floating gates (184 mV
+* common-mode fall at ss_cold), so area is held to the offset budget
+XM1 DP XP TAIL VSS sg13_lv_nmos w=8u l=0.3u ng=2 as=2.72p ad=1.36p ps=17.36u pd=8.68u
+XM2 DN XN TAIL VSS sg13_lv_nmos w=8u l=0.3u ng=2 as=2.72p ad=1.36p ps=17.36u pd=8.68u
 
-* small tail, pair near weak inversion for first-stage gain
-XM3 TAIL SC VSS VSS sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
+* tail: strong enough that DP, DN fall before the latch crowbar costs much energy
+XM3 TAIL SC VSS VSS sg13_lv_nmos w=1.6u l=0.13u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u
 
-* integrating node reset
-XM4 DP SC VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XM5 DN SC VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* integrating node reset, small: it loads DP, DN and SC
+XM4 DP SC VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XM5 DN SC VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-* latch tail, wide to keep TOP near VDD while the latch regenerates;
-* l 0.15 halves its off current asleep (4.3 to 2.2 nA/um at ff_hot) for 14% less drive, made up in width
-XM6 TOP SCB VDD VDD sg13_lv_pmos w=9.2u l=0.15u ng=4 as=2.35p ad=1.56p ps=15.8u pd=10.6u
+* latch tail, wide for regeneration at ss_cold; l 0.15 halves its off current asleep
+XM6 TOP SCB VDD VDD sg13_lv_pmos w=8u l=0.15u ng=2 as=2.72p ad=1.36p ps=17.36u pd=8.68u
 
-* latch pmos: l 0.16 halves the offset from the absolute length spread at l 0.13
-XM7 LP LN TOP VDD sg13_lv_pmos w=3.7u l=0.16u ng=2 as=1.26p ad=0.629p ps=8.76u pd=4.38u
-XM8 LN LP TOP VDD sg13_lv_pmos w=3.7u l=0.16u ng=2 as=1.26p ad=0.629p ps=8.76u pd=4.38u
+* latch pmos carry the regeneration: short l, since at l 0.3 the decision took 240 ps longer
+XM7 LP LN TOP VDD sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XM8 LN LP TOP VDD sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 
-* latch nmos, l 0.25 for a lower threshold at ss_cold
+* latch nmos, small: wider ones hold the nodes near mid-rail and slow the decision
 XM9 LP LN VSS VSS sg13_lv_nmos w=0.7u l=0.25u ng=1 as=0.238p ad=0.238p ps=2.08u pd=2.08u
 XM10 LN LP VSS VSS sg13_lv_nmos w=0.7u l=0.25u ng=1 as=0.238p ad=0.238p ps=2.08u pd=2.08u
 
-* latch reset and input, released as DP and DN fall
-* wide so the latch waits for first-stage gain; 1 um2 for matching
-XM11 LP DP VSS VSS sg13_lv_nmos w=5u l=0.2u ng=4 as=1.28p ad=0.85p ps=9.54u pd=6.36u
-XM12 LN DN VSS VSS sg13_lv_nmos w=5u l=0.2u ng=4 as=1.28p ad=0.85p ps=9.54u pd=6.36u
+* latch reset and input, released as DP and DN fall; wide so the latch waits for
+* first-stage gain; l 0.15 saves 18 fJ against l 0.2 for 0.3 mV more sigma
+XM11 LP DP VSS VSS sg13_lv_nmos w=6u l=0.15u ng=2 as=2.04p ad=1.02p ps=13.36u pd=6.68u
+XM12 LN DN VSS VSS sg13_lv_nmos w=6u l=0.15u ng=2 as=2.04p ad=1.02p ps=13.36u pd=6.68u
 
-* output buffers: the latch sees the same load whatever state the sr latch holds
-XM13 BP LP VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* output buffers: the latch sees the same load whatever state the sr latch holds;
+* first nmos l 0.2 switches on earlier (threshold 0.44 V against 0.52 V at ss_cold),
+* output pmos l 0.15 for its off current asleep
+XM13 BP LP VSS VSS sg13_lv_nmos w=1u l=0.2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XM14 BP LP VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XM15 OUTP BP VSS VSS sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
-XM16 OUTP BP VDD VDD sg13_lv_pmos w=2.5u l=0.13u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
-XM17 BN LN VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XM16 OUTP BP VDD VDD sg13_lv_pmos w=1.5u l=0.15u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XM17 BN LN VSS VSS sg13_lv_nmos w=1u l=0.2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XM18 BN LN VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XM19 OUTN BN VSS VSS sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
-XM20 OUTN BN VDD VDD sg13_lv_pmos w=2.5u l=0.13u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
+XM20 OUTN BN VDD VDD sg13_lv_pmos w=1.5u l=0.15u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
 .ends

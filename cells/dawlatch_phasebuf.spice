@@ -1,11 +1,11 @@
 * junctions: as=ad=0.17u*w*(ng+1)/ng, ps=pd=(ng+1)*(w/ng+0.34u)
-.subckt dawlatch_phasebuf VDD VSS CLKGB RST TRKB TRKE RSTB TRK TRKBD TRKS TRKSB SC SCB
+.subckt dawlatch_phasebuf VDD VSS CLKGB RST TRKB TRKE RSTB TRKBD TRKS TRKSB TRKG SC SCB
 
-* RSTB: two 12 um reset pmos and the tap bootstraps' off side, about 50 fF
-xrp RSTB RST VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2 as=1.02p ad=1.02p ps=7.02u pd=7.02u
-xrn RSTB RST VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* RSTB: two 8 um reset pmos and the tap bootstraps' off side, about 35 fF
+xrp RSTB RST VDD VDD sg13_lv_pmos w=3u l=0.13u ng=2 as=0.765p ad=0.765p ps=5.52u pd=5.52u
+xrn RSTB RST VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
 
-* TRK, the tap bootstraps' ground phase, and TRKBD, TRKB two gates later
+* TRKBD: TRKB two gates later
 xtp TRK TRKB VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xtn TRK TRKB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xdp TRKBD TRK VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
@@ -20,6 +20,11 @@ xsn TRKS TRKE VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68
 xsm TRKS RST VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xsbp TRKSB TRKS VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xsbn TRKSB TRKS VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* TRKG: grounds the tap bootstraps' bottom plates, two gates after TRKS, once their gates are
+* down; earlier, the tap would be shorted to ground through the bottom-plate switches
+xgp TRKG TRKSB VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xgn TRKG TRKSB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * SC = TRKB and CLKGB: both lines are one gate from the clock pin, so SC rises two gates
 * after the sampling edge's own gate; it falls at the rising clock
@@ -36,7 +41,6 @@ xbn SCB SC VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=
 
 * wire loads until layout
 xwrb RSTB VSS cparasitic c=3f
-xwtr TRK VSS cparasitic c=2f
 xwsc SC VSS cparasitic c=2f
 xwscb SCB VSS cparasitic c=2f
 .ends dawlatch_phasebuf

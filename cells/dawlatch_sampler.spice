@@ -11,8 +11,8 @@ xcb bt bb cap_cmim w=7.305u l=7.305u $ 80 fF against 15 fF of gate and its own n
 xmbt bt G VDD bt sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xmbb bb SBD mb VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xmbc mb SN VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xmbp VIN SBE bq VDD sg13_lv_pmos w=4u l=0.13u ng=2 as=1.02p ad=1.02p ps=7.02u pd=7.02u $ high inputs
-xmbq bq SN bb VDD sg13_lv_pmos w=4u l=0.13u ng=2 as=1.02p ad=1.02p ps=7.02u pd=7.02u
+xmbp VIN SBE bq VDD sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u $ high inputs
+xmbq bq SN bb VDD sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 xmbi VIN G bb VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ low inputs; small, as it is on while G falls
 xmg G gp bt bt sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
 xmgu gp S VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
@@ -25,8 +25,8 @@ xwbb bb VSS cparasitic c=1f
 .ends dawlatch_inboot
 
 * tap bootstrap: G = T + 0.8 VDD while S (RST) is high, 0 while SB is high. The bottom plate
-* is grounded only while X (tracking) is high, after the switch is off, so that the tap is not
-* pulled down while the capacitors take their charge from it.
+* is grounded only while X is high, which starts once G is down, so that the tap is never
+* shorted to ground through the bottom-plate switches.
 .subckt dawlatch_tapboot VDD VSS T S SB X G
 xcb bt bb cap_cmim w=7.305u l=7.305u $ 80 fF against 15 fF of gate and its own nodes
 xmbt bt G VDD bt sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -45,7 +45,7 @@ xwbb bb VSS cparasitic c=1f
 
 * CP, CN hold VREFP - T through RST, then carry the input onto XP, XN, the comparator gates:
 * XP - XN = g ((VINP - VINN) - (TP - TN)). AP, AN float after sampling on their hold capacitors.
-.subckt dawlatch_sampler VDD VSS VINP VINN TP TN VREFP RST RSTB TRKB TRKE TRKS TRKSB TRK TRKBD XP XN
+.subckt dawlatch_sampler VDD VSS VINP VINN TP TN VREFP RST RSTB TRKB TRKE TRKS TRKSB TRKG TRKBD XP XN
 
 * 80 fF: kT/C 0.23 mV, and the reset settles within the 0.45 ns that the tap switches get at
 * ss; top plate on the comparator side
@@ -57,8 +57,8 @@ xhp AP VSS cap_cmim w=4.08u l=4.08u
 xhn AN VSS cap_cmim w=4.08u l=4.08u
 
 * XP, XN reset to VREFP; released before the taps, so the tap switches' charge is lost
-xmrp XP RSTB VREFP VDD sg13_lv_pmos w=12u l=0.13u ng=4 as=2.55p ad=2.55p ps=16.7u pd=16.7u
-xmrn XN RSTB VREFP VDD sg13_lv_pmos w=12u l=0.13u ng=4 as=2.55p ad=2.55p ps=16.7u pd=16.7u
+xmrp XP RSTB VREFP VDD sg13_lv_pmos w=8u l=0.13u ng=4 as=1.7p ad=1.7p ps=11.7u pd=11.7u
+xmrn XN RSTB VREFP VDD sg13_lv_pmos w=8u l=0.13u ng=4 as=1.7p ad=1.7p ps=11.7u pd=11.7u
 
 * input switches: 3 um for 25 ps of tracking at ss_hot on about 45 fF
 xmip VINP gip AP VSS sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
@@ -70,8 +70,8 @@ xbin VDD VSS VINN TRKB TRKE TRKS TRKSB TRKBD gin dawlatch_inboot
 * with the reset pmos
 xmtp TP gtp AP VSS sg13_lv_nmos w=6u l=0.13u ng=2 as=1.53p ad=1.53p ps=10u pd=10u
 xmtn TN gtn AN VSS sg13_lv_nmos w=6u l=0.13u ng=2 as=1.53p ad=1.53p ps=10u pd=10u
-xbtp VDD VSS TP RST RSTB TRK gtp dawlatch_tapboot
-xbtn VDD VSS TN RST RSTB TRK gtn dawlatch_tapboot
+xbtp VDD VSS TP RST RSTB TRKG gtp dawlatch_tapboot
+xbtn VDD VSS TN RST RSTB TRKG gtn dawlatch_tapboot
 
 * wire loads until layout
 xwxp XP VSS cparasitic c=2f

@@ -1,6 +1,5 @@
-comparator input capacitance at XP, in reset and during integration
+comparator input capacitance at XP: in reset, integrating, and after the first stage has discharged
 .include cells/dawlatch_comparator.spice
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 vdc vddc 0 {vdd}
 vbench vbench 0 {vdd}
@@ -27,15 +26,10 @@ rn bn x1.dn 1e12
 
 .control
 save v(x1.tail) v(x1.dp) v(x1.dn) v(sc) v(vbench) i(vxp)
-tran 2p 8.2n
+tran 5p 8.2n
 let vsup = v(vbench)[0]
 let vmid = 0.6*vsup
-let tmid = -1
 meas tran vtail_reset find v(x1.tail) at=6.95n
-meas tran tmid when v(x1.dp)=$&vmid fall=2
-if tmid < 0
-  echo "cin = failed, no integration seen"
-end
 set vtr = $&vtail_reset
 set vsupv = $&vsup
 set vmidv = $&vmid
@@ -51,7 +45,7 @@ ac lin 1 100meg 100meg
 let cres = -imag(i(vxp))/(2*pi*100e6)*1e15
 set cresv = $&cres
 
-* integration: sc high, scb low, both integrating nodes held at 0.6 vdd
+* integrating: sc high, scb low, both integrating nodes held at 0.6 vdd, tail free
 alter vpsc dc = 0
 alter vpscb dc = $vsupv
 alter rt = 1e12
@@ -61,8 +55,16 @@ ac lin 1 100meg 100meg
 let cint = -imag(i(vxp))/(2*pi*100e6)*1e15
 set cintv = $&cint
 
+* discharged: both integrating nodes at 0, the pair in triode
+alter vbp dc = 0
+alter vbn dc = 0
+ac lin 1 100meg 100meg
+let cdis = -imag(i(vxp))/(2*pi*100e6)*1e15
+set cdisv = $&cdis
+
 echo "tail_reset_v = $vtr"
 echo "cin_reset_ff = $cresv"
-echo "cin_integration_ff = $cintv"
+echo "cin_integrating_ff = $cintv"
+echo "cin_discharged_ff = $cdisv"
 .endc
 .end

@@ -3,9 +3,10 @@ comparator and latch in the slice's input context: delay, energy, common-mode fa
 .include cells/dawlatch_srlatch.spice
 .include design/comparator_fixture.sp
 
-* differential input on AP - AN, one a 4 ns cycle: -big, +od, +od, +big, -od, -od
+* differential input on AP - AN, one a 4 ns cycle: -big, +od, +od, +big, -od, -od, +big;
+* PD clears the latch after the last
 .param od=2m big=0.2
-.param d0={-big} d1={od} d2={od} d3={big} d4={-od} d5={-od}
+.param d0={-big} d1={od} d2={od} d3={big} d4={-od} d5={-od} d6={big}
 
 * supplies: comparator and latch counted, sc driver apart, bench not
 vdc vddc 0 {vdd}
@@ -24,15 +25,17 @@ xclk vdds 0 clkg sc scb dawlatch_cmp_clock
 vinp sp 0 pwl(0 {vcm} 0.2n {vcm} 1.6n {vcm} 1.65n {vcm+d0/2} 4.15n {vcm+d0/2} 4.2n {vcm}
 + 5.6n {vcm} 5.65n {vcm+d1/2} 8.15n {vcm+d1/2} 8.2n {vcm} 9.6n {vcm} 9.65n {vcm+d2/2} 12.15n {vcm+d2/2}
 + 12.2n {vcm} 13.6n {vcm} 13.65n {vcm+d3/2} 16.15n {vcm+d3/2} 16.2n {vcm} 17.6n {vcm}
-+ 17.65n {vcm+d4/2} 20.15n {vcm+d4/2} 20.2n {vcm} 21.6n {vcm} 21.65n {vcm+d5/2})
++ 17.65n {vcm+d4/2} 20.15n {vcm+d4/2} 20.2n {vcm} 21.6n {vcm} 21.65n {vcm+d5/2} 24.15n {vcm+d5/2}
++ 24.2n {vcm} 25.6n {vcm} 25.65n {vcm+d6/2})
 vinn sn 0 pwl(0 {vcm} 0.2n {vcm} 1.6n {vcm} 1.65n {vcm-d0/2} 4.15n {vcm-d0/2} 4.2n {vcm}
 + 5.6n {vcm} 5.65n {vcm-d1/2} 8.15n {vcm-d1/2} 8.2n {vcm} 9.6n {vcm} 9.65n {vcm-d2/2} 12.15n {vcm-d2/2}
 + 12.2n {vcm} 13.6n {vcm} 13.65n {vcm-d3/2} 16.15n {vcm-d3/2} 16.2n {vcm} 17.6n {vcm}
-+ 17.65n {vcm-d4/2} 20.15n {vcm-d4/2} 20.2n {vcm} 21.6n {vcm} 21.65n {vcm-d5/2})
++ 17.65n {vcm-d4/2} 20.15n {vcm-d4/2} 20.2n {vcm} 21.6n {vcm} 21.65n {vcm-d5/2} 24.15n {vcm-d5/2}
++ 24.2n {vcm} 25.6n {vcm} 25.65n {vcm-d6/2})
 xfix vbench 0 vrefp xp xn ap an sp sn swx swa clkg dawlatch_cmp_fixture
 
-* latch cleared at start
-vpd pdi 0 pwl(0 {vdd} 0.5n {vdd} 0.55n 0)
+* latch cleared at start and again at 28.2 ns, while Q is high and the comparator resets
+vpd pdi 0 pwl(0 {vdd} 0.5n {vdd} 0.55n 0 28.2n 0 28.25n {vdd})
 rpd pdi pd 1k
 
 x1 vddc 0 xp xn sc scb outp outn dawlatch_comparator
@@ -49,8 +52,8 @@ xwq q 0 cparasitic c=10f
 op
 let ileak = -(i(vdc) + i(vdl))*1e9
 set ileakv = $&ileak
-save v(sc) v(clkg) v(q) v(outp) v(outn) v(xp) v(xn) v(ap) v(an) v(vbench) i(vdc) i(vdl) i(vds)
-tran 2p 24n
+save v(sc) v(clkg) v(q) v(qb) v(outp) v(outn) v(xp) v(xn) v(ap) v(an) v(vbench) i(vdc) i(vdl) i(vds)
+tran 5p 29n
 let half = v(vbench)[0]/2
 let vsup = v(vbench)[0]
 let cm = (v(xp) + v(xn))/2
@@ -64,6 +67,7 @@ let to1 = -1
 let tsc4 = -1
 let tq4 = -1
 let to4 = -1
+let tqb4 = -1
 meas tran tsc1 when v(sc)=$&half rise=2
 meas tran to1 when v(outp)=$&half rise=1
 meas tran tq1 when v(q)=$&half rise=1
@@ -71,12 +75,18 @@ meas tran tsc4 when v(sc)=$&half rise=5
 meas tran to4 when v(outn)=$&half rise=2
 meas tran tq4 when v(q)=$&half fall=1
 meas tran tsc0 when v(sc)=$&half rise=1
+* the sampling instant: clkg through the bench switch's 0.55 V threshold
 meas tran tck0 when v(clkg)=0.55 fall=1
 
 * q must hold through the same-sign and far-side decisions
 meas tran qmax0 max v(q) from=1n to=5.9n
 meas tran qmin2 min v(q) from=9.9n to=17.9n
 meas tran qmax5 max v(q) from=21.9n to=24n
+meas tran qmin6 min v(q) from=26.9n to=28.2n
+meas tran qpd find v(q) at=29n
+meas tran qbpd find v(qb) at=29n
+let qbh = 0.9*vsup
+meas tran tqb4 when v(qb)=$&qbh rise=1
 
 * supply charge over cycle 1 (latch flips) and cycle 2 (latch holds)
 meas tran qc1 integ i(vdc) from=4n to=8n
@@ -102,7 +112,10 @@ let ok = 1
 if tsc1 < 0
   let ok = 0
 end
-if tq1 < tsc1
+if to1 < tsc1
+  let ok = 0
+end
+if tq1 < to1
   let ok = 0
 end
 if tq1 > tsc1 + 1.9n
@@ -111,7 +124,10 @@ end
 if tsc4 < 0
   let ok = 0
 end
-if tq4 < tsc4
+if to4 < tsc4
+  let ok = 0
+end
+if tq4 < to4
   let ok = 0
 end
 if tq4 > tsc4 + 1.9n
@@ -123,6 +139,15 @@ if vsup - qmin2 > glitch
 end
 if qmax5 > glitch
   let glitch = qmax5
+end
+if vsup - qmin6 > glitch
+  let glitch = vsup - qmin6
+end
+if qpd > 0.1
+  let ok = 0
+end
+if qbpd < 0.9*vsup
+  let ok = 0
 end
 if ok = 1
   echo "decisions = ok"
@@ -149,7 +174,10 @@ let cfm = (cms - cmmin)*1000
 let cfe = (cms - cme)*1000
 echo "t_sc_to_out_pos_ps = $&tcp t_sc_to_q_pos_ps = $&tdp"
 echo "t_sc_to_out_neg_ps = $&tcn t_sc_to_q_neg_ps = $&tdn"
-echo "q_glitch_mv = $&glitch"
+let gmv = glitch*1000
+let qpdm = qpd*1000
+let tqbh = (tqb4 - tq4)*1e12
+echo "q_glitch_mv = $&gmv q_after_pd_mv = $&qpdm qb_high_after_clear_ps = $&tqbh"
 echo "energy_flip_fj = $&et1 e_cmp_flip = $&ec1 e_latch_flip = $&el1 e_sc_driver = $&es1"
 echo "e_cmp_hold_fj = $&ec2 e_latch_hold_fj = $&el2"
 echo "i_leak_reset_na = $ileakv i_end_of_reset_na = $&irn i_hold_na = $&ihn"

@@ -4,7 +4,7 @@ comparator offset referred to AP - AN, bisection with the sr latch low and high 
 .include design/comparator_fixture.sp
 
 .param big=0.2
-.csparam vcmc={vcm}
+.csparam halfbig={big/2}
 
 vdc vddc 0 {vdd}
 vdl vddl 0 {vdd}
@@ -47,7 +47,7 @@ let st = 0
 while st < 2
   * st 0: far side low, q low before the test; st 1: far side high, q high
   let sgn = 2*st - 1
-  let vpk = sgn*0.1
+  let vpk = sgn*halfbig
   alter @vpre[pwl] = [ 0 0 1.6n 0 1.65n $&vpk 4.15n $&vpk 4.2n 0 ]
   let lo = -30m
   let hi = 30m
@@ -69,7 +69,6 @@ while st < 2
     alter @vtn[pwl] = [ 0 0 5.6n 0 5.65n $&vhn ]
     tran 10p 7.8n
     let dout = v(outp)[length(v(outp))-1] - v(outn)[length(v(outn))-1]
-    let qpre = v(q)[length(v(q))-1]
     meas tran qpre find v(q) at=5.9n
     set dsv = $&dout
     set qpv = $&qpre
@@ -115,12 +114,25 @@ while st < 2
   end
   let st = st + 1
 end
-let vos = (res[0] + res[1])/2
-let dq = res[1] - res[0]
 let r0 = res[0]
 let r1 = res[1]
-echo "offset_q_low_mv = $&r0"
-echo "offset_q_high_mv = $&r1"
-echo "offset_mv = $&vos latch_state_shift_mv = $&dq"
+* 999: no trip point inside +-30 mV; 998: the far-side decision did not set the latch
+if r0 > 900
+  echo "offset_q_low_mv = failed"
+else
+  echo "offset_q_low_mv = $&r0"
+end
+if r1 > 900
+  echo "offset_q_high_mv = failed"
+else
+  echo "offset_q_high_mv = $&r1"
+end
+if r0 + r1 > 900
+  echo "offset_mv = failed"
+else
+  let vos = (r0 + r1)/2
+  let dq = r1 - r0
+  echo "offset_mv = $&vos latch_state_shift_mv = $&dq"
+end
 .endc
 .end

@@ -1,6 +1,6 @@
 ladder taps through the header, static, no switched load
-.include cells/dawlatch_header.spice
-.include cells/dawlatch_ladder.spice
+.include $ROOT/cells/dawlatch_header.spice
+.include $ROOT/cells/dawlatch_ladder.spice
 VDD vdd 0 {vdd}
 VREFPS refp_s 0 {vrefp}
 RREFP refp_s vrefp 10
@@ -8,7 +8,7 @@ VREFNS refn_s 0 {vrefn}
 RREFN refn_s vrefn 10
 VPD pd 0 0
 VCLK clk 0 0
-XHDR vdd 0 vrefp pd clk ladtop clkg lclk dawlatch_header
+XHDR vdd 0 vrefp pd clk ladtop clkg clkgb lclk dawlatch_header
 XLAD ladtop vrefn 0 t1 t2 t3 t4 t5 t6 t7 dawlatch_ladder
 .control
 op

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Run a design deck at one locked corner, outside sign-off.
+"""Run a design deck at one locked corner or one crossing, outside sign-off.
 
 The deck gets the same model header that sign-off writes: corner libraries,
 temperature, supply and reference parameters, and $ROOT becomes the project's
@@ -19,11 +19,33 @@ from spice import spiceinit  # noqa: E402
 MODELS = "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models"
 CELLS = ["dawlatch_header", "dawlatch_ladder", "dawlatch_clkgen", "dawlatch_slice"]
 RES_CAP = {"wcs": "wcs", "bcs": "bcs", None: "typ"}
+WCS = {"res": "wcs", "cap": "wcs", "hbt": "wcs"}
+BCS = {"res": "bcs", "cap": "bcs", "hbt": "bcs"}
+
+# crossings: design corners, not sign-off corners. Each is a locked corner with its
+# supply, temperature or passive models moved to the other end of the specification's
+# range; the reference parameters stay those of the locked corner.
+CROSSINGS = {
+    "ss_cold_hv": ("ss_cold", {"vdd": 1.32}),
+    "ff_hot_lv": ("ff_hot", {"vdd": 1.08}),
+    "ss_bcs_cold": ("ss_cold", BCS),
+    "ss_bcs_hot": ("ss_hot", BCS),
+    "ff_wcs_cold": ("ff_hot", {**WCS, "temp": -40}),
+    "ff_wcs_hot": ("ff_hot", WCS),
+}
+
+
+def locked():
+    limits = tomllib.loads((ROOT / "signoff/dawlatch.limits.toml").read_text())
+    return {c["name"]: c for c in limits["corner"]}
 
 
 def corners():
-    limits = tomllib.loads((ROOT / "signoff/dawlatch.limits.toml").read_text())
-    return {c["name"]: c for c in limits["corner"]}
+    """The locked corners, then the crossings."""
+    table = locked()
+    for name, (base, change) in CROSSINGS.items():
+        table[name] = {**table[base], **change, "name": name}
+    return table
 
 
 def header(corner, mismatch=False, seed=1, options="method=gear reltol=1e-4 rshunt=1e12"):
@@ -72,7 +94,7 @@ def run(deck, corner_name, out=None, mismatch=False, seed=1, quiet=False):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("deck")
-    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--corner", default="tt", choices=list(corners()))
     parser.add_argument("--out")
     parser.add_argument("--mismatch", action="store_true")
     parser.add_argument("--seed", type=int, default=1)

@@ -22,7 +22,7 @@ from measure import crossing, crossings, value_at  # noqa: E402
 from search import DECISION_WINDOW, FAR, OVERDRIVE, THRESHOLD_WINDOW, Bench, decision_split  # noqa: E402
 
 EXTRA = ["xs.xp", "xs.xn", "xs.xsmp.ap", "xs.xsmp.an", "t7", "t1", "xs.xsmp.gtp", "xs.rstb", "xs.trks",
-         "xs.xsmp.gtn", "xs.xsmp.gin"]
+         "xs.xsmp.gtn", "xs.xsmp.gin", "vinn"]
 GAIN_STEP = 0.020
 
 
@@ -32,7 +32,7 @@ OPTIONS = "method=gear reltol=1e-4 rshunt=1e12"
 def prepare(folder, corner, mismatch=False, seed=1):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "header.spice").write_text(sim.header(sim.corners()[corner], mismatch, seed, OPTIONS))
-    (folder / "netlist.spice").write_text(sim.netlist())
+    (folder / "netlist.spice").write_text(f".include {ROOT}/cells/dawlatch_slice.spice\n")
     return folder / "header.spice", folder / "netlist.spice", sim.corners()[corner]["vdd"]
 
 
@@ -64,6 +64,15 @@ def split(corner, out):
         window = (t > sample) & (t < sample + 1.5e-9)
         print(f"{edge}: common mode at sampling {value_at(t, common, sample):.3f} V, "
               f"lowest in the decision {common[window].min():.3f} V")
+    # input-switch charge (V5): AP and AN across the sampling edge, before the comparator clock
+    for edge, falling in zip(("rise", "fall"), bench.timed[:2]):
+        sample = crossing(t, waves["ginp"] - waves["vinp"], half, "fall", after=falling - 0.5e-9)
+        start = sample - 60e-12
+        strobe = crossing(t, waves["sc"], 0.2 * vdd, "rise", after=sample - 0.2e-9)
+        jumps = [(value_at(t, waves[node] - waves[pin], strobe) - value_at(t, waves[node] - waves[pin], start)) * 1e3
+                 for node, pin in (("xs.xsmp.ap", "vinp"), ("xs.xsmp.an", "vinn"))]
+        print(f"{edge}: input-switch charge, AP {jumps[0]:+.2f} mV, AN {jumps[1]:+.2f} mV, "
+              f"difference {jumps[0] - jumps[1]:+.2f} mV at the input")
     gains = []
     for falling in bench.timed[2:]:
         sample = crossing(t, waves["ginp"] - waves["vinp"], half, "fall", after=falling)
@@ -74,19 +83,33 @@ def split(corner, out):
     (ap, p0, p1), (an, n0, n1) = gains
     step = 2 * GAIN_STEP
     print(f"gain at sampling {(p0 - n0) / step:.3f}, 50 ps after the comparator clock {(p1 - n1) / step:.3f}")
-    rst_end = crossings(t, waves["xs.rstb"], half, "rise")
-    rst_end = rst_end[rst_end > bench.timed[0] - 1e-9][0]
+    # settling, read as RSTB starts to rise and before the reset pmos lets XP go
+    rst_end = crossings(t, waves["xs.rstb"], 0.2 * vdd, "rise")
+    rst_end = rst_end[rst_end > bench.timed[0] - 1.6e-9][0]
     tap_off = crossing(t, waves["xs.xsmp.gtp"] - waves["t7"], half, "fall", after=rst_end - 0.2e-9)
-    print(f"reset end: XP - VREFP {(value_at(t, waves['xs.xp'], rst_end) - value_at(t, waves['vrefp'], rst_end)) * 1e3:.3f} mV, "
-          f"AP - T7 {(value_at(t, waves['xs.xsmp.ap'], tap_off - 20e-12) - value_at(t, waves['t7'], tap_off - 20e-12)) * 1e3:.3f} mV")
+    residues = [value_at(t, waves[a], rst_end) - value_at(t, waves[b], rst_end)
+                for a, b in (("xs.xp", "vrefp"), ("xs.xsmp.ap", "t7"), ("xs.xn", "vrefp"), ("xs.xsmp.an", "t1"))]
+    print("reset end: XP - VREFP {:.2f}, AP - T7 {:.2f}, XN - VREFP {:.2f}, AN - T1 {:.2f} mV".format(
+        *(r * 1e3 for r in residues)))
     on = crossing(t, waves["ginp"] - waves["vinp"], half, "rise", after=tap_off)
     off = crossing(t, waves["ginp"] - waves["vinp"], half, "fall", after=on)
-    start = value_at(t, waves["xs.xsmp.ap"], on)
-    end = value_at(t, waves["xs.xsmp.ap"], off - 50e-12)
-    ten = crossing(t, waves["xs.xsmp.ap"], start + 0.1 * (end - start), "rise" if end > start else "fall", after=on - 50e-12)
-    ninety = crossing(t, waves["xs.xsmp.ap"], start + 0.9 * (end - start), "rise" if end > start else "fall", after=ten)
-    print(f"track: length {(off - on) * 1e12:.0f} ps, time constant {(ninety - ten) / np.log(9) * 1e12:.1f} ps "
-          f"(step {abs(end - start) * 1e3:.0f} mV)")
+    print(f"track: length {(off - on) * 1e12:.0f} ps, time constant {track_constant(waves, bench.timed[0] - 4e-9, half) * 1e12:.1f} ps")
+
+
+def track_constant(waves, falling, half):
+    """Time constant of AP's settling to VINP in the track before a far-side sample, from the
+    tail of the exponential (residue 50 mV to 3 mV), once the bootstrapped gate is fully up."""
+    t = waves["time"]
+    on = crossing(t, waves["ginp"] - waves["vinp"], half, "rise", after=falling - 2e-9)
+    off = crossing(t, waves["ginp"] - waves["vinp"], half, "fall", after=on)
+    window = (t > on) & (t < off - 20e-12)
+    residue = np.abs(waves["xs.xsmp.ap"] - waves["vinp"])[window]
+    times = t[window]
+    tail = (residue < 0.050) & (residue > 0.003)
+    if tail.sum() < 5:
+        raise SystemExit("track: too few points in the settling tail")
+    slope = np.polyfit(times[tail], np.log(residue[tail]), 1)[0]
+    return -1 / slope
 
 
 def one_seed(corner, out, seed):

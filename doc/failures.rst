@@ -199,3 +199,81 @@ Bench traps met
     switched by ``alter`` between 1 ohm and 1 Tohm.
   - The ``save`` list of a preceding transient leaves ``.noise`` with nothing to save
     ("no data saved for Noise analysis"). Fix: ``delete all`` before ``noise``.
+
+Old input pair on floating gates
+  What failed: with the second sampler, which stores the threshold first and leaves XP,
+  XN and AP, AN floating through the decision, the 30/0.3 um pair in
+  design/comparator_decision.sp at ss_cold pulled the common mode of XP and XN down
+  300 mV by the decision, the gain from AP - AN was 0.73, SC to Q took 708 ps and a
+  decision 232 fJ. Cause: the channel charge of 9 um2 of gate is drawn from about 44 fF
+  (8 fF on XP and 100 fF in series with the 56 fF of AP). Fix: an 8/0.3 um pair, 2.4 um2:
+  184 mV, gain 0.83 50 ps after SC, 610 ps, 170 fJ at ss_cold.
+
+Long latch devices stalled the latch at ss_cold
+  What failed: latch PMOS and NMOS at l 0.3, chosen for their threshold about 0.1 V lower
+  than at l 0.13, took SC to OUTP from 581 to 821 ps at ss_cold; latch PMOS at l 0.16, as
+  in the first comparator, took 60 ps more than at l 0.13, and 1.4 um latch NMOS 25 ps
+  more than 0.7 um. Cause: once DP and DN have fallen, both latch nodes sit near 0.45 V,
+  where the NMOS barely conduct and the regeneration rests on the PMOS; longer PMOS add
+  gate capacitance and wider NMOS hold both nodes down. Fix: 3/0.13 um latch PMOS on an
+  8 um tail and 0.7/0.25 um latch NMOS. The length spread of the PMOS is now 1.4 to 3.1 mV
+  of sigma at AP - AN, which the first-stage gain of the 6 um switches keeps in budget.
+
+Channel-charge compensation delayed SC
+  What failed: an NMOS on each gate (2/0.8 um) with source and drain on SC, which holds
+  an inverted channel in reset and gives its charge back to the gate as SC rises, held
+  the common-mode fall at 50 mV at ss_cold but loaded SC so that it rose 196 ps after
+  CLKG instead of 89 ps. Driven from a local inverter of SCB, it left SC alone but gave
+  its charge back after the decision: a 10 mV threshold step on it moved the trip point
+  by 0.1 mV, the gain during the decision fell to 0.75 and a decision cost about 30 fJ
+  more. Cause: SC is the only early rising node, and its NOR driver has 3 um series
+  PMOS. Fix: none; the compensation was left out and the common-mode fall (184 mV
+  against about 150 mV) is open.
+
+Latch tail crowbar
+  What failed: the comparator takes 173 fJ a decision at tt against about 150 fJ. Cause:
+  the latch tail turns on with SCB about 40 ps after SC, while DP and DN still hold the
+  6 um switches on, so about 0.6 mA flows from the tail through the latch PMOS into the
+  switches for about 100 ps (78 fJ on the latch tail in all). Three attempts, none kept:
+  a latch tail of two PMOS gated by DP and DN gave wrong +2 mV decisions at ss_cold; a
+  PMOS gated by DP in series with each latch PMOS, so that each node rises only as its
+  own integrating node falls, took 774 ps at ss_cold and saved 3 fJ; a latch tail gated
+  by SCB delayed through two local inverters decided a +2 mV input low at ss_cold and
+  saved nothing at tt. Smaller latch PMOS and switches (2/0.13 and 5/0.15 um) meet
+  150 fJ but raise the sigma at ss_hot from 4.2 to 4.6 mV over seeds 1 to 10. Fix: none;
+  open.
+
+SR latch cleared Q late
+  What failed: a ratioed latch of cross-coupled inverters, with S and R pulling either
+  node down and Q from an inverter, set Q 121 ps after OUTP but cleared it 203 ps after
+  OUTN at ss_cold. Cause: R had to pull its node against the keeper and flip the far node
+  before the output inverter could fall. Fix: the NOR pair again, with R pulling Q down
+  directly and a two-high stack for the set; PD left the stack for a 2 um NMOS that
+  overpowers it, after which QB rises within 260 ps and cuts the stack. Set 141 ps, clear
+  117 ps after OUTP, OUTN at ss_cold, and SC to Q 610 and 615 ps.
+
+Leakage asleep above the old comparator
+  What failed: the first complete sizing drew 76 nA at ff_hot in reset with PD high
+  (45 nA comparator, 28 nA latch), against 59 nA for the old comparator and latch in the
+  same deck, where the sleep row had 0.11 uA of margin for seven slices. Cause: the 6 um
+  Q stack and the 1.5 um output PMOS at l 0.13, off while asleep, and 2 um S and R NMOS.
+  Fix: l 0.15 for the output PMOS and the Q stack, 1.5 um S and R NMOS: 55 nA, for 5 ps
+  on OUTP and 23 to 36 ps on Q at ss_cold.
+
+Offset sigma at ss_hot over 40 seeds
+  What failed: seeds 1 to 10 give 3.83 and 4.20 mV at ss_cold and ss_hot, but seeds 1
+  to 40 give 4.33 and 5.07 mV, and the device contributions sum to 5.6 and 6.2 mV.
+  Cause: the pair is held to 2.4 um2 by the common-mode fall (4.1 mV), and the latch PMOS
+  and switches at l 0.13 and 0.15 carry 2.2 to 2.6 mV each of length spread at ss_hot.
+  Fix: none; 4/0.15 um latch PMOS and 0.2 um switch length, each run apart, bring the sum
+  to about 5.6 mV at ss_hot, together for 32 ps at ss_cold and 28 fJ at tt.
+
+Bench traps met in the floating-gate decks
+  - ``tran 2p`` also sets a 2 ps maximum step; a search step took 6.5 s. Fix: a 5 ps or
+    10 ps print step, which the truncation error still controls, 1.9 s a step.
+  - A dc test voltage on AP was present while XP was being reset, so XP - XN never moved
+    and the search found no trip point. Fix: the test step is a pwl that rises after XP
+    is released, altered as a whole each step.
+  - The first offset deck read OUTP - OUTN at the end of a transient that ran past the
+    fall of SC. Fix: the transient ends before SC falls.
+  - ``$&res[0]`` in an ``echo`` printed nothing. Fix: copy the element to a scalar first.

@@ -3,23 +3,34 @@ Comparator and SR latch
 
 Cells: ``cells/dawlatch_comparator.spice``, ``cells/dawlatch_srlatch.spice``. Decks:
 ``design/comparator_decision.sp``, ``design/comparator_offset.sp``,
-``design/comparator_cin.sp``, each run with ``python3 design/sim.py DECK --corner C``;
-the noise estimate is ``benches/noise.sp``.
+``design/comparator_cin.sp``, each run with ``python3 design/sim.py DECK --corner C``
+(``--mismatch --seed N`` for a mismatch draw); ``design/comparator_fixture.sp`` holds the
+input context that the first two include. The noise estimate is ``benches/noise.sp``.
 
 Design
 ------
 
-The comparator is a double-tail dynamic comparator. While SC is high the NMOS input pair
-discharges DP and DN through a small tail switch; while SC is low two PMOS switches hold
-DP and DN at VDD. DP and DN gate two NMOS switches that hold the latch nodes LP and LN
+The comparator is a double-tail dynamic comparator for floating gates. XP and XN are
+the top plates of the sampler's 100 fF capacitors and float from the reset of XP, XN
+to the end of the decision, and the bottom plates AP, AN float from the sampling
+instant. Every charge that the comparator draws from its gates therefore moves them:
+only about 44 fF (8 fF on XP plus 100 fF in series with the 56 fF of AP) holds XP
+against the input pair. The pair is sized against that, not against its own offset
+alone.
+
+While SC is high the NMOS input pair discharges DP and DN through the tail switch; while
+SC is low two PMOS switches hold DP and DN at VDD and the pair recharges TAIL until it
+cuts itself off. DP and DN gate two NMOS switches that hold the latch nodes LP and LN
 low in reset and release them as the first stage integrates. The latch is a
 cross-coupled pair on a PMOS tail switched by SCB. Each latch node drives a two-inverter
-buffer to OUTP and OUTN, so both outputs are low in reset and OUTP rises when XP > XN.
-Nothing conducts in reset or after a decision except leakage.
+buffer to OUTP and OUTN, so both outputs are low in reset, OUTP rises when
+AP - AN is above the trip point, and the latch nodes see the same load whatever the SR
+latch holds. Nothing conducts in reset or after a decision except leakage.
 
-The SR latch is a NOR pair. OUTP on S pulls QB low and sets Q; OUTN on R clears Q;
-PD is the third input of the Q-side NOR and clears Q. The QB-side NOR has a tied-off
-third input so that S and R drive the same gates. Q is THERM.
+The SR latch is a NOR pair. OUTP on S pulls QB low, and Q rises through a two-high PMOS
+stack; OUTN on R pulls Q low directly. PD clears Q through an NMOS that overpowers the
+stack; QB then rises and cuts the stack, so nothing conducts while PD is held. Q is
+THERM.
 
 .. list-table:: Ports
    :header-rows: 1
@@ -34,20 +45,35 @@ third input so that S and R drive the same gates. Q is THERM.
 Benches
 -------
 
-The decision deck drives XP and XN from 250 fF plates that a bench switch sets during
-reset and leaves floating while SC is high, so kickback stays on the plates. SC and SCB
-come from sg13g2_inv_4 on vbench (21 ps 10-90% at tt, 27 ps at ss_cold). THERM carries
-the D input of sg13g2_dfrbpq_1, the A input of sg13g2_buf_2 and 5 fF of cparasitic.
-The sequence is -200 mV, +0.9 mV, +0.9 mV, +200 mV, -0.9 mV, -0.9 mV at a 0.85 V common
-mode, 4 ns apart; the delay is measured on the two 0.9 mV decisions that flip the latch,
-and Q is checked through the repeated and far-side decisions. Energy is the charge of
-the comparator and latch supplies over the whole +0.9 mV cycle. The offset deck bisects
-the differential input over 14 single-decision transients (10 uV resolution). The input
-capacitance deck holds the tail and integrating nodes at their transient values and
-reads the XP admittance at 100 MHz with XN held.
+The fixture puts on each gate the sampler's context: cap_cmim 100 fF from XP to AP, a
+50 fF cap_cmim hold capacitor and 6 fF of switch junctions and wire on AP, the 8 um
+reset PMOS (off) and 2 fF of wire on XP. Bench switches (``sw`` models, only in the
+decks) reset XP and XN to VREFP, release them, then move AP and AN to the input and
+release them when CLKG falls, the sampling instant. SC comes from a copy of the phase
+buffer's NOR (3 um series PMOS, 1 um NMOS, TRK input held low) on its own supply, and
+SCB from its 2/2 um inverter, with 5 fF of wire on each. THERM carries the inputs of
+sg13g2_inv_1 and sg13g2_buf_2 and 10 fF of cparasitic; OUTP and OUTN 2 fF each.
+
+``comparator_decision.sp`` runs seven 4 ns cycles with AP - AN at -200 mV, +2, +2,
++200, -2, -2 and +200 mV, SC high for 1.9 ns of each; PD then clears Q while the
+comparator resets. Delays run from SC at VDD/2 to OUTP, OUTN or Q at VDD/2 in the two
+2 mV decisions that flip the latch. Energy is the charge of the comparator supply over
+the +2 mV cycle after it (latch holds), and of the latch supply over the flip. The common
+mode of XP and XN is taken at the sampling instant, at the decision and at its lowest
+while SC is high. The gain at sampling and 50 ps after SC is XP - XN over AP - AN. The
+dc current in reset is an operating point with SC low and PD high, the sleep state.
+
+``comparator_offset.sp`` bisects AP - AN from ±30 mV over 12 transients to 0.06 mV, once
+after a -200 mV decision (Q low) and once after a +200 mV decision (Q high), and prints
+both and their mean. ``comparator_cin.sp`` reads the XP admittance at 100 MHz with XN
+held, in reset (tail at its transient value), integrating (DP = DN = 0.6 VDD) and
+discharged (DP = DN = 0).
 
 Results
 -------
+
+Schematic runs of 2026-12-21 on the working tree after commit 6565ff3, one deck and
+corner a column.
 
 .. list-table::
    :header-rows: 1
@@ -58,168 +84,238 @@ Results
      - ss_hot
      - ff_hot
      - Deck
-   * - SC to Q, +0.9 mV (ps)
-     - 415
-     - 624
-     - 651
-     - 318
+   * - SC to OUTP, +2 mV (ps)
+     - 284
+     - 469
+     - 465
+     - 208
      - comparator_decision.sp
-   * - SC to Q, -0.9 mV (ps)
-     - 367
-     - 547
-     - 576
-     - 287
+   * - SC to OUTN, -2 mV (ps)
+     - 306
+     - 498
+     - 496
+     - 225
      - comparator_decision.sp
-   * - SC to OUTP, comparator share (ps)
-     - 324
-     - 482
-     - 509
+   * - SC to Q set, +2 mV (ps)
+     - 378
+     - 610
+     - 611
+     - 276
+     - comparator_decision.sp
+   * - SC to Q clear, -2 mV (ps)
+     - 383
+     - 615
+     - 617
+     - 281
+     - comparator_decision.sp
+   * - CLKG falling to SC rising (ps)
+     - 54
+     - 86
+     - 88
+     - 37
+     - comparator_decision.sp
+   * - Comparator energy a decision (fJ)
+     - 173
+     - 119
+     - 130
      - 255
      - comparator_decision.sp
-   * - OUTP to Q set, latch share (ps)
-     - 90
-     - 142
-     - 143
-     - 63
+   * - Latch and THERM load energy, Q flips / holds (fJ)
+     - 64 / 0.4
+     - 51 / 0.3
+     - 51 / 0.3
+     - 79 / 0.7
+     - comparator_decision.sp
+   * - SC and SCB driver energy, phase-buffer supply (fJ)
+     - 71
+     - 56
+     - 56
+     - 88
+     - comparator_decision.sp
+   * - DC current in reset, PD high (nA)
+     - 1.4
+     - 0.10
+     - 1.4
+     - 55
+     - comparator_decision.sp
+   * - DC current after a decision, SC high (nA)
+     - 1.1
+     - 0.07
+     - 1.2
+     - 55
+     - comparator_decision.sp
+   * - Current 2 ns into reset, TAIL recharging (nA)
+     - 363
+     - 334
+     - 516
+     - 419
      - comparator_decision.sp
    * - Q disturbance on held decisions (mV)
-     - 34
-     - 31
-     - 30
-     - 40
+     - 15
+     - 15
+     - 13
+     - 18
      - comparator_decision.sp
-   * - Comparator energy per decision (fJ)
-     - 341
-     - 249
-     - 269
-     - 475
+   * - Q after PD (mV)
+     - 0.0
+     - 0.6
+     - 1.3
+     - 0.0
      - comparator_decision.sp
-   * - Latch and THERM load energy (fJ)
-     - 38
-     - 31
-     - 31
-     - 47
+   * - Common-mode fall of XP, XN at the decision (mV)
+     - 226
+     - 184
+     - 201
+     - 266
      - comparator_decision.sp
-   * - Comparator dc current in reset (nA)
-     - 1.5
-     - 0.09
-     - 1.0
-     - 58
+   * - Common-mode fall, lowest while SC is high (mV)
+     - 230
+     - 185
+     - 202
+     - 282
      - comparator_decision.sp
-   * - Common-mode kick on 250 fF plates (mV)
-     - 164
-     - 138
-     -
-     -
+   * - Gain XP - XN over AP - AN, at sampling
+     - 0.857
+     - 0.866
+     - 0.867
+     - 0.846
      - comparator_decision.sp
-   * - Offset without mismatch (mV)
-     - 0.00
-     - 0.00
-     - 0.00
-     - 0.00
+   * - Gain 50 ps after SC rises
+     - 0.698
+     - 0.833
+     - 0.828
+     - 0.622
+     - comparator_decision.sp
+   * - Gain at the decision, 10 mV over the trip shift of a pair threshold step
+     - 0.851
+     - 0.860
+     - 0.860
+     - 0.840
+     - comparator_offset.sp
+   * - Offset without mismatch, Q low / Q high (mV)
+     - -0.03 / -0.03
+     - -0.03 / 0.03
+     - -0.03 / -0.03
+     - -0.03 / -0.03
      - comparator_offset.sp
    * - Offset, seeds 1 to 10, mean / sigma (mV)
-     - -1.27 / 3.17
-     - -1.07 / 2.59
      -
+     - 0.76 / 3.83
+     - 0.91 / 4.20
      -
      - comparator_offset.sp --mismatch
-   * - Input capacitance at XP, reset (fF)
-     - 33.7
-     - 33.3
-     -
-     -
+   * - Input capacitance at XP: reset / integrating / discharged (fF)
+     - 10.2 / 16.4 / 30.5
+     - 10.1 / 15.4 / 29.8
+     - 10.0 / 15.2 / 29.0
+     - 10.3 / 17.4 / 31.4
      - comparator_cin.sp
-   * - Input capacitance at XP, integrating (fF)
-     - 48.1
-     - 45.6
-     -
-     -
-     - comparator_cin.sp
-   * - Input noise at VINP - VINN, g = 0.45 (mV rms)
-     - 0.43
-     - 0.32
-     -
-     -
+   * - Input noise at AP - AN, g = 0.85 (mV rms)
+     - 0.40
+     - 0.31
+     - 0.45
+     - 0.46
      - benches/noise.sp
 
-Every decision was correct at all four corners. Q stays within 40 mV of its rail through
-the repeated decisions, so the latch does not glitch at ff_hot. The 700 ps limit is met at
-both slow corners, but the 600 ps aim is not (624 and 651 ps). The comparator takes 482
-to 509 ps of the 550 ps budget line and the latch 142 to 143 ps of 150 ps. After a decision,
-the reset phase still carries 0.6 to 0.9 uA at its end while the tail node charges through
-the pair. This is charge drawn every cycle and is included in the energy figure. The dc
-figure is an operating point taken in reset. Flicker noise is negligible, and the noise
-figure moves by less than 1% when the lower limit goes from 1 kHz to 10 MHz.
+Every decision was correct at the four corners and at the six crossings of
+``design/sim.py`` (ss_cold_hv to ff_wcs_hot), where SC to Q stays within 252 to 612 ps.
+The offset never depends on the state of the SR latch: Q low and Q high gave the same
+trip point to the 0.06 mV step for every seed and corner. The 50 ps gain falls at tt and
+ff_hot because the pair has already turned on by then; the gain that the decision sees
+is the step figure, 0.84 to 0.86. The current 2 ns into reset is the pair recharging
+TAIL, a charge that every cycle pays and the energy includes; it decays to the dc figure.
+The old comparator with its latch leaked 59 nA at ff_hot in the same bench, the new one
+55 nA.
 
 Offset budget
 -------------
 
-The offset is set by the pair and by two second-stage pairs, which the first stage
-divides by a gain of only about 5: the latch PMOS and the DP/DN switches. The
-latch regenerates once DP and DN have fallen about 0.3 to 0.4 V. The table lists each
-contribution as a 1-sigma figure. It is the offset from one device stepped by 10 mV of
-threshold, or by 2 nm of length, in ``comparator_offset.sp`` (one ``alter`` line), scaled
-to the kit's mismatch sigma. The kit draws an absolute 2 nm length spread per device
-that does not shrink with area, so short devices are costly.
+Each contribution is the trip shift from one device stepped by 10 mV of threshold, or by
+2 nm of length, in ``comparator_offset.sp`` (one ``alter`` line, one latch state),
+scaled to the kit's sigma (3.9 mV um NMOS, 2.2 mV um PMOS, 2 nm) and multiplied by the
+square root of two for the pair of devices.
 
-.. list-table:: Offset contributions, 1 sigma (mV)
+.. list-table:: Offset contributions at AP - AN, 1 sigma (mV)
    :header-rows: 1
 
    * - Source
      - tt
+     - ss_cold
      - ss_hot
-   * - Pair threshold (9 um2 each)
-     - 1.84
-     - 1.84
-   * - Latch PMOS threshold (3.7/0.16)
-     - 0.85
-     - 1.05
-   * - Switch threshold (5/0.2)
-     - 1.15
-     - 1.33
-   * - Latch PMOS length
-     - 0.92
-     - 0.77
-   * - Switch length
-     - 0.67
-     - 0.63
+   * - Pair threshold (8/0.3)
+     - 4.18
+     - 4.14
+     - 4.14
    * - Pair length
-     - 0.15
-     - 0.23
+     - 0.53
+     - 0.09
+     - 0.44
+   * - Latch PMOS threshold (3/0.13)
+     - 1.96
+     - 2.09
+     - 2.40
+   * - Latch PMOS length
+     - 3.09
+     - 1.41
+     - 2.21
+   * - Switch threshold (6/0.15)
+     - 1.89
+     - 1.78
+     - 2.07
+   * - Switch length
+     - 2.74
+     - 2.21
+     - 2.56
+   * - Latch NMOS, buffer, reset PMOS
+     - < 0.2
+     - < 0.2
+     - < 0.2
    * - Root sum of squares
-     - 2.59
-     - 2.70
+     - 6.50
+     - 5.62
+     - 6.23
+
+The sum is larger than the seeds show. Seeds 11 to 40 (the same deck cut to one latch
+state) gave sigma 4.53 mV at ss_cold and 5.37 mV at ss_hot, so over seeds 1 to 40 the
+sigma is 4.33 mV at ss_cold and 5.07 mV at ss_hot, with the mean within 0.4 mV of zero.
+Seeds 1 to 10 are on the low side at both corners.
 
 Sizing
 ------
 
-The input pair is 30/0.3 um (9 um2 each, twice the planned area) because the second
-stage leaves room for only about 1.8 mV of pair sigma in 2.6 mV. W/L of 100 and a 1.2 um
-tail keep the pair near weak inversion (gm/Id about 13 at tt), which sets the first-stage
-gain. The switches are 5/0.2 um, wide enough to hold the latch nodes down until DP has
-fallen about 0.35 V. With 1 um switches the latch decided almost at once, and a latch
-PMOS threshold step came through 1:1. The latch PMOS are 3.7/0.16 um with short L,
-because they carry the early regeneration while the nodes are low. L = 0.16 rather than
-0.13 halves their length-spread term. The latch NMOS are 0.7/0.25 um, since at ss_cold
-L = 0.25 lowers the threshold from 0.53 V to 0.44 V. The 8 um tail keeps TOP near VDD.
-The output buffers are skewed (1/0.3 then 0.4/2.5) for the rising output edge. The SR
-latch has 1.5 um S and R NMOS and a 4.8 um Q-side stack, the smallest that kept the set
-path near 140 ps into the THERM load.
+The input pair is 8/0.3 um, 2.4 um2 each. Its channel charge sets the common-mode fall
+(162 mV at 2.0 um2, 184 mV at 2.4 um2, 201 mV at 3 um2 at ss_cold) and its area the
+largest offset term; at 2.4 um2, 4.8/0.5 to 8/0.3 um moved the fall by 11 mV and the
+pair term by 0.1 mV. The tail is 1.6 um: a weaker tail lengthens the time in which the
+latch tail crowbars through the switches (0.8 um took 19 fJ more than 1.2 um at tt), a
+stronger one made the decision later at ss_cold (2.4 um, 65 ps). The switches are 6/0.15
+um: wider ones make the latch wait for more first-stage gain, which both speeds the
+decision and lowers the second-stage offset (4 to 6 um: 7 ps faster, 0.3 mV less from
+the threshold terms), and l 0.15 instead of 0.2 saves 18 fJ at tt for 0.3 mV of sigma at
+ss_hot. The latch PMOS are 3/0.13 um with the 8 um tail: at ss_cold the latch nodes
+stall near 0.45 V, where only the PMOS conduct well, and both a longer PMOS and wider
+latch NMOS made the stall longer. The first buffer inverter's NMOS has l 0.2, whose
+lower threshold starts OUTP about 15 ps earlier. The reset PMOS are 0.5 um. The SR latch
+has 1.5 um S and R NMOS and a 6/0.15 um two-high stack for Q, 2 um for PD; the output
+PMOS of the comparator and the stack have l 0.15, which with 1.5 um S and R NMOS brought
+the leakage at ff_hot from 76 to 55 nA.
 
 Targets not met
 ---------------
 
-- Energy is 341 fJ a decision at tt against about 150 fJ. DP and DN swing the drain-side
-  channel charge of a 9 um2 pair, and the latch tail conducts through the switches until
-  DP and DN fall. Seven comparators at 250 MS/s take 0.60 mW against the 0.30 mW line,
-  about 1.55 mW in all against the 1.6 mW limit if every other line holds.
-- The input capacitance is 34 fF in reset and 48 fF while integrating, against under about
-  10 fF. It follows the gate area that the offset needs. With CI = CR = 100 fF it lowers g
-  from 0.46 to about 0.42 in reset and 0.40 during the decision, so 2.59 mV at the
-  comparator is about 6.2 to 6.5 mV at the input against 5.8 mV in the budget.
-- The offset sigma from seeds 1 to 10 is 2.59 mV at ss_cold, just at the target, and
-  3.17 mV at tt. The estimate from the contributions above is 2.59 mV at tt and 2.70 mV at
-  ss_hot. The ss_hot corner was not run with seeds.
-- The common-mode kick of the pair's channel charge is 140 to 164 mV on 250 fF plates,
-  against the 0.86 V that the sampler notes assume during the decision.
+- Common-mode fall: 184 mV at ss_cold against about 150 mV. A pair of about 1.8 um2
+  would meet it by extrapolation, but its own offset term would reach about 4.8 mV. An
+  NMOS on each gate with source and drain on SC, which gives its channel charge back
+  when SC rises, brought the fall to 50 mV but delayed SC by 107 ps; driven from a local
+  inverter of SCB it came too late and cost 30 fJ (doc/failures.rst).
+- Energy: 173 fJ a decision at tt against about 150 fJ, 0.30 mW for seven comparators at
+  250 MS/s against 0.26 mW, plus 64 fJ when Q flips. The latch tail takes 78 fJ, most of
+  it conducting through the switches while DP and DN fall (650 uA for about 100 ps); the
+  first stage 72 fJ, the swing of DP and DN on the switch gates and the recharge of TAIL
+  through the pair; the buffers 23 fJ. A 2/0.13 um latch PMOS with 5 um switches and a 6
+  um latch tail met 150 fJ, with sigma 4.2 and 4.6 mV over seeds 1 to 10 at ss_cold and
+  ss_hot.
+- Offset at ss_hot: seeds 1 to 10 meet 5 mV (4.20 mV), but seeds 1 to 40 give 5.07 mV.
+- SC rises 86 to 88 ps after CLKG at the slow corners through the NOR's series PMOS,
+  not 50 ps; the comparator loads SC with 1.6 um of tail, 1 um of reset PMOS and the
+  SCB inverter, about as much as the old one.

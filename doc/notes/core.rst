@@ -118,3 +118,71 @@ Result, run E (clean-clone CI of commit e9c0777): 63 minutes on 8 cores, 369 CPU
 minutes. Decision and threshold took 24 minutes together; the sine bench took 34 CPU
 minutes at tt, and the wake bench 29 at ss_cold and 27 at ss_hot, in parallel; the
 planted fault 5 minutes. Both limits stay open in the pending list.
+
+Crossed corners
+---------------
+
+The locked corners pair slow MOS with the low supply and fast MOS with the high one.
+``design/sim.py`` also holds six design corners (``CROSSINGS``), each a locked corner with
+its supply, temperature or resistor and capacitor models moved to the other end of the
+specification's range; the reference stays 0.85, 0.35 and 0.6 V. They are no sign-off
+corners and run outside CI.
+
+============  ===  =======  ====  =======
+Crossing      MOS  res/cap  VDD   temp
+============  ===  =======  ====  =======
+ss_cold_hv    ss   wcs      1.32  -40 C
+ff_hot_lv     ff   bcs      1.08  85 C
+ss_bcs_cold   ss   bcs      1.08  -40 C
+ss_bcs_hot    ss   bcs      1.08  85 C
+ff_wcs_cold   ff   wcs      1.32  -40 C
+ff_wcs_hot    ff   wcs      1.32  85 C
+============  ===  =======  ====  =======
+
+``python3 design/crossed.py`` runs each block's shortest design bench at every crossing, two
+ngspice processes at a time, about 9 minutes, and prints every figure with works or fails
+(build/crossed/table.txt). A bench fails on an ngspice or script error, a missing figure, or
+a miss of its line: decision split total 1.4 ns, track time constant 25 ps, input dip 5 mV,
+bootstrap drive 0.7 V.
+
+Run of 2026-12-21 on commit 6565ff3 with the working tree's cells of that day, not the
+commit's: uncommitted changes to the ladder (trimmed lengths), phase buffer, sampler (TRKG
+ground phase of the tap bootstraps) and slice cells; the sources did not change during the
+run. The comparator decks comparator_cin, comparator_decision and comparator_offset were
+included as they stood that day, while being rewritten. Worst of the three inputs for the
+bootstrap, worse edge for the split; times in ps.
+
+============  =====  ====  =====  =====  ======  ======  =====  =====  =====  ========
+Crossing      drive  dip   split  track  track   header  T7-T1  SC to  SC to  verdict
+              V      mV    total  tau    length  mV      mV     Q pos  Q neg
+============  =====  ====  =====  =====  ======  ======  =====  =====  =====  ========
+ss_cold_hv    1.05   2.7   624    36.1   1306    2.67    0.98   410    357    tau fails
+ff_hot_lv     0.80   1.8   631    42.8   1252    1.64    1.73   434    384    tau fails
+ss_bcs_cold   0.81   1.5   1101   72.5   836     2.72    0.84   669    582    tau fails
+ss_bcs_hot    0.81   1.5   1028   59.0   827     2.73    0.90   680    595    tau fails
+ff_wcs_cold   1.04   3.3   439    28.6   1514    1.52    1.85   294    258    tau fails
+ff_wcs_hot    1.04   3.2   479    33.8   1461    1.54    1.89   324    286    tau fails
+============  =====  ====  =====  =====  ======  ======  =====  =====  =====  ========
+
+Drive and dip are from ``design/input_bootstrap.sp``, split and track from ``python3
+design/slice.py split``, header drop and T7 - T1 error from ``design/ladder_taps.sp``, SC to
+Q from ``design/comparator_decision.sp``. Every bench ran and printed every figure at every
+crossing; the comparator decisions were right, the comparator offset without mismatch
+stayed within the 0.06 mV bisection step, and the input capacitance was 8.2 to 8.6 fF in
+reset and 14.6 to 16.8 fF during integration.
+
+Only the track time constant fails, at all six crossings, and not because of the
+crossings: the same bench on the same cells gives 38.9 ps at tt, 69.4 at ss_cold, 57.5 at
+ss_hot and 29.5 at ff_hot (same day; only the slice bench's file layout changed during that
+run), and on the cells of 6565ff3 itself 40.2 ps at tt and 60.1 at ss_cold. It follows the
+supply: 29 to 36 ps at 1.32 V, 43 to 73 ps at 1.08 V. The figure is the 10 to 90% time of
+AP over ln 9 from the input gate's turn-on, so it holds the bootstrap's turn-on ramp. In
+that run's waveform at ss_bcs_cold the gate stands 0.54 V above the input at the turn-on and reaches 0.81 V only
+200 ps later, while AP is within 0.8 mV of its final value 300 ps after the turn-on, with
+535 ps of tracking left. The line of 25 ps is not met at the locked corners by these cells
+either.
+
+The ladder deck is static, without the slices' switched load for which the working tree's
+ladder lengths were trimmed, so its T7 - T1 error reads +0.8 to +1.9 mV here. The lowest
+bootstrap drive, 0.80 V at 0.85 V input, is at ff_hot_lv. The comparator's hold current
+reaches 51 nA at ff_hot_lv and 61 nA at ff_wcs_hot.
