@@ -267,7 +267,7 @@ def run_threshold(folder, vdd, header, netlist, dut="core"):
         waves = bench.waves()
     finally:
         bench.close()
-    ideal = k * reference_span(waves, FIRST_FALL, FIRST_FALL + 8e-9 * tests) / 4
+    ideal = k * reference_span(waves, FIRST_FALL, waves["time"][-1]) / 4
     print(f"tests = {tests}")
     print(f"trip_mv = {trip * 1e3:.3f}")
     print(f"ideal_mv = {ideal * 1e3:.3f}")

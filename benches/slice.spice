@@ -3,14 +3,13 @@
 * the shared lines, and the row's wire loads are the core's.
 XHDR vdd 0 vrefp pd clk ladtop clkg clkgb lclk dawlatch_header
 XLAD ladtop vrefn 0 t1 t2 t3 t4 t5 t6 t7 dawlatch_ladder
-XCKG vdd 0 clk pd clkg rst trkb trke smpe smp dawlatch_clkgen
-XS vdd 0 vinp vinn t7 t1 vrefp clkgb rst trkb trke pd therm dawlatch_slice
+XCKG vdd 0 clk pd clkg rst trkb smpe smp dawlatch_clkgen
+XS vdd 0 vinp vinn t7 t1 vrefp clkgb rst trkb pd therm dawlatch_slice
 
 * six slices' gate loads
 XLCLKGB clkgb 0 cparasitic c=36f
 XLRST rst 0 cparasitic c=72f
 XLTRKB trkb 0 cparasitic c=60f
-XLTRKE trke 0 cparasitic c=60f
 
 * wire loads of the row
 XWCLK clk 0 cparasitic c=10f
@@ -18,7 +17,6 @@ XWCLKG clkg 0 cparasitic c=10f
 XWCLKGB clkgb 0 cparasitic c=60f
 XWRST rst 0 cparasitic c=60f
 XWTRKB trkb 0 cparasitic c=60f
-XWTRKE trke 0 cparasitic c=60f
 XWINP vinp 0 cparasitic c=60f
 XWINN vinn 0 cparasitic c=60f
 XWT1 t1 0 cparasitic c=16f

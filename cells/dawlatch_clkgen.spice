@@ -1,7 +1,7 @@
 * junctions: as=ad=0.17u*w*(ng+1)/ng, ps=pd=(ng+1)*(w/ng+0.34u)
 * every phase starts from CLK at the pin or from D, CLKG delayed: the reset phase from the
 * rising clock for the length of the delay line, tracking from D to the falling clock
-.subckt dawlatch_clkgen VDD VSS CLK PD CLKG RST TRKB TRKE SMPE SMP
+.subckt dawlatch_clkgen VDD VSS CLK PD CLKG RST TRKB SMPE SMP
 
 * reset length: CLKG delayed by three inverters of l = 0.2 um, then DB's driver
 xd1n d1 CLKG VSS VSS sg13_lv_nmos w=0.3u l=0.2u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
@@ -19,8 +19,8 @@ xrpa rstx CLK VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u 
 xrpb rstx DB VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xrna rstx CLK xr VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xrnb xr DB VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xrdp RST rstx VDD VDD sg13_lv_pmos w=12u l=0.13u ng=4 as=2.55p ad=2.55p ps=16.7u pd=16.7u
-xrdn RST rstx VSS VSS sg13_lv_nmos w=6u l=0.13u ng=2 as=1.53p ad=1.53p ps=10u pd=10u
+xrdp RST rstx VDD VDD sg13_lv_pmos w=8u l=0.13u ng=2 as=2.04p ad=2.04p ps=13u pd=13u
+xrdn RST rstx VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2 as=1.02p ad=1.02p ps=7.02u pd=7.02u
 
 * TRKB = not ((CLK or PD) and D): one gate from the pin to the slices' bootstrap pull-downs,
 * which set the sampling instant, and their comparator clocks, along the row (about 150 fF).
@@ -31,15 +31,6 @@ xtpd TRKB D VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd
 xtnd TRKB D xn VSS sg13_lv_nmos w=4u l=0.13u ng=2 as=1.02p ad=1.02p ps=7.02u pd=7.02u
 xtnc xn CLK VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2 as=1.02p ad=1.02p ps=7.02u pd=7.02u
 xtnp xn PD VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-
-* TRKE, the same gate again, for the slices' bootstrap bottom-plate pmos (about 120 fF): off
-* the sampling node, it releases the bottom plates from the input before their gates fall
-xepp xe PD VDD VDD sg13_lv_pmos w=12u l=0.13u ng=3 as=2.72p ad=2.72p ps=17.4u pd=17.4u
-xepc TRKE CLK xe VDD sg13_lv_pmos w=12u l=0.13u ng=3 as=2.72p ad=2.72p ps=17.4u pd=17.4u
-xepd TRKE D VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xend TRKE D xne VSS sg13_lv_nmos w=4u l=0.13u ng=2 as=1.02p ad=1.02p ps=7.02u pd=7.02u
-xenc xne CLK VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2 as=1.02p ad=1.02p ps=7.02u pd=7.02u
-xenp xne PD VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * mdac ports: SMPE falls with the slices' input gates, SMP two inverters later
 xsep SMPE TRKB VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u

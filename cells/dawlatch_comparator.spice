@@ -13,8 +13,9 @@ XM3 TAIL SC VSS VSS sg13_lv_nmos w=1.6u l=0.13u ng=1 as=0.544p ad=0.544p ps=3.88
 XM4 DP SC VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XM5 DN SC VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-* latch tail, wide for regeneration at ss_cold; l 0.15 halves its off current asleep
-XM6 TOP SCB VDD VDD sg13_lv_pmos w=8u l=0.15u ng=2 as=2.72p ad=1.36p ps=17.36u pd=8.68u
+* latch tail, 5 um: regeneration at ss_cold against its gate's share of the clock power;
+* l 0.15 halves its off current asleep
+XM6 TOP SCB VDD VDD sg13_lv_pmos w=5u l=0.15u ng=2 as=1.7p ad=0.85p ps=11.36u pd=5.68u
 
 * latch pmos carry the regeneration: short l, since at l 0.3 the decision took 240 ps longer
 XM7 LP LN TOP VDD sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u

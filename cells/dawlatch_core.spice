@@ -6,16 +6,16 @@
 + THERM1 THERM2 THERM3 THERM4 THERM5 THERM6 THERM7 LCLK SMPE SMP
 XHDR VDD VSS VREFP PD CLK LADTOP CLKG CLKGB LCLK dawlatch_header
 XLAD LADTOP VREFN VSS T1 T2 T3 T4 T5 T6 T7 dawlatch_ladder
-XCKG VDD VSS CLK PD CLKG RST TRKB TRKE SMPE SMP dawlatch_clkgen
+XCKG VDD VSS CLK PD CLKG RST TRKB SMPE SMP dawlatch_clkgen
 
 * slice k compares VINP - VINN with T(4+k) - T(4-k)
-XS1 VDD VSS VINP VINN T1 T7 VREFP CLKGB RST TRKB TRKE PD THERM1 dawlatch_slice
-XS2 VDD VSS VINP VINN T2 T6 VREFP CLKGB RST TRKB TRKE PD THERM2 dawlatch_slice
-XS3 VDD VSS VINP VINN T3 T5 VREFP CLKGB RST TRKB TRKE PD THERM3 dawlatch_slice
-XS4 VDD VSS VINP VINN T4 T4 VREFP CLKGB RST TRKB TRKE PD THERM4 dawlatch_slice
-XS5 VDD VSS VINP VINN T5 T3 VREFP CLKGB RST TRKB TRKE PD THERM5 dawlatch_slice
-XS6 VDD VSS VINP VINN T6 T2 VREFP CLKGB RST TRKB TRKE PD THERM6 dawlatch_slice
-XS7 VDD VSS VINP VINN T7 T1 VREFP CLKGB RST TRKB TRKE PD THERM7 dawlatch_slice
+XS1 VDD VSS VINP VINN T1 T7 VREFP CLKGB RST TRKB PD THERM1 dawlatch_slice
+XS2 VDD VSS VINP VINN T2 T6 VREFP CLKGB RST TRKB PD THERM2 dawlatch_slice
+XS3 VDD VSS VINP VINN T3 T5 VREFP CLKGB RST TRKB PD THERM3 dawlatch_slice
+XS4 VDD VSS VINP VINN T4 T4 VREFP CLKGB RST TRKB PD THERM4 dawlatch_slice
+XS5 VDD VSS VINP VINN T5 T3 VREFP CLKGB RST TRKB PD THERM5 dawlatch_slice
+XS6 VDD VSS VINP VINN T6 T2 VREFP CLKGB RST TRKB PD THERM6 dawlatch_slice
+XS7 VDD VSS VINP VINN T7 T1 VREFP CLKGB RST TRKB PD THERM7 dawlatch_slice
 
 * wire loads
 XWCLK CLK VSS cparasitic c=10f
@@ -24,7 +24,6 @@ XWCLKGB CLKGB VSS cparasitic c=60f
 XWLCLK LCLK VSS cparasitic c=20f
 XWRST RST VSS cparasitic c=60f
 XWTRKB TRKB VSS cparasitic c=60f
-XWTRKE TRKE VSS cparasitic c=60f
 XWINP VINP VSS cparasitic c=60f
 XWINN VINN VSS cparasitic c=60f
 XWSMPE SMPE VSS cparasitic c=10f

@@ -12,7 +12,7 @@ XMND2 PDG PDB VSS VSS sg13_lv_nmos w=3u l=0.13u ng=2 as=0.57e-12 ad=0.57e-12 ps=
 XMH LADTOP PDG VREFP VDD sg13_lv_pmos w=1000u l=0.13u ng=100 as=190e-12 ad=190e-12 ps=1000e-6 pd=1000e-6
 
 * clkg = clk or pd, the clock generator's local clock: track while asleep. clkgb, the same
-* nor made strong, drives the slices' comparator clocks along the row (about 120 fF).
+* nor made strong, drives the slices' comparator clocks along the row (about 100 fF).
 * the pd-gated pmos sit at the rail for the same reason as below
 XMPG1 NG1 PD VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68e-12 ad=0.68e-12 ps=4.68e-6 pd=4.68e-6
 XMPG2 CLKN CLK NG1 VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68e-12 ad=0.68e-12 ps=4.68e-6 pd=4.68e-6
@@ -20,9 +20,9 @@ XMNG1 CLKN CLK VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17e-12 ad=0.17e-12 
 XMNG2 CLKN PD VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17e-12 ad=0.17e-12 ps=1.68e-6 pd=1.68e-6
 XMPG3 CLKG CLKN VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68e-12 ad=0.68e-12 ps=4.68e-6 pd=4.68e-6
 XMNG3 CLKG CLKN VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34e-12 ad=0.34e-12 ps=2.68e-6 pd=2.68e-6
-XMPB1 NB1 PD VDD VDD sg13_lv_pmos w=12u l=0.13u ng=4 as=2.55e-12 ad=2.55e-12 ps=16.7e-6 pd=16.7e-6
-XMPB2 CLKGB CLK NB1 VDD sg13_lv_pmos w=12u l=0.13u ng=4 as=2.55e-12 ad=2.55e-12 ps=16.7e-6 pd=16.7e-6
-XMNB1 CLKGB CLK VSS VSS sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02e-12 ad=1.02e-12 ps=6.68e-6 pd=6.68e-6
+XMPB1 NB1 PD VDD VDD sg13_lv_pmos w=8u l=0.13u ng=2 as=2.04e-12 ad=2.04e-12 ps=13e-6 pd=13e-6
+XMPB2 CLKGB CLK NB1 VDD sg13_lv_pmos w=8u l=0.13u ng=2 as=2.04e-12 ad=2.04e-12 ps=13e-6 pd=13e-6
+XMNB1 CLKGB CLK VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68e-12 ad=0.68e-12 ps=4.68e-6 pd=4.68e-6
 XMNB2 CLKGB PD VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34e-12 ad=0.34e-12 ps=2.68e-6 pd=2.68e-6
 
 * lclk = clk and not pd, a nand with the pd-gated nmos at the rail and an inverter.
@@ -31,6 +31,6 @@ XMPL1 LCLKB CLK VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68e-12 ad=0.68e-12 p
 XMPL2 LCLKB PDB VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68e-12 ad=0.68e-12 ps=4.68e-6 pd=4.68e-6
 XMNL1 LCLKB CLK NL1 VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68e-12 ad=0.68e-12 ps=4.68e-6 pd=4.68e-6
 XMNL2 NL1 PDB VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68e-12 ad=0.68e-12 ps=4.68e-6 pd=4.68e-6
-XMPL3 LCLK LCLKB VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2 as=0.76e-12 ad=0.76e-12 ps=4e-6 pd=4e-6
-XMNL3 LCLK LCLKB VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68e-12 ad=0.68e-12 ps=4.68e-6 pd=4.68e-6
+XMPL3 LCLK LCLKB VDD VDD sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02e-12 ad=1.02e-12 ps=6.68e-6 pd=6.68e-6
+XMNL3 LCLK LCLKB VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51e-12 ad=0.51e-12 ps=3.68e-6 pd=3.68e-6
 .ends dawlatch_header

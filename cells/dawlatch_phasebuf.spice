@@ -1,9 +1,9 @@
 * junctions: as=ad=0.17u*w*(ng+1)/ng, ps=pd=(ng+1)*(w/ng+0.34u)
-.subckt dawlatch_phasebuf VDD VSS CLKGB RST TRKB TRKE RSTB TRKBD TRKS TRKSB TRKG SC SCB
+.subckt dawlatch_phasebuf VDD VSS CLKGB RST TRKB RSTB TRKBD TRKS TRKSB TRKG SC SCB
 
-* RSTB: two 8 um reset pmos and the tap bootstraps' off side, about 35 fF
-xrp RSTB RST VDD VDD sg13_lv_pmos w=3u l=0.13u ng=2 as=0.765p ad=0.765p ps=5.52u pd=5.52u
-xrn RSTB RST VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+* RSTB: two 6 um reset pmos and the tap bootstraps' off side, about 28 fF
+xrp RSTB RST VDD VDD sg13_lv_pmos w=2.5u l=0.13u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
+xrn RSTB RST VSS VSS sg13_lv_nmos w=1.25u l=0.13u ng=1 as=0.425p ad=0.425p ps=3.18u pd=3.18u
 
 * TRKBD: TRKB two gates later
 xtp TRK TRKB VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -11,12 +11,12 @@ xtn TRK TRKB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u
 xdp TRKBD TRK VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xdn TRKBD TRK VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
-* TRKS: the input bootstraps' on phase, once TRKE is low and RST has ended at this slice,
+* TRKS: the input bootstraps' on phase, once TRKB is low and RST has ended at this slice,
 * so that the input switches close only after the tap switches have opened; TRKSB its
 * complement
-xsp xs TRKE VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xsp xs TRKB VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xsq TRKS RST xs VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xsn TRKS TRKE VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xsn TRKS TRKB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xsm TRKS RST VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xsbp TRKSB TRKS VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xsbn TRKSB TRKS VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -36,8 +36,8 @@ xcp SC scn VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=
 xcn SC scn VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * SCB: the latch tail
-xbp SCB SC VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xbn SCB SC VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xbp SCB SC VDD VDD sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+xbn SCB SC VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
 
 * wire loads until layout
 xwrb RSTB VSS cparasitic c=3f

@@ -2,17 +2,17 @@
 
 * input bootstrap: G = VIN + 0.8 VDD while tracking, 0 once SB rises. S is the on phase and
 * SN its complement. The top pmos turns on first, while the bottom plate is still held at
-* ground, and one gate later (SN) the bottom plate leaves ground and meets VIN. SBE rises with
-* SB: the bottom plate leaves VIN before G falls, because the pull-down drains the top plate
+* ground, and one gate later (SN) the bottom plate leaves ground and meets VIN. SB opens the
+* bottom plate's pmos as it starts the pull-down, because the pull-down drains the top plate
 * until the top pmos is off, and that charge must not come from the input at the sampling
 * instant. SBD is SB two gates later: the bottom plate is grounded again only once G is down.
-.subckt dawlatch_inboot VDD VSS VIN SB SBE S SN SBD G
+.subckt dawlatch_inboot VDD VSS VIN SB S SN SBD G
 xcb bt bb cap_cmim w=7.305u l=7.305u $ 80 fF against 15 fF of gate and its own nodes
 xmbt bt G VDD bt sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xmbb bb SBD mb VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xmbc mb SN VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xmbp VIN SBE bq VDD sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u $ high inputs
-xmbq bq SN bb VDD sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xmbp VIN SB bq VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ high inputs
+xmbq bq SN bb VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmbi VIN G bb VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ low inputs; small, as it is on while G falls
 xmg G gp bt bt sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
 xmgu gp S VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
@@ -45,7 +45,7 @@ xwbb bb VSS cparasitic c=1f
 
 * CP, CN hold VREFP - T through RST, then carry the input onto XP, XN, the comparator gates:
 * XP - XN = g ((VINP - VINN) - (TP - TN)). AP, AN float after sampling on their hold capacitors.
-.subckt dawlatch_sampler VDD VSS VINP VINN TP TN VREFP RST RSTB TRKB TRKE TRKS TRKSB TRKG TRKBD XP XN
+.subckt dawlatch_sampler VDD VSS VINP VINN TP TN VREFP RST RSTB TRKB TRKS TRKSB TRKG TRKBD XP XN
 
 * 80 fF: kT/C 0.23 mV, and the reset settles within the 0.45 ns that the tap switches get at
 * ss; top plate on the comparator side
@@ -57,19 +57,19 @@ xhp AP VSS cap_cmim w=4.08u l=4.08u
 xhn AN VSS cap_cmim w=4.08u l=4.08u
 
 * XP, XN reset to VREFP; released before the taps, so the tap switches' charge is lost
-xmrp XP RSTB VREFP VDD sg13_lv_pmos w=8u l=0.13u ng=4 as=1.7p ad=1.7p ps=11.7u pd=11.7u
-xmrn XN RSTB VREFP VDD sg13_lv_pmos w=8u l=0.13u ng=4 as=1.7p ad=1.7p ps=11.7u pd=11.7u
+xmrp XP RSTB VREFP VDD sg13_lv_pmos w=6u l=0.13u ng=2 as=1.53p ad=1.53p ps=10u pd=10u
+xmrn XN RSTB VREFP VDD sg13_lv_pmos w=6u l=0.13u ng=2 as=1.53p ad=1.53p ps=10u pd=10u
 
 * input switches: 3 um for 25 ps of tracking at ss_hot on about 45 fF
 xmip VINP gip AP VSS sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 xmin VINN gin AN VSS sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
-xbip VDD VSS VINP TRKB TRKE TRKS TRKSB TRKBD gip dawlatch_inboot
-xbin VDD VSS VINN TRKB TRKE TRKS TRKSB TRKBD gin dawlatch_inboot
+xbip VDD VSS VINP TRKB TRKS TRKSB TRKBD gip dawlatch_inboot
+xbin VDD VSS VINN TRKB TRKS TRKSB TRKBD gin dawlatch_inboot
 
-* tap switches: 105 fF moved through up to 0.45 V within RST, time constant near 60 ps at ss
+* tap switches: 105 fF moved through up to 0.45 V within RST, time constant near 70 ps at ss
 * with the reset pmos
-xmtp TP gtp AP VSS sg13_lv_nmos w=6u l=0.13u ng=2 as=1.53p ad=1.53p ps=10u pd=10u
-xmtn TN gtn AN VSS sg13_lv_nmos w=6u l=0.13u ng=2 as=1.53p ad=1.53p ps=10u pd=10u
+xmtp TP gtp AP VSS sg13_lv_nmos w=5u l=0.13u ng=2 as=1.275p ad=1.275p ps=8.52u pd=8.52u
+xmtn TN gtn AN VSS sg13_lv_nmos w=5u l=0.13u ng=2 as=1.275p ad=1.275p ps=8.52u pd=8.52u
 xbtp VDD VSS TP RST RSTB TRKG gtp dawlatch_tapboot
 xbtn VDD VSS TN RST RSTB TRKG gtn dawlatch_tapboot
 
