@@ -3,19 +3,23 @@ SYN := build/syn
 STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 LIBERTY := $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 CONFIG := signoff/dawlatch.toml
+SLICE_CONFIG := signoff/dawlatch_slice.toml
+GDS := build/gds/dawlatch_slice.gds
 PACKAGES := build/requirements.done
 APERTURE_CORNERS := ss_hot ff_hot
 
-.PHONY: setup build cosim syn test sine aperture signoff
+.PHONY: setup build cosim syn layout test sine aperture signoff
 
 # sine and test set up a fresh clone themselves: python packages, then the logic
 setup: $(PACKAGES) build
 
-build: cosim syn
+build: cosim syn layout
 
 cosim: $(COSIM)/dawlatch_logic_cosim.vvp
 
 syn: $(SYN)/dawlatch_logic_gates.spice
+
+layout: $(GDS)
 
 $(PACKAGES): requirements.txt
 	mkdir -p $(@D)
@@ -37,8 +41,16 @@ $(SYN)/dawlatch_logic.v: rtl/dawlatch_logic.sv
 $(SYN)/dawlatch_logic_gates.spice: $(SYN)/dawlatch_logic.v syn/netlist_spice.py
 	python3 syn/netlist_spice.py $< $(STDCELL)/spice/sg13g2_stdcell.spice $@
 
+$(GDS): layout/dawlatch_slice.py $(wildcard cells/*.spice)
+	python3 layout/dawlatch_slice.py
+
+# generated, committed: the slice's picture for the notes (klayout)
+doc/slice_layout.png: layout/plot.py $(GDS)
+	klayout -zz -r layout/plot.py
+
 test: setup
 	python3 -m pytest -q tests
+	signoff run $(SLICE_CONFIG)
 	signoff run $(CONFIG)
 
 sine: setup

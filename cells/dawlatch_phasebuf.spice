@@ -38,9 +38,4 @@ xcn SC scn VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=
 * SCB: the latch tail
 xbp SCB SC VDD VDD sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
 xbn SCB SC VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
-
-* wire loads until layout
-xwrb RSTB VSS cparasitic c=3f
-xwsc SC VSS cparasitic c=2f
-xwscb SCB VSS cparasitic c=2f
 .ends dawlatch_phasebuf

@@ -7,21 +7,19 @@
 * until the top pmos is off, and that charge must not come from the input at the sampling
 * instant. SBD is SB two gates later: the bottom plate is grounded again only once G is down.
 .subckt dawlatch_inboot VDD VSS VIN SB S SN SBD G
-xcb bt bb cap_cmim w=7.305u l=7.305u $ 80 fF against 15 fF of gate and its own nodes
+xcb bt bb cap_cmim w=8.165u l=8.165u $ 100 fF against 30 fF of gate, wiring and its own nodes
 xmbt bt G VDD bt sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xmbb bb SBD mb VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xmbc mb SN VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xmbp VIN SB bq VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ high inputs
-xmbq bq SN bb VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmbi VIN G bb VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ low inputs; small, as it is on while G falls
-xmg G gp bt bt sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+xmbp VIN SB bq VDD sg13_lv_pmos w=4u l=0.13u ng=2 as=1.02p ad=1.02p ps=7.02u pd=7.02u $ high inputs
+xmbq bq SN bb VDD sg13_lv_pmos w=4u l=0.13u ng=2 as=1.02p ad=1.02p ps=7.02u pd=7.02u
+xmbi VIN G bb VSS sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u $ low and middle inputs, where the pmos is weak
+xmg G gp bt bt sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 xmgu gp S VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xmgn gp S bb VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmgn gp S bb VSS sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
 xmgm gp G bb VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xmpc G VDD m VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ cascode: Vds within VDD
 xmpd m SB VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ the sampling edge
-xwbt bt VSS cparasitic c=1f
-xwbb bb VSS cparasitic c=1f
 .ends dawlatch_inboot
 
 * tap bootstrap: G = T + 0.8 VDD while S (RST) is high, 0 while SB is high. The bottom plate
@@ -39,8 +37,6 @@ xmgn gp S bb VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u p
 xmgm gp G bb VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xmpc G VDD m VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ cascode: Vds within VDD
 xmpd m SB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xwbt bt VSS cparasitic c=1f
-xwbb bb VSS cparasitic c=1f
 .ends dawlatch_tapboot
 
 * CP, CN hold VREFP - T through RST, then carry the input onto XP, XN, the comparator gates:
@@ -72,10 +68,4 @@ xmtp TP gtp AP VSS sg13_lv_nmos w=5u l=0.13u ng=2 as=1.275p ad=1.275p ps=8.52u p
 xmtn TN gtn AN VSS sg13_lv_nmos w=5u l=0.13u ng=2 as=1.275p ad=1.275p ps=8.52u pd=8.52u
 xbtp VDD VSS TP RST RSTB TRKG gtp dawlatch_tapboot
 xbtn VDD VSS TN RST RSTB TRKG gtn dawlatch_tapboot
-
-* wire loads until layout
-xwxp XP VSS cparasitic c=2f
-xwxn XN VSS cparasitic c=2f
-xwap AP VSS cparasitic c=2f
-xwan AN VSS cparasitic c=2f
 .ends dawlatch_sampler

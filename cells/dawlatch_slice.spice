@@ -8,10 +8,4 @@ XBUF VDD VSS CLKGB RST TRKB RSTB TRKBD TRKS TRKSB TRKG SC SCB dawlatch_phasebuf
 XSMP VDD VSS VINP VINN TP TN VREFP RST RSTB TRKB TRKS TRKSB TRKG TRKBD XP XN dawlatch_sampler
 XCMP VDD VSS XP XN SC SCB OUTP OUTN dawlatch_comparator
 XLAT VDD VSS OUTP OUTN PD THERM QB dawlatch_srlatch
-
-* wire loads, slice floorplan: buffers, sampler, comparator, latch in a 40 um column
-XWSC SC VSS cparasitic c=3f
-XWSCB SCB VSS cparasitic c=3f
-XWOP OUTP VSS cparasitic c=2f
-XWON OUTN VSS cparasitic c=2f
 .ends dawlatch_slice

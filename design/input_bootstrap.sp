@@ -12,9 +12,7 @@ ve se_s 0 pulse({vdd} 0 0.92n 50p 50p 1.03n 4n)
 vd sd_s 0 pulse({vdd} 0 0.8n 50p 50p 1.27n 4n)
 xbb sb_i sb_s vbench 0 sg13g2_inv_1
 xib sb sb_i vbench 0 sg13g2_inv_4
-xbe se_i se_s vbench 0 sg13g2_inv_1
-xie se se_i vbench 0 sg13g2_inv_2
-xis s se vbench 0 sg13g2_inv_1
+xis s sb vbench 0 sg13g2_inv_1
 xin sn s vbench 0 sg13g2_inv_1
 xbd sd_i sd_s vbench 0 sg13g2_inv_1
 xid sd sd_i vbench 0 sg13g2_inv_1
@@ -23,7 +21,7 @@ xid sd sd_i vbench 0 sg13g2_inv_1
 vin src 0 {vi}
 rin src vin 50
 cin vin 0 1p
-x1 vdd 0 vin sb se s sn sd g dawlatch_inboot
+x1 vdd 0 vin sb s sn sd g dawlatch_inboot
 xm1 vin g ap 0 sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 cap ap 0 45f
 

@@ -4,8 +4,7 @@
 python3 layout/dawlatch_slice.py [--blocks]
 writes build/gds/dawlatch_slice.gds (top cell dawlatch_slice); --blocks also writes each
 block as build/gds/<subckt>.gds, labelled, for block-level checks (dawlatch_caparray and
-dawlatch_sw are one side's switches and the array, with no subcircuit of their own), and
-dawlatch_slice_nocmp, the slice with the comparator's nets labelled at its place.
+dawlatch_sw are one side's switches and the array, with no subcircuit of their own).
 Devices are the kit's PCells (SG13_dev); wiring is drawn here, net by net.
 """
 import os
@@ -27,19 +26,38 @@ SIZES = {
     'dawlatch_srlatch': {
         'XM1': ('nmos', 1.5, 0.13, 1),
         'XM2': ('nmos', 0.5, 0.13, 1),
-        'XM3': ('nmos', 0.5, 0.13, 1),
-        'XM4': ('pmos', 1.2, 0.13, 1),
-        'XM5': ('pmos', 3.6, 0.13, 2),
-        'XM6': ('pmos', 1.2, 0.13, 1),
-        'XM7': ('nmos', 1.5, 0.13, 1),
-        'XM8': ('nmos', 0.5, 0.13, 1),
-        'XM9': ('nmos', 0.5, 0.13, 1),
-        'XM10': ('pmos', 4.8, 0.13, 4),
-        'XM11': ('pmos', 3.6, 0.13, 2),
-        'XM12': ('pmos', 4.8, 0.13, 4),
+        'XM3': ('pmos', 1.5, 0.13, 1),
+        'XM4': ('pmos', 1.5, 0.13, 1),
+        'XM5': ('nmos', 1.5, 0.13, 1),
+        'XM6': ('nmos', 0.5, 0.13, 1),
+        'XM7': ('nmos', 2, 0.13, 1),
+        'XM8': ('pmos', 6, 0.15, 2),
+        'XM9': ('pmos', 6, 0.15, 2),
+    },
+    'dawlatch_comparator': {
+        'XM1': ('nmos', 8, 0.3, 2),
+        'XM2': ('nmos', 8, 0.3, 2),
+        'XM3': ('nmos', 1.6, 0.13, 1),
+        'XM4': ('pmos', 0.5, 0.13, 1),
+        'XM5': ('pmos', 0.5, 0.13, 1),
+        'XM6': ('pmos', 5, 0.15, 2),
+        'XM7': ('pmos', 3, 0.13, 1),
+        'XM8': ('pmos', 3, 0.13, 1),
+        'XM9': ('nmos', 0.7, 0.25, 1),
+        'XM10': ('nmos', 0.7, 0.25, 1),
+        'XM11': ('nmos', 6, 0.15, 2),
+        'XM12': ('nmos', 6, 0.15, 2),
+        'XM13': ('nmos', 1, 0.2, 1),
+        'XM14': ('pmos', 0.3, 0.13, 1),
+        'XM15': ('nmos', 0.4, 0.13, 1),
+        'XM16': ('pmos', 1.5, 0.15, 1),
+        'XM17': ('nmos', 1, 0.2, 1),
+        'XM18': ('pmos', 0.3, 0.13, 1),
+        'XM19': ('nmos', 0.4, 0.13, 1),
+        'XM20': ('pmos', 1.5, 0.15, 1),
     },
     'dawlatch_tapboot': {
-        'xcb': ('cmim', 7.303, 7.303, 1),
+        'xcb': ('cmim', 7.305, 7.305, 1),
         'xmbt': ('pmos', 1, 0.13, 1),
         'xmbb': ('nmos', 1, 0.13, 1),
         'xmbi': ('nmos', 2, 0.13, 1),
@@ -52,12 +70,12 @@ SIZES = {
         'xmpd': ('nmos', 1, 0.13, 1),
     },
     'dawlatch_inboot': {
-        'xcb': ('cmim', 7.303, 7.303, 1),
+        'xcb': ('cmim', 7.305, 7.305, 1),
         'xmbt': ('pmos', 0.6, 0.13, 1),
         'xmbb': ('nmos', 0.6, 0.13, 1),
         'xmbc': ('nmos', 0.6, 0.13, 1),
-        'xmbp': ('pmos', 4, 0.13, 2),
-        'xmbq': ('pmos', 4, 0.13, 2),
+        'xmbp': ('pmos', 2, 0.13, 1),
+        'xmbq': ('pmos', 2, 0.13, 1),
         'xmbi': ('nmos', 1, 0.13, 1),
         'xmg': ('pmos', 1.5, 0.13, 1),
         'xmgu': ('pmos', 0.3, 0.13, 1),
@@ -67,10 +85,10 @@ SIZES = {
         'xmpd': ('nmos', 2, 0.13, 1),
     },
     'dawlatch_phasebuf': {
-        'xrp': ('pmos', 4, 0.13, 2),
-        'xrn': ('nmos', 2, 0.13, 1),
-        'xtp': ('pmos', 1.5, 0.13, 1),
-        'xtn': ('nmos', 1, 0.13, 1),
+        'xrp': ('pmos', 2.5, 0.13, 1),
+        'xrn': ('nmos', 1.25, 0.13, 1),
+        'xtp': ('pmos', 1, 0.13, 1),
+        'xtn': ('nmos', 0.5, 0.13, 1),
         'xdp': ('pmos', 0.6, 0.13, 1),
         'xdn': ('nmos', 0.3, 0.13, 1),
         'xsp': ('pmos', 2, 0.13, 1),
@@ -79,26 +97,28 @@ SIZES = {
         'xsm': ('nmos', 0.5, 0.13, 1),
         'xsbp': ('pmos', 1, 0.13, 1),
         'xsbn': ('nmos', 0.5, 0.13, 1),
+        'xgp': ('pmos', 0.6, 0.13, 1),
+        'xgn': ('nmos', 0.3, 0.13, 1),
         'xnp': ('pmos', 1, 0.13, 1),
         'xnq': ('pmos', 1, 0.13, 1),
         'xnn': ('nmos', 2, 0.13, 1),
         'xnm': ('nmos', 2, 0.13, 1),
         'xcp': ('pmos', 2, 0.13, 1),
         'xcn': ('nmos', 1, 0.13, 1),
-        'xbp': ('pmos', 2, 0.13, 1),
-        'xbn': ('nmos', 2, 0.13, 1),
+        'xbp': ('pmos', 1.5, 0.13, 1),
+        'xbn': ('nmos', 1.5, 0.13, 1),
     },
     'dawlatch_sampler': {
-        'xcp': ('cmim', 7.303, 7.303, 1),
-        'xcn': ('cmim', 7.303, 7.303, 1),
+        'xcp': ('cmim', 7.305, 7.305, 1),
+        'xcn': ('cmim', 7.305, 7.305, 1),
         'xhp': ('cmim', 4.08, 4.08, 1),
         'xhn': ('cmim', 4.08, 4.08, 1),
-        'xmrp': ('pmos', 12, 0.13, 4),
-        'xmrn': ('pmos', 12, 0.13, 4),
+        'xmrp': ('pmos', 6, 0.13, 2),
+        'xmrn': ('pmos', 6, 0.13, 2),
         'xmip': ('nmos', 3, 0.13, 1),
         'xmin': ('nmos', 3, 0.13, 1),
-        'xmtp': ('nmos', 6, 0.13, 2),
-        'xmtn': ('nmos', 6, 0.13, 2),
+        'xmtp': ('nmos', 5, 0.13, 2),
+        'xmtn': ('nmos', 5, 0.13, 2),
     },
 }
 
@@ -195,9 +215,11 @@ class Sheet:
                 self.rect(m, x - h - side, y - h - 0.05, x + h + side, y + h + 0.05, net)
 
     # --- devices -----------------------------------------------------------
-    def mos(self, name, kind, w, l, ng, x, y, nets, mirror=False):
+    def mos(self, name, kind, w, l, ng, x, y, nets, mirror=False, strip_nets=None,
+            finger_nets=None):
         """kit PCell at (x, y) = lower left of its active; nets = (d, g, s);
-        strips from the left are s d s d ..., or d s d s ... if mirror"""
+        strips from the left are s d s d ..., or d s d s ... if mirror, or strip_nets;
+        finger_nets: one gate net a finger, from the left"""
         pc = self.ly.create_cell(kind, 'SG13_dev', {
             'w': '%gu' % w, 'l': '%gu' % l, 'ng': '%d' % ng})
         act = self.ly.layer(*LAYERS['activ'])
@@ -218,11 +240,13 @@ class Sheet:
         dev = Mos(name, kind, w, l, ng, x, y, width, w / ng)
         for i, b in enumerate(strips):
             net = (d if i % 2 else s) if not mirror else (s if i % 2 else d)
+            if strip_nets:
+                net = strip_nets[i]
             dev.strips.append((b, net))
             self.shapes.append(('m1', db.Region(b), net))
-        for b in polys:
+        for i, b in enumerate(polys):
             dev.polys.append(b)
-            self.shapes.append(('poly', db.Region(b), gn))
+            self.shapes.append(('poly', db.Region(b), finger_nets[i] if finger_nets else gn))
         dev.gate = gn
         return dev
 
@@ -236,13 +260,13 @@ class Sheet:
         self.shapes.append(('tm1', db.Region(tm), top))
         return tm
 
-    def gate(self, dev, side, ytrack=None, finger=0, to=None):
+    def gate(self, dev, side, ytrack=None, finger=0, to=None, bar=True, net=None):
         """join the fingers by a poly bar on side 'top' or 'bot'; contact one finger at
         ytrack (a pad with via1 to m2), or run its poly to 'to' (a y) without a contact"""
         top = dev.y + dev.fw
         ps = dev.polys
-        net = dev.gate
-        if len(ps) > 1:
+        net = net or dev.gate
+        if len(ps) > 1 and bar:
             if side == 'top':
                 self.rect('poly', ps[0].left * DBU, top + 0.07, ps[-1].right * DBU,
                           top + 0.20, net)
@@ -383,9 +407,17 @@ def pcell(ly, kind, w, l, ng):
 class Dev:
     """one transistor of a two-row block: schematic name, nets d g s b, strip order"""
 
-    def __init__(self, sub, name, d, gn, s, b, mirror=False):
-        self.kind, self.w, self.l, self.ng = size(sub, name)
+    def __init__(self, sub, name, d, gn, s, b, mirror=False, dims=None, strips=None, gates=None,
+                 before=None, free=False, route=True):
+        """dims: (kind, w, l, ng) when the device is a piece of the schematic's; strips, gates:
+        nets of each strip and finger, for a piece whose fingers are not one device; before:
+        the space to the column on the left, if not the block's; free: shares its column but
+        not its poly line with the other device; route: False leaves its strips and gates to
+        the caller"""
+        self.kind, self.w, self.l, self.ng = dims or size(sub, name)
         self.name, self.d, self.g, self.s, self.b, self.mirror = name, d, gn, s, b, mirror
+        self.strip_nets, self.gates, self.before = strips, gates, before
+        self.free, self.route = free, route
         self.x = 0.0
 
     def geom(self, ly):
@@ -398,6 +430,8 @@ class Dev:
 
     def snets(self):
         """strip nets left to right"""
+        if self.strip_nets:
+            return list(self.strip_nets)
         a, b = (self.d, self.s) if self.mirror else (self.s, self.d)
         return [b if i % 2 else a for i in range(len(self.rs))]
 
@@ -412,29 +446,46 @@ class Dev:
         return self.x + self.width
 
 
-def left_edge(spans):
-    """tracks for {net: (x1, x2)} drawn extents: lowest free track first"""
+def left_edge(spans, reserved=None):
+    """tracks for {net: (x1, x2)} drawn extents: lowest free track first; reserved holds
+    {track: [(x1, x2)]} already taken"""
     rows, out = [], {}
+    for i, iv in (reserved or {}).items():
+        while len(rows) <= i:
+            rows.append([])
+        rows[i] += list(iv)
     for net, (a, b) in sorted(spans.items(), key=lambda kv: kv[1][0]):
-        for i, end in enumerate(rows):
-            if a - end >= 0.25:
-                rows[i] = b
+        for i, taken in enumerate(rows):
+            if all(a - y >= 0.25 or x - b >= 0.25 for x, y in taken):
+                taken.append((a, b))
                 out[net] = i
                 break
         else:
-            rows.append(b)
+            rows.append([(a, b)])
             out[net] = len(rows) - 1
     return out, len(rows)
 
 
+def shared_poly(sh, p, n, f, yn, yp, net):
+    """the poly line from the nmos gate to the pmos finger f, as wide as the shorter gate, so
+    that neither active sees a wider line at its edge (Gat.d)"""
+    pl = p.mos.polys[f]
+    w = min(pl.width(), n.mos.polys[0].width()) * DBU
+    cx = (pl.left + pl.right) * DBU / 2
+    sh.rect('poly', cx - w / 2, yn + n.fw, cx + w / 2, yp, net)
+
+
 def cmos(ly, cell, cols, ports, gap=0.5, well_gap=2.7, joins=None, gate_row=None, frame=None,
-         vdd_bus=False):
+         vdd_bus=False, end_gap=None, reach=1.0, keepout=None):
     """two-row block: nmos over the VSS tap, pmos under the well taps, three track zones
     in the channel (nmos strips, gate pads, pmos strips) in m2, joined by m3 verticals.
     cols: (pmos Dev or None, nmos Dev or None, finger of the pmos on the shared poly line);
     a pair shares one gate net and one poly line across the channel. frame: least finger
     widths and track counts, so that blocks in one row share their rails; vdd_bus: a VDD rail
-    over the well taps, for blocks whose top rail is cut by a well on another net."""
+    over the well taps, for blocks whose top rail is cut by a well on another net; end_gap:
+    the space right of the last column, if not gap; reach: how far a join may stand from its
+    net's pins; keepout(devices by name) -> (x, n, xj): the first n gate tracks are the
+    caller's from x on, and joins stay left of xj."""
     sh = Sheet(ly, cell)
     frame = frame or {}
     joins = dict(joins or {})
@@ -443,11 +494,17 @@ def cmos(ly, cell, cols, ports, gap=0.5, well_gap=2.7, joins=None, gate_row=None
             if d:
                 d.geom(ly)
     # x placement, column by column; pmos of another bulk gets a well gap
-    x, prev = gap, None
+    x, prev, xr = gap, None, None
     for p, n, f in cols:
+        before = next((d.before for d in (p, n) if d and d.before is not None), None)
+        if before is not None and xr is not None:
+            x = xr + before
         if p and prev and p.b != prev.b:
             x = max(x, prev.right + well_gap)
-        if p and n:
+        if p and n and (p.free or n.free):
+            n.x = x
+            p.x = n.x + n.width - p.width
+        elif p and n:
             off = p.rp[f] - n.rp[0]
             p.x = x + max(0.0, -off)
             n.x = p.x + off
@@ -455,10 +512,12 @@ def cmos(ly, cell, cols, ports, gap=0.5, well_gap=2.7, joins=None, gate_row=None
             p.x = x
         else:
             n.x = x
-        x = max(d.right for d in (p, n) if d) + gap
+        xr = max(d.right for d in (p, n) if d)
+        x = xr + gap
         if p:
             prev = p
-    width = x
+    width = x if end_gap is None else xr + end_gap
+    ko = keepout({d.name: d for c in cols for d in c[:2] if d}) if keepout else None
     pm = [c[0] for c in cols if c[0]]
     nm = [c[1] for c in cols if c[1]]
     hn = max([d.fw for d in nm] + [frame.get('hn', 0)])
@@ -483,6 +542,8 @@ def cmos(ly, cell, cols, ports, gap=0.5, well_gap=2.7, joins=None, gate_row=None
         pins.setdefault(net, {}).setdefault(zone, []).append(xx)
     for d in nm:
         for net, xx in zip(d.snets(), d.sxs()):
+            if not d.route:
+                continue
             if net == 'VSS':
                 down.append((d, xx))
             else:
@@ -495,6 +556,17 @@ def cmos(ly, cell, cols, ports, gap=0.5, well_gap=2.7, joins=None, gate_row=None
                 pin(net, 'p', xx)
     for p, n, f in cols:
         d = n or p
+        if n and not n.route:
+            continue
+        if p and n and (p.free or n.free):
+            if n.g == 'VSS':
+                vss_gate.append((n, n.pxs()[0]))
+            else:
+                pin(n.g, 'g', n.pxs()[0])
+                pads.append((n.g, n.pxs()[0], None, n, 0))
+            pin(p.g, 'g', p.pxs()[f])
+            pads.append((p.g, p.pxs()[f], p, None, f))
+            continue
         xx = p.pxs()[f] if p else d.pxs()[0]
         if p and n:
             assert p.g == n.g, (p.name, n.name)
@@ -523,11 +595,13 @@ def cmos(ly, cell, cols, ports, gap=0.5, well_gap=2.7, joins=None, gate_row=None
             if restricted(net):
                 sg = [sg for sg in segs if sg[0] == net]
                 lo_, hi_ = min(lo_, sg[0][1] + 0.3), max(hi_, sg[-1][2] - 0.3)
-            lo_, hi_ = max(0.3, lo_ - 1.0), min(width - 0.3, hi_ + 1.0)
+            lo_, hi_ = max(0.3, lo_ - reach), min(width - 0.3, hi_ + reach)
             cand = [round(lo_ + 0.05 * i, 3) for i in range(int((hi_ - lo_) / 0.05) + 1)]
             if restricted(net):
                 cand = [c for c in cand if top_of(c) == net and top_of(c - 0.3) == net
                         and top_of(c + 0.3) == net]
+            if ko:
+                cand = [c for c in cand if c <= ko[2]]
             ok = [c for c in cand if all(abs(c - t) >= 0.55 for t in taken)]
             mid = sorted(xs_)[len(xs_) // 2]
             xj = min(ok or cand, key=lambda c: (round(cost(net, c), 3), abs(c - mid)))
@@ -543,7 +617,8 @@ def cmos(ly, cell, cols, ports, gap=0.5, well_gap=2.7, joins=None, gate_row=None
     rows = {}
     count = {}
     for zone in 'ngp':
-        rows[zone], count[zone] = left_edge(spans[zone])
+        res = {i: [(ko[0], 1e9)] for i in range(ko[1])} if ko and zone == 'g' else None
+        rows[zone], count[zone] = left_edge(spans[zone], res)
     if gate_row:
         rows['g'].update(gate_row)
         count['g'] = max(count['g'], max(gate_row.values()) + 1)
@@ -557,6 +632,7 @@ def cmos(ly, cell, cols, ports, gap=0.5, well_gap=2.7, joins=None, gate_row=None
     for net, r in rows['n'].items():
         ty[(net, 'n')] = y0 + r * PITCH
     y0 += count['n'] * PITCH
+    yg = y0
     for net, r in rows['g'].items():
         ty[(net, 'g')] = y0 + r * PITCH
     y0 += count['g'] * PITCH
@@ -565,7 +641,8 @@ def cmos(ly, cell, cols, ports, gap=0.5, well_gap=2.7, joins=None, gate_row=None
         ty[(net, 'p')] = yp - 0.4 - r * PITCH
     # devices
     for d in nm:
-        d.mos = sh.mos(d.name, d.kind, d.w, d.l, d.ng, d.x, yn, (d.d, d.g, d.s), d.mirror)
+        d.mos = sh.mos(d.name, d.kind, d.w, d.l, d.ng, d.x, yn, (d.d, d.g, d.s), d.mirror,
+                       d.strip_nets, d.gates)
     for d in pm:
         d.mos = sh.mos(d.name, d.kind, d.w, d.l, d.ng, d.x, yp, (d.d, d.g, d.s), d.mirror)
     # taps, rails, wells, implant
@@ -605,8 +682,7 @@ def cmos(ly, cell, cols, ports, gap=0.5, well_gap=2.7, joins=None, gate_row=None
     for net, xx, p, n, f in pads:
         y = ty[(net, 'g')]
         if p and n:
-            pl = p.mos.polys[f]
-            sh.rect('poly', pl.left * DBU, yn + n.fw, pl.right * DBU, yp, net)
+            shared_poly(sh, p, n, f, yn, yp, net)
         if n and not p:
             sh.gate(n.mos, 'top', ytrack=y)
         elif p and not n:
@@ -626,11 +702,13 @@ def cmos(ly, cell, cols, ports, gap=0.5, well_gap=2.7, joins=None, gate_row=None
         sh.rect('cont', xx - 0.08, yn - 0.43, xx + 0.08, yn - 0.27, 'VSS')
         s0 = n.sxs()[0]
         assert n.snets()[0] == 'VSS', n.name
-        sh.rect('m1', s0 - 0.08, rv - 0.1, xx + 0.15, yn - 0.2, 'VSS')
+        x2 = xx + 0.15
+        if n.snets()[1] == 'VSS':                  # a dummy: both strips, no notch between
+            x2 = n.sxs()[1] + 0.08
+        sh.rect('m1', s0 - 0.08, rv - 0.1, x2, yn - 0.2, 'VSS')
         p = next((c[0] for c in cols if c[1] is n), None)
-        if p:
-            pl = p.mos.polys[0]
-            sh.rect('poly', pl.left * DBU, yn + n.fw, pl.right * DBU, yp, 'VSS')
+        if p and not (p.free or n.free):
+            shared_poly(sh, p, n, 0, yn, yp, 'VSS')
             if p.ng > 1:
                 sh.gate(p.mos, 'bot', to=yp - 0.07)
     # tracks and joins
@@ -654,7 +732,7 @@ def cmos(ly, cell, cols, ports, gap=0.5, well_gap=2.7, joins=None, gate_row=None
     for net, x1, x2 in segs:
         if net in ports or net in ('VDD',):
             sh.rails[net] = ('m1', ((x1 + x2) / 2, rd + 0.25))
-    sh.ty, sh.yn, sh.yp, sh.rv, sh.rd = ty, yn, yp, rv - 0.25, rd + 0.25
+    sh.ty, sh.yn, sh.yp, sh.rv, sh.rd, sh.yg = ty, yn, yp, rv - 0.25, rd + 0.25, yg
     sh.vss_y, sh.vdd_y = rv - 0.25, rd + 0.25
     if vdd_bus:
         yb = rd + 1.0
@@ -672,12 +750,11 @@ def srlatch(ly):
     """dawlatch_srlatch: each nmos shares its poly line with the pmos of its gate;
     QB side left, Q side right"""
     D = lambda *a, **k: Dev('dawlatch_srlatch', *a, **k)  # noqa: E731
-    cols = [(D('XM4', 'N1', 'VSS', 'VDD', 'VDD'), D('XM3', 'QB', 'VSS', 'VSS', 'VSS'), 0),
-            (D('XM5', 'N2', 'S', 'N1', 'VDD'), D('XM1', 'QB', 'S', 'VSS', 'VSS'), 0),
-            (D('XM6', 'QB', 'Q', 'N2', 'VDD'), D('XM2', 'QB', 'Q', 'VSS', 'VSS'), 0),
-            (D('XM10', 'N3', 'PD', 'VDD', 'VDD'), D('XM9', 'Q', 'PD', 'VSS', 'VSS'), 1),
-            (D('XM11', 'N4', 'R', 'N3', 'VDD'), D('XM7', 'Q', 'R', 'VSS', 'VSS'), 0),
-            (D('XM12', 'Q', 'QB', 'N4', 'VDD'), D('XM8', 'Q', 'QB', 'VSS', 'VSS', True), 1)]
+    cols = [(D('XM3', 'N1', 'S', 'VDD', 'VDD'), D('XM1', 'QB', 'S', 'VSS', 'VSS'), 0),
+            (D('XM4', 'QB', 'Q', 'N1', 'VDD'), D('XM2', 'QB', 'Q', 'VSS', 'VSS', True), 0),
+            (D('XM8', 'N2', 'R', 'VDD', 'VDD'), D('XM5', 'Q', 'R', 'VSS', 'VSS'), 1),
+            (D('XM9', 'Q', 'QB', 'N2', 'VDD'), D('XM6', 'Q', 'QB', 'VSS', 'VSS', True), 0),
+            (None, D('XM7', 'Q', 'PD', 'VSS', 'VSS'), 0)]
     return cmos(ly, 'lat', cols, ports=('S', 'R', 'PD', 'Q', 'QB'))
 
 
@@ -714,38 +791,205 @@ def tapboot(ly, name='tboot', frame=None):
 
 def inboot(ly, name='iboot', frame=None):
     """dawlatch_inboot: as the tap bootstrap, with the split pull-down (xmbb, xmbc) and the
-    start-up pmos pair xmbp, xmbq"""
+    start-up pmos pair xmbp, xmbq; xmbp shares SB's poly line with xmpd"""
     D = lambda *a, **k: Dev('dawlatch_inboot', *a, **k)  # noqa: E731
     cols = [(D('xmgu', 'gp', 'S', 'VDD', 'VDD'), D('xmgn', 'gp', 'S', 'bb', 'VSS'), 0),
-            (D('xmbp', 'VIN', 'SBE', 'bq', 'VDD'), None, 0),
-            (D('xmbq', 'bb', 'SN', 'bq', 'VDD'), D('xmbc', 'mb', 'SN', 'VSS', 'VSS'), 0),
             (None, D('xmbb', 'bb', 'SBD', 'mb', 'VSS'), 0),
-            (None, D('xmpd', 'm', 'SB', 'VSS', 'VSS'), 0),
+            (D('xmbq', 'bb', 'SN', 'bq', 'VDD'), D('xmbc', 'mb', 'SN', 'VSS', 'VSS'), 0),
+            (D('xmbp', 'VIN', 'SB', 'bq', 'VDD'), D('xmpd', 'm', 'SB', 'VSS', 'VSS'), 0),
             (None, D('xmpc', 'G', 'VDD', 'm', 'VSS'), 0),
             (D('xmbt', 'bt', 'G', 'VDD', 'bt'), D('xmbi', 'VIN', 'G', 'bb', 'VSS'), 0),
             (D('xmg', 'G', 'gp', 'bt', 'bt'), None, 0),
             (None, D('xmgm', 'gp', 'G', 'bb', 'VSS'), 0)]
-    sh = cmos(ly, name, cols, ports=('VIN', 'SB', 'SBE', 'S', 'SN', 'SBD', 'G', 'bb'),
+    sh = cmos(ly, name, cols, ports=('VIN', 'SB', 'S', 'SN', 'SBD', 'G', 'bb'),
               frame=frame)
     boot_cap(sh, 'dawlatch_inboot')
     return sh
 
 
 def phasebuf(ly, name='pbuf', frame=None):
-    """dawlatch_phasebuf: inverters, the TRKS nor and the SC nand, each pair on one poly line"""
+    """dawlatch_phasebuf: inverters, the SC nand and the TRKS nor, each pair on one poly line;
+    SC and SCB in the middle, away from the reset switches at either side"""
     D = lambda *a, **k: Dev('dawlatch_phasebuf', *a, **k)  # noqa: E731
     cols = [(D('xrp', 'RSTB', 'RST', 'VDD', 'VDD'), D('xrn', 'RSTB', 'RST', 'VSS', 'VSS'), 0),
             (D('xtp', 'TRK', 'TRKB', 'VDD', 'VDD'), D('xtn', 'TRK', 'TRKB', 'VSS', 'VSS'), 0),
             (D('xdp', 'TRKBD', 'TRK', 'VDD', 'VDD'), D('xdn', 'TRKBD', 'TRK', 'VSS', 'VSS'), 0),
-            (D('xsp', 'xs', 'TRKE', 'VDD', 'VDD'), D('xsn', 'TRKS', 'TRKE', 'VSS', 'VSS'), 0),
-            (D('xsq', 'TRKS', 'RST', 'xs', 'VDD'), D('xsm', 'TRKS', 'RST', 'VSS', 'VSS'), 0),
-            (D('xsbp', 'TRKSB', 'TRKS', 'VDD', 'VDD'), D('xsbn', 'TRKSB', 'TRKS', 'VSS', 'VSS'), 0),
             (D('xnp', 'scn', 'TRKB', 'VDD', 'VDD'), D('xnn', 'scn', 'TRKB', 'xsc', 'VSS'), 0),
             (D('xnq', 'scn', 'CLKGB', 'VDD', 'VDD'), D('xnm', 'xsc', 'CLKGB', 'VSS', 'VSS'), 0),
             (D('xcp', 'SC', 'scn', 'VDD', 'VDD'), D('xcn', 'SC', 'scn', 'VSS', 'VSS'), 0),
-            (D('xbp', 'SCB', 'SC', 'VDD', 'VDD'), D('xbn', 'SCB', 'SC', 'VSS', 'VSS'), 0)]
-    return cmos(ly, name, cols, ports=('CLKGB', 'RST', 'TRKB', 'TRKE', 'RSTB', 'TRK', 'TRKBD',
-                                       'TRKS', 'TRKSB', 'SC', 'SCB'), frame=frame)
+            (D('xbp', 'SCB', 'SC', 'VDD', 'VDD'), D('xbn', 'SCB', 'SC', 'VSS', 'VSS'), 0),
+            (D('xsp', 'xs', 'TRKB', 'VDD', 'VDD'), D('xsn', 'TRKS', 'TRKB', 'VSS', 'VSS'), 0),
+            (D('xsq', 'TRKS', 'RST', 'xs', 'VDD'), D('xsm', 'TRKS', 'RST', 'VSS', 'VSS'), 0),
+            (D('xsbp', 'TRKSB', 'TRKS', 'VDD', 'VDD'), D('xsbn', 'TRKSB', 'TRKS', 'VSS', 'VSS'), 0),
+            (D('xgp', 'TRKG', 'TRKSB', 'VDD', 'VDD'), D('xgn', 'TRKG', 'TRKSB', 'VSS', 'VSS'), 0)]
+    return cmos(ly, name, cols, ports=('CLKGB', 'RST', 'TRKB', 'RSTB', 'TRKBD', 'TRKS', 'TRKSB',
+                                       'TRKG', 'SC', 'SCB'), frame=frame)
+
+
+ACT_GAP = 0.21       # Act.b: the quad's actives and the dummies
+SHIELD_X = 0.25      # the comparator's shield rows meet their rails at its edges
+# the comparator's m4 rows, from the half's first track down and from its last track up; the
+# two nets of a pair lie between the same neighbours, so what couples into one couples into
+# the other (XP and XN share a row, on either side of the axis)
+CMP_DOWN = ['VSS', 'LP', 'LN', 'VSS', 'DP', 'DN', 'VSS', 'TAIL']
+CMP_UP = ['VDD', 'X', 'VDD', 'TOP', 'SC', 'SCB']
+
+
+def cmp_half(ly, name='cmph'):
+    """one half of dawlatch_comparator, drawn left of the axis for the P side; the comparator
+    mirrors it for the N side. Outer edge to axis: output inverter, buffer, latch pair
+    (XM7, XM9), half the latch tail XM6 over the latch input XM11, reset XM4 over half the
+    tail XM3, a dummy, one active of the input quad and an inner dummy, dummies on VSS. The
+    quad's nets have names of their own (qo, qi: outer and inner gate; qdo, qdi, qt: outer and
+    inner drain, tail), since the mirror puts the same nets, not the other side's, at the same
+    places: the quad reads A B | B A. Its drains and tail rise straight to their m4 rows; its
+    gates meet two m2 bridges that cross the axis, from x xj on (.xj), between two VSS
+    lines tied to the inner dummy."""
+    sub = 'dawlatch_comparator'
+    D = lambda *a, **k: Dev(sub, *a, **k)  # noqa: E731
+    k, w, l, ng = size(sub, 'XM3')
+    xm3 = (k, w / 2, l, ng)
+    k, w, l, ng = size(sub, 'XM6')
+    xm6 = (k, w / 2, l, ng // 2)
+    k, w, l, ng = size(sub, 'XM1')
+    assert ng == 2 and size(sub, 'XM2') == (k, w, l, ng)
+    dummy = (k, w / 2, l, 1)
+    quad = D('XQ', None, None, None, 'VSS', dims=(k, w, l, 2), strips=('qdo', 'qt', 'qdi'),
+             gates=('qo', 'qi'), before=ACT_GAP, route=False)
+    inner = D('XDI', 'VSS', 'VSS', 'VSS', 'VSS', dims=dummy, before=ACT_GAP)
+    cols = [(D('XM16', 'OUTP', 'BP', 'VDD', 'VDD'), D('XM15', 'OUTP', 'BP', 'VSS', 'VSS'), 0),
+            (D('XM14', 'BP', 'LP', 'VDD', 'VDD'), D('XM13', 'BP', 'LP', 'VSS', 'VSS'), 0),
+            (D('XM7', 'LP', 'LN', 'TOP', 'VDD'), D('XM9', 'LP', 'LN', 'VSS', 'VSS'), 0),
+            (D('XM6', 'TOP', 'SCB', 'VDD', 'VDD', dims=xm6, free=True),
+             D('XM11', 'LP', 'DP', 'VSS', 'VSS'), 0),
+            (D('XM4', 'DP', 'SC', 'VDD', 'VDD'), D('XM3', 'TAIL', 'SC', 'VSS', 'VSS', dims=xm3), 0),
+            (None, D('XDO', 'VSS', 'VSS', 'VSS', 'VSS', dims=dummy), 0),
+            (None, quad, 0),
+            (None, inner, 0)]
+    # XP joins the gate bridges 0.2 left of the outer finger, 0.54 from the tail's m3; the
+    # bridges start there, their shields 0.5 further left, and no other track runs on their
+    # four rows within 3 um (a track's end on a bridge's row couples to that bridge alone)
+    xj = lambda q: q.pxs()[0] - 0.2  # noqa: E731
+    sh = cmos(ly, name, cols, ports=('OUTP', 'LP', 'LN', 'DP', 'TAIL', 'TOP', 'SC', 'SCB'),
+              end_gap=ACT_GAP / 2, reach=2.5, keepout=lambda d: (xj(d['XQ']) - 3.0, 4,
+                                                       xj(d['XQ']) - 0.55))
+    # OUTP leaves at the bottom edge
+    x, y1, y2 = sh.joins['OUTP']
+    sh.vwire('m3', x, 0.0, y1, 'OUTP')
+    sh.joins['OUTP'] = (x, 0.0, y2)
+    # rows
+    ytop, ybot = max(sh.ty.values()), min(sh.ty.values())
+    sh.rows = [(net, ybot - PITCH * i) for i, net in enumerate(CMP_DOWN)]
+    sh.rows += [(net, ytop + PITCH * (i + 1)) for i, net in enumerate(CMP_UP)]
+    ry = dict(sh.rows)
+    # quad: gates on the bridges (qo below qi), drains and tail up to their rows
+    sh.xj = xj(quad)
+    ys = [sh.yg + PITCH * i for i in range(4)]
+    for i, (net, y) in enumerate((('qo', ys[1]), ('qi', ys[2]))):
+        sh.gate(quad.mos, 'top', ytrack=y, finger=i, bar=False, net=net)
+    for net, y in zip(('VSS', 'qo', 'qi', 'VSS'), ys):
+        sh.hwire('m2', sh.xj - (0.645 if net == 'VSS' else 0.145), sh.width, y, net)
+    xs = inner.sxs()[-1]
+    sh.rect('m1', xs - 0.08, inner.mos.y + inner.fw, xs + 0.08, ys[3], 'VSS')
+    for y in (ys[0], ys[3]):
+        sh.via(xs, y, 'm1', 'm2', 'VSS', horiz=True)
+    sh.bridges = {'qo': ys[1], 'qi': ys[2]}
+    for net, xx in zip(quad.snets(), quad.sxs()):
+        row = {'qdo': 'DP', 'qdi': 'DN', 'qt': 'TAIL'}[net]
+        sh.via(xx, ry[row], 'm1', 'm4', net, horiz=False)
+    sh.quad = quad
+    return sh
+
+
+def comparator(ly, name='cmp'):
+    """dawlatch_comparator: the half, and its mirror for the N side, joined by m4 rows: the
+    latch pair crosses over, XP and XN leave at the sides, SC and SCB enter at the top, OUTP
+    and OUTN leave at the bottom"""
+    h = cmp_half(ly)
+    sh = Sheet(ly, name)
+    wc = 2 * h.width
+    both = {'qo': 'XP', 'qi': 'XN', 'qdo': 'DP', 'qdi': 'DN', 'qt': 'TAIL'}
+    nside = dict(both, OUTP='OUTN', BP='BN', LP='LN', LN='LP', DP='DN')
+    sh.inst(h, 0, 0, nets=both)
+    sh.inst(h, wc, 0, mirror=True, nets=nside)
+    # the substrate tap runs across the axis
+    yv = h.rv
+    sh.rect('activ', h.width - 0.3, yv - 0.18, h.width + 0.3, yv + 0.18, 'VSS')
+    sh.rect('psd', h.width - 0.3, yv - 0.28, h.width + 0.3, yv + 0.28)
+    ry = {net: y for net, y in h.rows if net not in ('VDD', 'VSS')}
+    # XP joins the bridges left of the quad, XN at the mirror place; both run up to row X
+    for net, x, y in (('XP', h.xj, h.bridges['qo']), ('XN', wc - h.xj, h.bridges['qi'])):
+        sh.via(x, y, 'm2', 'm3', net, horiz=True)
+        sh.vwire('m3', x, h.bridges['qo'] - 0.145, ry['X'] + 0.145, net)
+        sh.via(x, ry['X'], 'm3', 'm4', net, horiz=True)
+    sh.hwire('m4', 0.0, h.xj + 0.145, ry['X'], 'XP')
+    sh.hwire('m4', wc - h.xj - 0.145, wc, ry['X'], 'XN')
+    # the other rows: each net's joins, (x, the half's net)
+    jx = {n: v[0] for n, v in h.joins.items()}
+    ends = {
+        'DP': [(jx['DP'], 'DP')],
+        'DN': [(wc - jx['DP'], 'DP')],
+        'LP': [(jx['LP'], 'LP'), (wc - jx['LN'], 'LN')],
+        'LN': [(jx['LN'], 'LN'), (wc - jx['LP'], 'LP')],
+    }
+    for net in ('TAIL', 'TOP', 'SC', 'SCB'):
+        ends[net] = [(jx[net], net), (wc - jx[net], net)]
+    # a pair's rows span the same width, so each is the other's mirror; DP, DN and TAIL
+    # reach the quad's strips
+    qx = h.quad.sxs()
+    span = {}
+    for a, b in (('DP', 'DN'), ('LP', 'LN')):
+        xs = [e[0] for e in ends[a] + ends[b]]
+        if a == 'DP':
+            xs += qx + [wc - x for x in qx]
+        span[a] = span[b] = extent(xs)
+    for net in ('TAIL', 'TOP', 'SC', 'SCB'):
+        span[net] = extent([e[0] for e in ends[net]] + (qx if net == 'TAIL' else []))
+    # SC and SCB come down from the top edge to their rows, the top two (only their own joins
+    # reach that high), each at two places mirrored about the axis: SC 0.3 and SCB 0.9 off it,
+    # clear of the phase buffer's SC and SCB lanes above
+    taken = [e[0] for net in ('SC', 'SCB') for e in ends[net]]
+    drop = {'SC': (wc / 2 - 0.3, wc / 2 + 0.3), 'SCB': (wc / 2 - 0.9, wc / 2 + 0.9)}
+    assert all(abs(x - t) >= 0.55 for v in drop.values() for x in v for t in taken)
+    # shields: full width, tied to their rail at both edges
+    for net, y in h.rows:
+        if net in ('VDD', 'VSS'):
+            sh.hwire('m4', 0.0, wc, y, net)
+            for x in (SHIELD_X, wc - SHIELD_X):
+                sh.via(x, y, 'm3', 'm4', net, horiz=True)
+    for x in (SHIELD_X, wc - SHIELD_X):
+        for net, yr in (('VSS', h.vss_y), ('VDD', h.vdd_y)):
+            ys = [y for n, y in h.rows if n == net]
+            sh.via(x, yr, 'm1', 'm3', net, horiz=False)
+            sh.vwire('m3', x, min(ys + [yr]) - 0.145, max(ys + [yr]) + 0.145, net)
+    # a pair's joins all reach down to the lower of its two rows
+    low = {}
+    for a, b in (('DP', 'DN'), ('LP', 'LN')):
+        low[a] = low[b] = min(ry[a], ry[b])
+    for net, ends_ in ends.items():
+        y = ry[net]
+        a, b = span[net]
+        sh.hwire('m4', a, b, y, net)
+        for x, own in ends_:
+            y1, y2 = h.joins[own][1:]
+            yl = min(y, low.get(net, y))
+            if not y1 <= yl <= y2 or not y1 <= y <= y2:
+                sh.vwire('m3', x, min(yl, y1) - 0.145, max(y, y2) + 0.145, net)
+            sh.via(x, y, 'm3', 'm4', net, horiz=True)
+    top = max(h.height, max(ry.values()) + 0.5)
+    for net, xs in drop.items():
+        for x in xs:
+            sh.vwire('m3', x, ry[net] - 0.145, top, net)
+            sh.via(x, ry[net], 'm3', 'm4', net, horiz=True)
+    sh.width, sh.height = wc, top
+    sh.pins = {'XP': ('m4', (0.2, ry['X'])), 'XN': ('m4', (wc - 0.2, ry['X'])),
+               'SC': ('m3', (drop['SC'][0], top - 0.3)), 'SCB': ('m3', (drop['SCB'][0], top - 0.3)),
+               'OUTP': ('m3', (jx['OUTP'], 0.3)), 'OUTN': ('m3', (wc - jx['OUTP'], 0.3))}
+    sh.rails = {'VSS': ('m1', (wc / 2, h.vss_y)), 'VDD': ('m1', (wc / 2, h.vdd_y))}
+    sh.vss_y, sh.vdd_y = h.vss_y, h.vdd_y
+    sh.rows = ry
+    sh.drops = {net: [(x, top - 0.3) for x in xs] for net, xs in drop.items()}
+    return sh
 
 
 def switches(ly, name='sw', frame=None):
@@ -881,7 +1125,7 @@ def caparray(ly, name='caps'):
 # ---------------------------------------------------------------------------
 # the slice: a 40 um column, seven of which stand side by side
 #
-#   top      bus: VINP VINN VREFP CLKGB RST TRKB TRKE PD (m4, across the column); TP, TN pins
+#   top      bus: VINP VINN VREFP PD CLKGB RST TRKB (m4, across the column); TP, TN pins
 #   row A    input bootstraps, P left, N mirrored right
 #   row B    tap bootstraps, P and N; lanes between them
 #   row S    switches P | phase buffer | switches N (mirrored)
@@ -895,12 +1139,10 @@ W = 40.0
 X0 = 3.5                                   # blocks' outer edge
 STRAPS = (('VSS', 0.6), ('VDD', 1.7))      # left; the right side mirrors
 SIDE = 2.5                                 # side lanes: PD left, THERM right; TP, TN 0.55 in
-CMP_H = 14.0                               # comparator placeholder height
-CMP_X = (7.0, 33.0)
-PORTS = ['VDD', 'VSS', 'VINP', 'VINN', 'TP', 'TN', 'VREFP', 'CLKGB', 'RST', 'TRKB', 'TRKE',
-         'PD', 'THERM']
+PORTS = ['VDD', 'VSS', 'VINP', 'VINN', 'TP', 'TN', 'VREFP', 'CLKGB', 'RST', 'TRKB', 'PD',
+         'THERM']
 # the bus from row A up: inputs and reference, a VSS shield, then the digital lines
-BUS = ['VINP', 'VINN', 'VREFP', 'VSS', 'PD', 'CLKGB', 'RST', 'TRKB', 'TRKE']
+BUS = ['VINP', 'VINN', 'VREFP', 'VSS', 'PD', 'CLKGB', 'RST', 'TRKB']
 NSIDE = {'VINP': 'VINN', 'gip': 'gin', 'TP': 'TN', 'gtp': 'gtn', 'AP': 'AN', 'XP': 'XN'}
 
 
@@ -932,7 +1174,7 @@ def frame_of(blocks):
 
 
 def dawlatch_slice(ly):
-    """the slice's Sheet; .cmp holds the comparator's nets at the edge of its place"""
+    """the slice's Sheet"""
     # frames: blocks in one row share their rails
     scratch = db.Layout()
     fs = frame_of([switches(scratch), phasebuf(scratch)])
@@ -942,9 +1184,11 @@ def dawlatch_slice(ly):
     pb = phasebuf(ly, frame=fs)
     tb = tapboot(ly)
     ib = inboot(ly)
+    cm = comparator(ly)
     sh = Sheet(ly, 'dawlatch_slice')
     ax = (W - ca.width) / 2
     lx = (W - lat.width) / 2
+    cx = (W - cm.width) / 2
     px = (W - pb.width) / 2
 
     def jx(blk, net, side):
@@ -964,35 +1208,34 @@ def dawlatch_slice(ly):
         for net, pin in (('AP', 'A'), ('XP', 'X')):
             x = jx(sw, pin, side)
             P.v(nm(net), x, ('y', lambda Y, p=pin: Y['S'] + sw.joins[p][1]), ('ch', 'DS'))
-        P.v(nm('XP'), mx(CMP_X[0] + 0.5), ('ch', 'DS'), ('y', lambda Y: Y['D'] + CMP_H - 1.0))
         # switch gates and inputs from row S up to channel SB
         for net, pin in (('gip', 'GI'), ('gtp', 'GT'), ('TP', 'T'), ('VINP', 'VIN'),
                          ('VREFP', 'VREF'), ('RSTB', 'RB')):
             P.v(nm(net), jx(sw, pin, side), ('y', lambda Y, p=pin: Y['S'] + sw.joins[p][2]),
                 ('ch', 'SB'))
         # tap bootstrap: down to SB (G, T, SB, X), up to BA (S, T)
-        for net, pin in (('gtp', 'G'), ('TP', 'T'), ('RSTB', 'SB'), ('TRK', 'X')):
+        for net, pin in (('gtp', 'G'), ('TP', 'T'), ('RSTB', 'SB'), ('TRKG', 'X')):
             P.v(nm(net), jx(tb, pin, side), ('y', lambda Y, p=pin: Y['B'] + tb.joins[p][1]),
                 ('ch', 'SB'))
         for net, pin in (('RST', 'S'), ('TP', 'T')):
             P.v(nm(net), jx(tb, pin, side), ('y', lambda Y, p=pin: Y['B'] + tb.joins[p][2]),
                 ('ch', 'BA'))
         # input bootstrap: down to BA, VIN also up to the bus
-        for net, pin in (('gip', 'G'), ('VINP', 'VIN'), ('TRKB', 'SB'), ('TRKE', 'SBE'),
-                         ('TRKS', 'S'), ('TRKSB', 'SN'), ('TRKBD', 'SBD')):
+        for net, pin in (('gip', 'G'), ('VINP', 'VIN'), ('TRKB', 'SB'), ('TRKS', 'S'),
+                         ('TRKSB', 'SN'), ('TRKBD', 'SBD')):
             P.v(nm(net), jx(ib, pin, side), ('y', lambda Y, p=pin: Y['A'] + ib.joins[p][1]),
                 ('ch', 'BA'))
         P.v(nm('VINP'), jx(ib, 'VIN', side), ('y', lambda Y: Y['A'] + ib.joins['VIN'][2]),
             ('ch', 'TOP'))
     # phase buffer: inputs and bootstrap phases up to SB, comparator clocks down to DS
-    for net in ('CLKGB', 'RST', 'TRKB', 'TRKE', 'RSTB', 'TRK', 'TRKBD', 'TRKS', 'TRKSB'):
+    for net in ('CLKGB', 'RST', 'TRKB', 'RSTB', 'TRKG', 'TRKBD', 'TRKS', 'TRKSB'):
         P.v(net, px + pb.joins[net][0], ('y', lambda Y, n=net: Y['S'] + pb.joins[n][2]),
             ('ch', 'SB'))
-    cmp_pins = {'SC': 19.4, 'SCB': 20.6}
-    for net, x in cmp_pins.items():
+    for net in ('SC', 'SCB'):
         P.v(net, px + pb.joins[net][0], ('y', lambda Y, n=net: Y['S'] + pb.joins[n][1]),
             ('ch', 'DS'))
-        P.v(net, x, ('ch', 'DS'), ('y', lambda Y: Y['D'] + CMP_H - 1.0))
+        for x, y in cm.drops[net]:
+            P.v(net, cx + x, ('ch', 'DS'), ('y', lambda Y, y=y: Y['D'] + y))
     # lanes through rows A and B. The phase buffer's nets rise on its own joins; the others
     # take free places in the gaps, at least 0.5 um from every other lane; TP and TN come
     # down the sides
@@ -1007,11 +1250,11 @@ def dawlatch_slice(ly):
         used.append(x)
         return x
     pbx = {net: px + pb.joins[net][0] for net in
-           ('CLKGB', 'RST', 'TRKB', 'TRKE', 'TRKS', 'TRKSB', 'TRKBD')}
+           ('CLKGB', 'RST', 'TRKB', 'TRKS', 'TRKSB', 'TRKBD')}
     used += [v[1] for v in P.vert] + list(pbx.values())
     for net in ('TRKS', 'TRKSB', 'TRKBD'):
         P.v(net, pbx[net], ('ch', 'SB'), ('ch', 'BA'))
-    for net in ('TRKE', 'RST', 'TRKB', 'CLKGB'):
+    for net in ('RST', 'TRKB', 'CLKGB'):
         x = pbx[net]
         P.v(net, x, ('ch', 'SB'), ('ch', 'BA'))
         if gap_a[0] + 0.3 <= x <= gap_a[1] - 0.3:
@@ -1031,10 +1274,11 @@ def dawlatch_slice(ly):
     # latch: PD from the side lane, S and R from the comparator, THERM to the bottom edge
     P.v('PD', SIDE, ('ch', 'TOP'), ('ch', 'LC'))
     P.v('PD', lx + lat.joins['PD'][0], ('y', lambda Y: Y['L'] + lat.joins['PD'][2]), ('ch', 'LC'))
-    for net, pin, x in (('OUTP', 'S', 19.0), ('OUTN', 'R', 21.0)):
+    for net, pin in (('OUTP', 'S'), ('OUTN', 'R')):
         P.v(net, lx + lat.joins[pin][0], ('y', lambda Y, p=pin: Y['L'] + lat.joins[p][2]),
             ('ch', 'LC'))
-        P.v(net, x, ('ch', 'LC'), ('y', lambda Y: Y['D'] + 1.0))
+        x, y = cm.pins[net][1]
+        P.v(net, cx + x, ('ch', 'LC'), ('y', lambda Y, y=y: Y['D'] + y))
     P.v('THERM', lx + lat.joins['Q'][0], ('y', lambda Y: Y['L'] + lat.joins['Q'][1]),
         ('ch', 'EL'))
     P.v('THERM', W - SIDE, ('ch', 'EL'), ('y', lambda Y: 0.0))
@@ -1059,7 +1303,7 @@ def dawlatch_slice(ly):
     Y['L'] = Y['EL'] + height.get('EL', 1.0)
     Y['LC'] = Y['L'] + lat.height
     Y['D'] = Y['LC'] + height.get('LC', 1.0)
-    Y['DS'] = Y['D'] + CMP_H
+    Y['DS'] = Y['D'] + cm.height
     Y['S'] = Y['DS'] + height['DS'] + 0.3
     Y['SB'] = Y['S'] + max(sw.height, pb.height)
     Y['B'] = Y['SB'] + height['SB']
@@ -1075,6 +1319,14 @@ def dawlatch_slice(ly):
     sh.inst(ca, ax, 0.0)
     sh.inst(lat, lx, Y['L'], nets={'S': 'OUTP', 'R': 'OUTN', 'Q': 'THERM'})
     sh.inst(pb, px, Y['S'])
+    sh.inst(cm, cx, Y['D'])
+    # XP, XN: the comparator's rows out to the array's verticals beside it
+    for net, side in (('XP', 'P'), ('XN', 'N')):
+        x, y = cm.pins[net][1]
+        xv = ax + ca.vx[net]
+        xe = cx if side == 'P' else cx + cm.width
+        sh.hwire('m4', min(xv, xe) - 0.145, max(xv, xe) + 0.145, Y['D'] + y, net)
+        sh.via(xv, Y['D'] + y, 'm3', 'm4', net, horiz=True)
     for side in 'PN':
         mir = side == 'N'
         x0 = X0 if side == 'P' else W - X0
@@ -1083,10 +1335,10 @@ def dawlatch_slice(ly):
             'GT': 'gt' + side.lower(), 'A': 'A' + side, 'X': 'X' + side, 'RB': 'RSTB',
             'VREF': 'VREFP'})
         sh.inst(tb, x0, Y['B'], mirror=mir, nets={
-            'T': 'T' + side, 'S': 'RST', 'SB': 'RSTB', 'X': 'TRK', 'G': 'gt' + side.lower(),
+            'T': 'T' + side, 'S': 'RST', 'SB': 'RSTB', 'X': 'TRKG', 'G': 'gt' + side.lower(),
             'bb': 'tbb' + side, 'bt': 'tbt' + side, 'gp': 'tgp' + side, 'm': 'tm' + side})
         sh.inst(ib, x0, Y['A'], mirror=mir, nets={
-            'VIN': 'VIN' + side, 'SB': 'TRKB', 'SBE': 'TRKE', 'S': 'TRKS', 'SN': 'TRKSB',
+            'VIN': 'VIN' + side, 'SB': 'TRKB', 'S': 'TRKS', 'SN': 'TRKSB',
             'SBD': 'TRKBD', 'G': 'gi' + side.lower(), 'bb': 'ibb' + side, 'bt': 'ibt' + side,
             'gp': 'igp' + side, 'm': 'im' + side, 'mb': 'imb' + side, 'bq': 'ibq' + side})
     # tracks and verticals
@@ -1107,21 +1359,21 @@ def dawlatch_slice(ly):
             else:
                 y = r[1](Y)
             ys.append(y)
-        sh.vwire('m3', x, min(ys) - 0.145, max(ys) + 0.145, net)
+        sh.vwire('m3', x, max(0.0, min(ys) - 0.145), min(Y['H'], max(ys) + 0.145), net)
     # supplies: straps at both edges, every row's rails out to them
     for net, x in STRAPS:
         for xs in (x, W - x):
             sh.vwire('m3', xs, 0.0, Y['H'], net, w=0.8)
-    rails = [(Y['L'], lat)]
+    rails = [(Y['L'], lat, lx), (Y['D'], cm, cx)]
     for yb, blk in ((Y['S'], sw), (Y['B'], tb), (Y['A'], ib)):
-        rails.append((yb, blk))
-    for yb, blk in rails:
+        rails.append((yb, blk, None))
+    for yb, blk, bx in rails:
         for net, y in (('VSS', blk.vss_y), ('VDD', blk.vdd_y)):
             xs = dict(STRAPS)[net]
             for side in 'PN':
-                if blk is lat:
-                    a, b = ((xs - 0.4, lx + 0.1) if side == 'P' else
-                            (lx + lat.width - 0.1, W - xs + 0.4))
+                if bx is not None:
+                    a, b = ((xs - 0.4, bx + 0.1) if side == 'P' else
+                            (bx + blk.width - 0.1, W - xs + 0.4))
                 else:
                     a, b = (xs - 0.4, X0 + 0.1) if side == 'P' else (W - X0 - 0.1, W - xs + 0.4)
                 sh.rect('m1', a, yb + y - 0.25, b, yb + y + 0.25, net)
@@ -1150,10 +1402,6 @@ def dawlatch_slice(ly):
     sh.pins['THERM'] = ('m3', (W - SIDE, 0.3))
     sh.pins['VSS'] = ('m3', (0.6, Y['H'] - 0.5))
     sh.pins['VDD'] = ('m3', (1.7, Y['H'] - 0.5))
-    yc = Y['D'] + CMP_H - 1.0
-    sh.cmp = {'XP': (CMP_X[0] + 0.5, yc), 'XN': (W - CMP_X[0] - 0.5, yc),
-              'SC': (cmp_pins['SC'], yc), 'SCB': (cmp_pins['SCB'], yc),
-              'OUTP': (19.0, Y['D'] + 1.0), 'OUTN': (21.0, Y['D'] + 1.0)}
     sh.width, sh.height, sh.Y = W, Y['H'], Y
     return sh
 
@@ -1224,27 +1472,20 @@ def main():
     pb = phasebuf(ly)
     ca = caparray(ly)
     sw = switches(ly)
-    for sh in (tb, ib, pb, ca, sw):
+    cm = comparator(ly)
+    for sh in (tb, ib, pb, ca, sw, cm):
         bad += sh.check()
     if blocks:
         for sh, sub in ((lat, 'dawlatch_srlatch'), (tb, 'dawlatch_tapboot'),
                         (ib, 'dawlatch_inboot'), (pb, 'dawlatch_phasebuf'),
-                        (ca, 'dawlatch_caparray'), (sw, 'dawlatch_sw')):
+                        (ca, 'dawlatch_caparray'), (sw, 'dawlatch_sw'),
+                        (cm, 'dawlatch_comparator')):
             export(ly, sh, sub, os.path.join(out, sub + '.gds'))
     sl = dawlatch_slice(ly)
     bad += sl.check()
     for net, (layer, (x, y)) in sl.pins.items():
         sl.label(net, layer, x - 0.1, y - 0.1, x + 0.1, y + 0.1)
     write(ly, sl, os.path.join(out, 'dawlatch_slice.gds'))
-    if blocks:
-        # the slice without its comparator, the comparator's nets labelled, for a check
-        nc = Sheet(ly, 'dawlatch_slice_nocmp')
-        nc.inst(sl, 0, 0)
-        for net, (layer, (x, y)) in sl.pins.items():
-            nc.label(net, layer, x - 0.1, y - 0.1, x + 0.1, y + 0.1)
-        for net, (x, y) in sl.cmp.items():
-            nc.label(net, 'm3', x - 0.1, y - 0.1, x + 0.1, y + 0.1)
-        write(ly, nc, os.path.join(out, 'dawlatch_slice_nocmp.gds'))
     print('slice %.2f x %.2f um' % (sl.width, sl.height))
     print('self-check: %d errors' % bad)
     return 1 if bad else 0
