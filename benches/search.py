@@ -143,8 +143,11 @@ class Bench:
             raise SearchError(f"the {dut} bench has no slice {k:+d}")
         n = k + 4
         inside = self.dut["slice"].format(n=n)
+        # an extracted slice is flat, with the schematic's inner names joined by '_'
+        flat = "xsmp_gip" in pathlib.Path(netlist).read_text()
         self.nodes = {"therm": self.dut["therm"].format(n=n), "outp": inside + ".outp",
-                      "outn": inside + ".outn", "sc": inside + ".sc", "ginp": inside + ".xsmp.gip"}
+                      "outn": inside + ".outn", "sc": inside + ".sc",
+                      "ginp": inside + (".xsmp_gip" if flat else ".xsmp.gip")}
         self.samples = 0
         self.far = far
         self.test = 0.0

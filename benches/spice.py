@@ -23,8 +23,8 @@ def spiceinit():
 class Session:
     """ngspice on folder/name.sp in pipe mode; its output goes to folder/name.log.
 
-    A transient runs in pieces: pause_at() stops it at a time, where values are read
-    and sources altered, and finish() runs it to its end.
+    A transient runs in pieces: pause_at() stops it at a time, where values are read and
+    sources altered; it is never run to its nominal end.
     """
 
     def __init__(self, folder, name):
@@ -76,9 +76,6 @@ class Session:
         reached = self.values(["time"])["time"]
         if not reached > when:
             raise SpiceError(f"{self.name}: the transient ended at {reached:g} s, before {when:g} s")
-
-    def finish(self):
-        self.command("delete all\nresume" if self.started else "run")
 
     def values(self, vectors):
         """Last value of each vector."""

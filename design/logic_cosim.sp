@@ -40,7 +40,7 @@ xlogic vbench 0 lclk rst_n sleep therm1 therm2 therm3 therm4 therm5 therm6 therm
 
 .control
 save vbench lclk sleep code0 code1 code2 valid
-tran 10p 156n
+tran 10p 180n
 linearize v(vbench) v(lclk) v(sleep) v(code0) v(code1) v(code2) v(valid)
 
 meas tran vb find v(vbench) at=1n
@@ -64,7 +64,7 @@ let first1 = 0
 let first2 = 0
 let k = 2
 echo "edge  time_ns  code  want  valid  sample"
-while k < 39
+while k < 44
   let te = t_edge + 4n * k
   let index = floor((te + 2n) / step + 0.5)
   let code = bits[index]
@@ -112,7 +112,7 @@ echo "release 2 at $&rel2_ns ns, $&phase2_ps ps after a rising LCLK edge, VALID 
 echo "VALID rises on LCLK edge $&edge1 after release 1, $&lag1_ps ps behind it, and on edge $&edge2 after release 2, $&lag2_ps ps behind it"
 echo "VALID falls $&drop_ps ps after SLEEP rises"
 echo "wrong codes $&wrong"
-if (wrong eq 0) and (first1 eq 13) and (first2 eq 12)
+if (wrong eq 0) and (first1 eq 16) and (first2 eq 15)
   echo "crossing matches the RTL"
 else
   echo "crossing does not match the RTL"

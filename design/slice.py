@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""The k = +3 slice alone, on its header, ladder and clock generator, at one locked corner.
+"""The k = +3 slice, alone on its header, ladder and clock generator or in the whole core
+(--dut core), at one design corner.
 
 split: trip points after both far sides, decisions 2 mV past them, gain at +-20 mV; prints
 the decision split, the common-mode fall of XP and XN, the gain at the comparator gates, the
@@ -21,8 +22,19 @@ import sim  # noqa: E402
 from measure import crossing, crossings, value_at  # noqa: E402
 from search import DECISION_WINDOW, FAR, OVERDRIVE, THRESHOLD_WINDOW, Bench, decision_split  # noqa: E402
 
-EXTRA = ["xs.xp", "xs.xn", "xs.xsmp.ap", "xs.xsmp.an", "t7", "t1", "xs.xsmp.gtp", "xs.rstb", "xs.trks",
-         "xs.xsmp.gtn", "xs.xsmp.gin", "vinn"]
+INNER = ["xp", "xn", "xsmp.ap", "xsmp.an", "xsmp.gtp", "rstb", "trks", "xsmp.gtn", "xsmp.gin"]
+PLACES = {"slice": ("xs.", ""), "core": ("xdut.xs7.", "xdut.")}
+DUT = "slice"
+
+
+def node(name):
+    """Waveform key of a slice node ('xp') or of a core node ('t7')."""
+    inside, outside = PLACES[DUT]
+    return inside + name if name in INNER else outside + name
+
+
+def extra():
+    return [node(n) for n in INNER] + [node("t7"), node("t1"), "vinn"]
 GAIN_STEP = 0.020
 
 
@@ -32,14 +44,15 @@ OPTIONS = "method=gear reltol=1e-4 rshunt=1e12"
 def prepare(folder, corner, mismatch=False, seed=1):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "header.spice").write_text(sim.header(sim.corners()[corner], mismatch, seed, OPTIONS))
-    (folder / "netlist.spice").write_text(f".include {ROOT}/cells/dawlatch_slice.spice\n")
+    cells = ["dawlatch_slice"] if DUT == "slice" else sim.CELLS
+    (folder / "netlist.spice").write_text("".join(f".include {ROOT}/cells/{c}.spice\n" for c in cells))
     return folder / "header.spice", folder / "netlist.spice", sim.corners()[corner]["vdd"]
 
 
 def split(corner, out):
-    folder = out / f"split.{corner}"
+    folder = out / f"split.{DUT}.{corner}"
     header, netlist, vdd = prepare(folder, corner)
-    bench = Bench(folder, vdd, "slice", header, netlist, 3, -FAR, extra=EXTRA)
+    bench = Bench(folder, vdd, DUT, header, netlist, 3, -FAR, extra=extra())
     try:
         rise = bench.trip(0.375, DECISION_WINDOW, -FAR)
         bench.timed_sample(rise + OVERDRIVE)
@@ -60,7 +73,7 @@ def split(corner, out):
         parts = decision_split(waves, vdd, edge, falling)
         print(f"{edge}: " + " ".join(f"{name} {value * 1e12:.0f}" for name, value in parts.items()) + " ps")
         sample = parts["clk_sample"] + crossing(t, waves["clk"], half, "fall", after=falling - 0.5e-9)
-        common = (waves["xs.xp"] + waves["xs.xn"]) / 2
+        common = (waves[node("xp")] + waves[node("xn")]) / 2
         window = (t > sample) & (t < sample + 1.5e-9)
         print(f"{edge}: common mode at sampling {value_at(t, common, sample):.3f} V, "
               f"lowest in the decision {common[window].min():.3f} V")
@@ -69,8 +82,8 @@ def split(corner, out):
         sample = crossing(t, waves["ginp"] - waves["vinp"], half, "fall", after=falling - 0.5e-9)
         start = sample - 60e-12
         strobe = crossing(t, waves["sc"], 0.2 * vdd, "rise", after=sample - 0.2e-9)
-        jumps = [(value_at(t, waves[node] - waves[pin], strobe) - value_at(t, waves[node] - waves[pin], start)) * 1e3
-                 for node, pin in (("xs.xsmp.ap", "vinp"), ("xs.xsmp.an", "vinn"))]
+        jumps = [(value_at(t, waves[node(name)] - waves[pin], strobe) - value_at(t, waves[node(name)] - waves[pin], start)) * 1e3
+                 for name, pin in (("xsmp.ap", "vinp"), ("xsmp.an", "vinn"))]
         print(f"{edge}: input-switch charge, AP {jumps[0]:+.2f} mV, AN {jumps[1]:+.2f} mV, "
               f"difference {jumps[0] - jumps[1]:+.2f} mV at the input")
     gains = []
@@ -78,17 +91,17 @@ def split(corner, out):
         sample = crossing(t, waves["ginp"] - waves["vinp"], half, "fall", after=falling)
         strobe = crossing(t, waves["sc"], half, "rise", after=sample - 0.2e-9)
         pin = value_at(t, waves["vinp"], sample)
-        gains.append([pin] + [value_at(t, waves["xs.xp"] - waves["xs.xn"], when)
+        gains.append([pin] + [value_at(t, waves[node("xp")] - waves[node("xn")], when)
                               for when in (sample, strobe + 50e-12)])
     (ap, p0, p1), (an, n0, n1) = gains
     step = 2 * GAIN_STEP
     print(f"gain at sampling {(p0 - n0) / step:.3f}, 50 ps after the comparator clock {(p1 - n1) / step:.3f}")
     # settling, read as RSTB starts to rise and before the reset pmos lets XP go
-    rst_end = crossings(t, waves["xs.rstb"], 0.2 * vdd, "rise")
+    rst_end = crossings(t, waves[node("rstb")], 0.2 * vdd, "rise")
     rst_end = rst_end[rst_end > bench.timed[0] - 1.6e-9][0]
-    tap_off = crossing(t, waves["xs.xsmp.gtp"] - waves["t7"], half, "fall", after=rst_end - 0.2e-9)
-    residues = [value_at(t, waves[a], rst_end) - value_at(t, waves[b], rst_end)
-                for a, b in (("xs.xp", "vrefp"), ("xs.xsmp.ap", "t7"), ("xs.xn", "vrefp"), ("xs.xsmp.an", "t1"))]
+    tap_off = crossing(t, waves[node("xsmp.gtp")] - waves[node("t7")], half, "fall", after=rst_end - 0.2e-9)
+    residues = [value_at(t, waves[node(a)], rst_end) - value_at(t, waves[node(b) if b != "vrefp" else b], rst_end)
+                for a, b in (("xp", "vrefp"), ("xsmp.ap", "t7"), ("xn", "vrefp"), ("xsmp.an", "t1"))]
     print("reset end: XP - VREFP {:.2f}, AP - T7 {:.2f}, XN - VREFP {:.2f}, AN - T1 {:.2f} mV".format(
         *(r * 1e3 for r in residues)))
     on = crossing(t, waves["ginp"] - waves["vinp"], half, "rise", after=tap_off)
@@ -103,7 +116,7 @@ def track_constant(waves, falling, half):
     on = crossing(t, waves["ginp"] - waves["vinp"], half, "rise", after=falling - 2e-9)
     off = crossing(t, waves["ginp"] - waves["vinp"], half, "fall", after=on)
     window = (t > on) & (t < off - 20e-12)
-    residue = np.abs(waves["xs.xsmp.ap"] - waves["vinp"])[window]
+    residue = np.abs(waves[node("xsmp.ap")] - waves["vinp"])[window]
     times = t[window]
     tail = (residue < 0.050) & (residue > 0.003)
     if tail.sum() < 5:
@@ -113,9 +126,9 @@ def track_constant(waves, falling, half):
 
 
 def one_seed(corner, out, seed):
-    folder = out / f"seed.{corner}.{seed}"
+    folder = out / f"seed.{DUT}.{corner}.{seed}"
     header, netlist, vdd = prepare(folder, corner, mismatch=True, seed=seed)
-    bench = Bench(folder, vdd, "slice", header, netlist, 3, -FAR)
+    bench = Bench(folder, vdd, DUT, header, netlist, 3, -FAR)
     try:
         trip = bench.trip(0.375, THRESHOLD_WINDOW, -FAR)
     finally:
@@ -142,9 +155,11 @@ def main():
     parser.add_argument("--count", type=int, default=10)
     parser.add_argument("--workers", type=int, default=2)
     parser.add_argument("--options", help="simulator options in place of the sign-off ones")
+    parser.add_argument("--dut", choices=list(PLACES), default="slice")
     args = parser.parse_args()
     if args.options:
         globals()["OPTIONS"] = args.options
+    globals()["DUT"] = args.dut
     out = pathlib.Path(args.out)
     if args.what == "split":
         split(args.corner, out)

@@ -109,14 +109,97 @@ Device out of the model range
   What failed: a 60 um single-finger reset PMOS gave nonsense settling. Cause: the kit
   models hold 0.15 to 10 um per finger. Fix: fingers of 4 um or less in every cell.
 
-Budgets not met (open)
+Budgets of the first sampler not met
   What failed: at ss the CLK pin to PH1E path is 297 to 300 ps against 250, PH1E to CMP
   668 to 673 ps against 300, the k = +3 residue 1.35 mV against 0.5, and the tt power of
   clkgen, phase buffers and switches 0.94 mW against 0.55. Cause: 95 ps per fan-out-four
   stage at ss_cold, the extra gate delays of bootstrapped switches, and switch sizes set
-  by the mid-rail memory step in a 1.33 ns track window. Fix: none yet; proposed for the
-  second version of the sampler: let PH1E rise before PH2 falls so the join resets the
-  capacitors (no memory step), or budget about 650 ps for PH1E to CMP at ss.
+  by the mid-rail memory step in a 1.33 ns track window. Fix: the second version of the
+  sampler (below), which stores the threshold before sampling; the charge-sharing sampler
+  and its PH1E, PH1 and PH2 phases are gone.
+
+Second version: sampler, bootstraps and clocks
+----------------------------------------------
+
+Shared input bootstraps too slow
+  What failed: one bootstrap a side, driving the seven input switches over the row (about
+  170 fF), reached its gate level 650 to 870 ps after tracking began at ss, against 330 ps
+  for a bootstrap a slice, and left 450 ps of tracking at ss_hot. Cause: the top pmos and
+  the bottom-plate pmos must move the whole line's charge; scaling them by seven did not
+  keep pace with the row's 60 fF of wire. Fix: a bootstrap a slice beside its switch (the
+  sampler's dawlatch_inboot); the shared version was dropped.
+
+Bootstrap lost its boost at turn-on
+  What failed: the input gate stayed near ground at ss with the input at 0.85 V, and at
+  0.6 V it took 1 ns to rise. Cause: the bottom plate rose to VIN before the top pmos had
+  turned on, while the top-plate recharge pmos (gate G, still low) clamped the top plate
+  at VDD, so the capacitor discharged instead of lifting G; the top pmos's gate could not
+  be pulled down to a bottom plate that was already at VIN. Fix: S turns the top pmos on
+  while the bottom plate is still held at ground, and SN, one gate later, releases the
+  plate and connects it to VIN.
+
+Bootstrap pulled the input down at the sampling instant
+  What failed: VINP dipped 20 to 25 mV while the slices sampled. Cause: the line's
+  pull-down drains the top plate through the top pmos until that pmos is off; the
+  bottom plate follows through the capacitor and, still connected to VIN, pulls the
+  input. Fix: the bottom plate's pmos path to VIN opens with SB, the same edge that starts
+  the pull-down, its nmos path is small, and the plate is grounded again only after SBD,
+  two gates later. The dip is now under 3 mV (design/input_bootstrap.sp).
+
+Reset phase collapsed at ss_cold
+  What failed: the RST line reached 0.7 V for about 0.5 ns at ss_cold and the tap switches
+  barely closed. Cause: RST came from CLKGB, a nor loaded by the row, then CLKG and a nor
+  driving 150 fF, so it started late and ended on time. Fix: RST is a nand of the CLK pin
+  and DB, the delay line's output, followed by a line driver; CLKG for the delay line
+  comes from a small nor of its own.
+
+Taps shorted to ground through the tap bootstraps
+  What failed: every tap sat 8 to 20 mV low at tt, the ladder's top segment carrying
+  12% more current than its bottom one. Cause: the tap bootstrap's bottom-plate ground
+  switch was gated by TRK, which rises before RST has ended at the slice, while the
+  plate's pmos path to the tap (gate RSTB) was still on. Fix: the ground switch takes
+  TRKG, two gates after TRKS, which itself waits for RST to end.
+
+Memory of the previous sample
+  What failed: the trip point of the k = +3 slice after a sample at -0.5 V lay 18 mV
+  below the one after +0.5 V at ss_cold (design/slice.py split, first sizing). Cause:
+  the 100 fF capacitors did not settle to their taps and VREFP in the 0.55 ns that the
+  tap switches are on at ss. Fix: 80 fF capacitors, 6 um tap switches and a 12 um reset
+  pmos brought it to 4 mV; the delay line was lengthened by two inverters for the
+  settling that the power cuts (below) took back.
+
+Switched load on the ladder
+  What failed: the k = +3 threshold of the whole core sat 3.8 mV inside its ideal value
+  at tt. Cause: the tap bootstraps' bottom plates take their charge from the taps, about
+  60 uA in all, so the ladder's upper segments carry more current than its lower ones.
+  Fix: segment lengths trimmed at tt for that load (design/ladder_load.sp); T7 - T1 is
+  within 0.6 mV of its ideal at the four corners.
+
+Power over the limit
+  What failed: 1.84 mW at tt in the sine bench against 1.6 mW (first cut of the second
+  version). Cause: clock generator, phase buffers and bootstraps 0.92 mW against 0.45 mW
+  budgeted, the logic as kit cells 0.26 mW against 0.15 mW (its seventeen flops clocked
+  at 250 MHz take 0.1 mW with no data; the rest is the near-Nyquist sine toggling THERM
+  every sample), and a 1 kohm ladder. Attempts, each measured with design/power_split.sp
+  (8 clocks of the sine, every block on a supply of its own): (1) ladder to 1.5 kohm and
+  8 um reset pmos, 1.73 mW; (2) the early bootstrap line TRKE dropped, its pmos moved to
+  TRKB, 1.73 mW; (3) ladder to 2 kohm, latch tail 5 um, tap switches 5 um, reset pmos
+  6 um and smaller line drivers, 1.62 mW. The figure of record is the sine bench's.
+
+Wire loads moved the threshold
+  What failed: the k = +3 threshold of the whole core at ss_cold moved from -3.5 mV to
+  -11.5 mV when the slice's estimated wire loads (1 to 3 fF a node) were put back. Cause:
+  capacitance on XP, XN and AP, AN changes the charge that the reset and input switches
+  inject, and the split between them; each of those loads moved the one-slice trip point
+  by 1 to 3 mV. Fix: none by sizing; the row is judged on the extracted slice.
+
+Extracted wiring stopped the bootstraps
+  What failed: simulated on the first extraction of the slice, the k = +3 slice decided
+  a -0.5 V sample high at ss_cold. Cause: the layout's routing put 9 to 12 fF on each
+  bootstrap's gate line, 6 to 7 fF on the top pmos's gate and 8 to 9 fF on the bottom
+  plate, where the schematic assumed 1 fF, so the gates reached only 0.4 to 0.7 V above
+  the input and took about 1 ns to do so. Fix: bootstrap capacitor 100 fF, stronger top
+  and bottom-plate devices, and each bootstrap drawn beside its switch.
 
 Logic
 -----

@@ -1,122 +1,133 @@
 import numpy as np
 import pytest
 
-from measure import MeasureError, read_wrdata, value_at
-from search import Core, SearchError, bisect, decision_split
+from measure import MeasureError
+from search import WIDENINGS, SearchError, TripSearch, decision_split
+from spice import Session, SpiceError
 
 
-def test_known_trip_point():
+def run_search(search, decide):
+    tests = 0
+    level = search.point()
+    while level is not None:
+        search.feed(decide(level))
+        tests += 1
+        level = search.point()
+    return search.trip, tests
+
+
+def test_known_trip_point_within_a_bin():
     trip = 0.3712
-    found = bisect(lambda v: v > trip, 0.327, 0.423, 10)
-    assert found == pytest.approx(trip, abs=0.096 / 1024)
+    found, tests = run_search(TripSearch(0.375, 0.032, 0.002), lambda v: v > trip)
+    assert abs(found - trip) <= 0.001
+    assert tests <= 7
 
 
-def test_trip_point_below_and_above_window():
+def test_trip_point_outside_the_window_is_found_by_widening():
+    for trip in (0.375 - 0.050, 0.375 + 0.080):
+        found, _ = run_search(TripSearch(0.375, 0.032, 0.002), lambda v: v > trip)
+        assert abs(found - trip) <= 0.001
+
+
+def test_trip_point_beyond_the_widened_window_fails():
+    far = 0.375 - 0.064 * (WIDENINGS + 1) - 0.01
     with pytest.raises(SearchError, match="below"):
-        bisect(lambda v: v > 0.1, 0.327, 0.423, 10)
+        run_search(TripSearch(0.375, 0.032, 0.002), lambda v: v > far)
     with pytest.raises(SearchError, match="above"):
-        bisect(lambda v: v > 0.5, 0.327, 0.423, 10)
+        run_search(TripSearch(0.375, 0.032, 0.002), lambda v: v > 0.375 + 0.064 * (WIDENINGS + 1) + 0.01)
 
 
-def test_swapped_polarity_is_caught():
-    # a comparator that reads low above its trip point never agrees with the window's sides
+def test_swapped_polarity_fails():
+    # a decision that reads high below its trip point never brackets it
     with pytest.raises(SearchError):
-        bisect(lambda v: v < 0.3712, 0.327, 0.423, 10)
+        run_search(TripSearch(0.375, 0.032, 0.002), lambda v: v < 0.3712)
 
 
-def test_empty_window():
+def test_empty_window_and_stray_decision():
     with pytest.raises(SearchError):
-        bisect(lambda v: v > 0, 0.1, 0.1, 10)
+        TripSearch(0.375, 0.0, 0.002)
+    with pytest.raises(SearchError):
+        TripSearch(0.375, 0.032, 0.002).feed(True)
 
 
 def edges(time, rises=(), falls=(), start=0.0, level=1.2):
-    """A logic waveform with 10 ps edges at the given times."""
+    """A logic waveform with sharp edges at the given times."""
     value = np.full_like(time, start)
     for when in sorted([(t, level) for t in rises] + [(t, 0.0) for t in falls]):
         value = np.where(time >= when[0], when[1], value)
     return value
 
 
-def step_waves(decide_high=True, far_high=False, therm_at=6.0e-9):
-    time = np.arange(0, 6.9e-9, 5e-12)
+def timed_waves(therm_edge=6.0e-9):
+    """A test sample whose clock falls at 4.2 ns: the input gate 0.3 ns later, SC 0.1 ns after
+    that, the comparator 0.45 ns after SC, THERM 0.25 ns after the comparator."""
+    time = np.arange(0, 7e-9, 2e-12)
     n = 1e-9
-    waves = {"time": time,
-             "clk": edges(time, rises=[2.2 * n], falls=[0.3 * n, 4.3 * n], start=1.2),
-             "s1e": edges(time, rises=[2.6 * n], falls=[0.6 * n, 4.6 * n], start=1.2),
-             "smpe": edges(time, rises=[2.62 * n], falls=[0.62 * n, 4.63 * n], start=1.2),
-             "sc": edges(time, rises=[1.3 * n, 5.3 * n], falls=[2.3 * n]),
-             "vrefp": np.full_like(time, 0.845), "vrefn": np.full_like(time, 0.355)}
-    later = [5.75 * n]
-    waves["outp"] = edges(time, rises=later if decide_high else [], falls=[])
-    waves["outn"] = edges(time, rises=[] if decide_high else later, falls=[])
-    start = 1.2 if far_high else 0.0
-    flip = [therm_at] if decide_high != far_high else []
-    waves["therm"] = edges(time, rises=flip if decide_high else [], falls=flip if not decide_high else [],
-                           start=start)
-    return waves
+    vinp = np.full_like(time, 0.6)
+    return {"time": time, "vinp": vinp,
+            "clk": edges(time, rises=[2.2 * n], falls=[0.2 * n, 4.2 * n], start=1.2),
+            "ginp": vinp + edges(time, rises=[2.6 * n], falls=[0.5 * n, 4.5 * n], start=1.0, level=1.0),
+            "smpe": edges(time, rises=[2.62 * n], falls=[0.53 * n, 4.53 * n], start=1.2),
+            "sc": edges(time, rises=[0.6 * n, 4.6 * n], falls=[2.3 * n]),
+            "outp": edges(time, rises=[5.05 * n], falls=[6.3 * n]),
+            "outn": edges(time, rises=[], falls=[]),
+            "therm": edges(time, rises=[5.3 * n])}
 
 
 def test_decision_split_known_times():
-    split = decision_split(step_waves(), 1.2, "rise")
-    assert split["clk_ph1e"] == pytest.approx(0.3e-9, abs=6e-12)
-    assert split["ph1e_cmp"] == pytest.approx(0.7e-9, abs=6e-12)
-    assert split["comparator"] == pytest.approx(0.45e-9, abs=6e-12)
-    assert split["latch"] == pytest.approx(0.25e-9, abs=6e-12)
-    assert split["total"] == pytest.approx(1.7e-9, abs=6e-12)
-    assert split["skew"] == pytest.approx(0.03e-9, abs=6e-12)
+    split = decision_split(timed_waves(), 1.2, "rise", 4.2e-9)
+    assert split["clk_sample"] == pytest.approx(0.3e-9, abs=4e-12)
+    assert split["sample_cmp"] == pytest.approx(0.1e-9, abs=4e-12)
+    assert split["comparator"] == pytest.approx(0.45e-9, abs=4e-12)
+    assert split["latch"] == pytest.approx(0.25e-9, abs=4e-12)
+    assert split["total"] == pytest.approx(1.1e-9, abs=4e-12)
+    assert split["skew"] == pytest.approx(0.03e-9, abs=4e-12)
 
 
 def test_decision_split_swapped_edge_fails():
     with pytest.raises(MeasureError):
-        decision_split(step_waves(), 1.2, "fall")
-
-
-def test_far_side_and_missing_decision(tmp_path):
-    core = Core(tmp_path, 1.2)
-    assert core.decision(step_waves(decide_high=True), -0.5) is True
-    assert core.decision(step_waves(decide_high=False, far_high=True), 0.5) is False
-    with pytest.raises(SearchError, match="far-side"):
-        core.decision(step_waves(decide_high=True), 0.5)
-    waves = step_waves(decide_high=True)
-    waves["outp"] = np.zeros_like(waves["time"])
-    with pytest.raises(SearchError, match="no decision"):
-        core.decision(waves, -0.5)
+        decision_split(timed_waves(), 1.2, "fall", 4.2e-9)
 
 
 RC_DECK = """rc
-V1 a 0 PWL(0 0 1n 0 1.05n 1)
+V1 a 0 DC 0
 R1 a b 1k
 C1 b 0 1p
+.save v(b)
 .end
 """
 
 
-def test_pipe_runs_steps_and_reads_back(tmp_path):
+def test_session_pauses_and_reads_back(tmp_path):
     (tmp_path / "rc.sp").write_text(RC_DECK)
-    core = Core(tmp_path, 1.2)
-    core.open("rc")
+    session = Session(tmp_path, "rc")
     try:
-        values = []
-        for level in (1.0, 0.5):
-            core.command(f"alter @v1[pwl] = [ 0 0 1n 0 1.05n {level} ]\ntran 10p 3n\n"
-                         "wrdata out.dat v(b)\ndestroy all", "rc")
-            waves = read_wrdata(tmp_path / "out.dat", ["b"])
-            values.append(value_at(waves["time"], waves["b"], 2.9e-9))
+        session.pause_at(0.1e-9, "10p 10n")
+        start = session.values(["v(b)"])
+        session.command("alter V1 dc = 1")
+        session.pause_at(1.1e-9, "10p 10n")
+        first = session.values(["v(b)", "time"])
+        session.command("alter V1 dc = 0.5")
+        session.pause_at(3.1e-9, "10p 10n")
+        second = session.values(["v(b)"])
     finally:
-        core.close()
-    # 1.85 ns of a 1 ns time constant: 0.843 of the step
-    assert values[0] == pytest.approx(0.843, abs=0.01)
-    assert values[1] == pytest.approx(0.5 * 0.843, abs=0.01)
+        session.close()
+    # 1 ns of a 1 ns time constant: 0.632 of the step; then 2 ns towards 0.5 V
+    assert start["v(b)"] == pytest.approx(0.0, abs=1e-6)
+    assert first["time"] == pytest.approx(1.1e-9, abs=20e-12)
+    assert first["v(b)"] == pytest.approx(0.632, abs=0.01)
+    assert second["v(b)"] == pytest.approx(0.5 + (0.632 - 0.5) * np.exp(-2), abs=0.01)
 
 
-def test_pipe_error_and_stop_fail(tmp_path):
+def test_session_error_and_stop_fail(tmp_path):
     (tmp_path / "rc.sp").write_text(RC_DECK)
-    core = Core(tmp_path, 1.2)
-    core.open("rc")
+    session = Session(tmp_path, "rc")
     try:
-        with pytest.raises(SearchError, match="no such command"):
-            core.command("frobnicate", "rc")
-        with pytest.raises(SearchError, match="stopped"):
-            core.command("quit", "rc")
+        with pytest.raises(SpiceError, match="no such command"):
+            session.command("frobnicate")
+        with pytest.raises(SpiceError, match="ended"):
+            session.pause_at(20e-9, "10p 10n")
+        with pytest.raises(SpiceError, match="stopped"):
+            session.command("quit")
     finally:
-        core.close()
+        session.close()
