@@ -152,7 +152,12 @@ def judge_wake(waves, vdd):
     print(f"bad_codes = {bad_codes(samples.records)}")
 
 
-def judge_sleep(waves, vdd, cycles=4):
+# the sleep bench's input runs at fs/8: eight clocks are one whole period of it, so the
+# current that the sine couples into the supply and reference lines averages out
+SLEEP_CYCLES = 8
+
+
+def judge_sleep(waves, vdd, cycles=SLEEP_CYCLES):
     t = waves["time"]
     start, stop = whole_cycles(waves, vdd, cycles, t[-1] - (cycles + 1.5) * 4e-9)
     asleep = crossings(t, waves["pd"], vdd / 2, "rise")

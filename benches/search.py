@@ -24,6 +24,11 @@ OVERDRIVE = 0.002
 THRESHOLD_WINDOW = (0.032, 0.002)
 DECISION_WINDOW = (0.016, 0.001)
 WIDENINGS = 3
+# a test sample within microvolts of the trip point can leave the latch metastable past the
+# read (a balanced latch regenerates with a time constant near 130 ps at ss on the drawn
+# slice); the pair is then repeated 0.2 mV further up, inside the 1 mV bin, at most twice
+METASTABLE_STEP = 0.2e-3
+METASTABLE_RETRIES = 2
 # the decision bench times edges, so it runs at the tighter tolerance that the other benches
 # trade for speed (design notes, simulation speed)
 TIMING_OPTIONS = "reltol=1e-4"
@@ -57,6 +62,10 @@ PROBES = ["clk", "vinp", "ginp", "smpe", "sc", "outp", "outn", "therm", "vrefp",
 
 class SearchError(Exception):
     pass
+
+
+class Undecided(SearchError):
+    """The latch had not settled on a side, or THERM had not followed it, at the read."""
 
 
 class TripSearch:
@@ -149,6 +158,7 @@ class Bench:
                       "outn": inside + ".outn", "sc": inside + ".sc",
                       "ginp": inside + (".xsmp_gip" if flat else ".xsmp.gip")}
         self.samples = 0
+        self.retried = 0
         self.far = far
         self.test = 0.0
         self.timed = []
@@ -161,6 +171,15 @@ class Bench:
         self.folder = pathlib.Path(folder)
         (self.folder / "search.sp").write_text(text)
         self.session = Session(self.folder, "search")
+        self.warm_up()
+
+    def warm_up(self):
+        """A first pair at the far level on both samples: the transient starts from the operating
+        point, not from the state of a running converter, and its first test can decide apart
+        from every later one."""
+        self.session.command(f"alter VTST dc = {self.far:.9g}")
+        if self.sample()[0] != (self.far > 0):
+            raise SearchError(f"warm-up sample at {self.far:+g} V decided the wrong way")
 
     def read(self, falling):
         """Decision of the sample taken at the falling edge of that time."""
@@ -170,9 +189,9 @@ class Bench:
         half = self.vdd / 2
         outp, outn, therm = (values[f"v({nodes[side]})"] > half for side in ("outp", "outn", "therm"))
         if outp == outn:
-            raise SearchError(f"the comparator has not decided the sample of {falling * 1e9:.3f} ns")
+            raise Undecided(f"the comparator has not decided the sample of {falling * 1e9:.3f} ns")
         if outp != therm:
-            raise SearchError(f"THERM disagrees with the comparator after the sample of {falling * 1e9:.3f} ns")
+            raise Undecided(f"THERM disagrees with the comparator after the sample of {falling * 1e9:.3f} ns")
         return therm
 
     def sample(self):
@@ -180,7 +199,11 @@ class Bench:
         far_fall = FIRST_FALL + 8e-9 * self.samples
         test_fall = far_fall + PERIOD
         self.samples += 1
-        if self.read(far_fall) != (self.far > 0):
+        try:
+            far_above = self.read(far_fall)
+        except Undecided as error:
+            raise SearchError(f"far-side sample: {error}") from None
+        if far_above != (self.far > 0):
             raise SearchError(f"far-side sample at {self.far:+g} V decided the wrong way")
         above = self.read(test_fall)
         return above, test_fall
@@ -196,19 +219,25 @@ class Bench:
     def trip(self, centre, window, far):
         search = TripSearch(centre, *window)
         level = search.point()
-        if self.samples == 0:
-            if far != self.far:
-                raise SearchError("the first far level is set in the deck")
-            self.session.command(f"alter VTST dc = {level:.9g}")
-        else:
-            self.set_next(level, far)
+        self.set_next(level, far)
         while level is not None:
-            above, _ = self.sample()
-            search.feed(above)
+            search.feed(self.settled_sample(level))
             level = search.point()
             if level is not None:
                 self.set_next(level)
         return search.trip
+
+    def settled_sample(self, level):
+        """The test's decision; a metastable one is repeated METASTABLE_STEP higher."""
+        for attempt in range(METASTABLE_RETRIES + 1):
+            try:
+                return self.sample()[0]
+            except Undecided:
+                if attempt == METASTABLE_RETRIES:
+                    raise
+                self.retried += 1
+                level += METASTABLE_STEP
+                self.set_next(level)
 
     def timed_sample(self, level):
         """A test sample whose waveforms are kept for the decision split."""
@@ -266,12 +295,13 @@ def run_threshold(folder, vdd, header, netlist, dut="core"):
     bench = Bench(folder, vdd, dut, header, netlist, k, -FAR)
     try:
         trip = bench.trip(k * 0.125, THRESHOLD_WINDOW, -FAR)
-        tests = bench.samples
+        tests = bench.samples - 1          # the warm-up pair left out
         waves = bench.waves()
     finally:
         bench.close()
     ideal = k * reference_span(waves, FIRST_FALL, waves["time"][-1]) / 4
     print(f"tests = {tests}")
+    print(f"metastable_retries = {bench.retried}")
     print(f"trip_mv = {trip * 1e3:.3f}")
     print(f"ideal_mv = {ideal * 1e3:.3f}")
     print(f"error_mv = {(trip - ideal) * 1e3:.3f}")
@@ -304,6 +334,7 @@ def run_decision(folder, vdd, header, netlist, dut="core"):
             if worst is None or split["total"] > worst["total"]:
                 worst = split
         print(f"memory{k}_mv = {(trips['rise'] - trips['fall']) * 1e3:.3f}")
+        print(f"metastable_retries{k} = {bench.retried}")
     for name in ("clk_sample", "sample_cmp", "comparator", "latch"):
         print(f"split_{name}_ps = {worst[name] * 1e12:.1f}")
     print(f"sample_skew_ps = {max(skews) * 1e12:.1f}")

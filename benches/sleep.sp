@@ -4,7 +4,7 @@ sleep: asleep with the clock and a full-scale sine running, entered from convers
 .include benches/core.spice
 .include build/syn/dawlatch_logic_gates.spice
 
-.param fin={7/64*250e6}
+.param fin={250e6/8}
 VCLK clk_s 0 PULSE({vdd} 0 2n 50p 50p 1.95n 4n)
 VSLEEP sleep_s 0 PWL(0 0 9n 0 9.05n {vdd})
 VRST rst_s 0 PWL(0 0 1n 0 1.05n {vdd})
@@ -17,10 +17,10 @@ XGATES vdd 0 lclk rst_n pd therm1 therm2 therm3 therm4 therm5 therm6 therm7
 + gcode0 gcode1 gcode2 gvalid dawlatch_logic_gates
 
 * the taps discharge into VREFN with about 3 ns time constant after entry;
-* the window is the last four whole clocks, over 50 ns after entry.
+* the window is the last eight whole clocks, one period of the input, over 50 ns after entry.
 .control
 save v(clk) v(pd) v(vrefp) v(vrefn) v(vdd) vdd#branch vrefps#branch vrefns#branch
-tran 50p 80n
+tran 50p 104n
 wrdata sleep.dat v(clk) v(pd) v(vrefp) v(vrefn) v(vdd) vdd#branch vrefps#branch vrefns#branch
 .endc
 .end

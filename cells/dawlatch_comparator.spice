@@ -9,17 +9,18 @@ XM2 DN XN TAIL VSS sg13_lv_nmos w=8u l=0.3u ng=2 as=2.72p ad=1.36p ps=17.36u pd=
 * tail: strong enough that DP, DN fall before the latch crowbar costs much energy
 XM3 TAIL SC VSS VSS sg13_lv_nmos w=1.6u l=0.13u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u
 
-* integrating node reset, small: it loads DP, DN and SC
-XM4 DP SC VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XM5 DN SC VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* integrating node reset, 1.5 um: DP and DN are 9 fF drawn and must be up early in RST, since
+* their rise couples into XP and XN through the pair while the threshold is stored
+XM4 DP SC VDD VDD sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XM5 DN SC VDD VDD sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
 
-* latch tail, 5 um: regeneration at ss_cold against its gate's share of the clock power;
-* l 0.15 halves its off current asleep
-XM6 TOP SCB VDD VDD sg13_lv_pmos w=5u l=0.15u ng=2 as=1.7p ad=0.85p ps=11.36u pd=5.68u
+* latch tail, 8 um: regeneration at ss against the 12 fF that each latch node has drawn;
+* l 0.2 holds its off current asleep near that of the former 5/0.15 um
+XM6 TOP SCB VDD VDD sg13_lv_pmos w=8u l=0.2u ng=2 as=2.72p ad=1.36p ps=17.36u pd=8.68u
 
 * latch pmos carry the regeneration: short l, since at l 0.3 the decision took 240 ps longer
-XM7 LP LN TOP VDD sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
-XM8 LN LP TOP VDD sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XM7 LP LN TOP VDD sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XM8 LN LP TOP VDD sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * latch nmos, small: wider ones hold the nodes near mid-rail and slow the decision
 XM9 LP LN VSS VSS sg13_lv_nmos w=0.7u l=0.25u ng=1 as=0.238p ad=0.238p ps=2.08u pd=2.08u

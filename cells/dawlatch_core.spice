@@ -1,6 +1,9 @@
 * floorplan: seven 40 um slices in a row, 280 um; the ladder runs beside the row with its
 * taps 20 to 80 um from the slices; header and clock generator at the row's clock end.
-* wire loads below use 0.2 fF/um of Metal2 to Metal3.
+* wire loads below use 0.2 fF/um of Metal2 to Metal3. The row's own lines (VINP, VINN,
+* VREFP, PD, CLKGB, RST, TRKB) are the slices' bus, drawn across each column and extracted
+* with it; only the 50 um from the pins, header and clock generator to the row's end is
+* loaded here.
 
 .subckt dawlatch_core VDD VSS VREFP VREFN VINP VINN CLK PD
 + THERM1 THERM2 THERM3 THERM4 THERM5 THERM6 THERM7 LCLK SMPE SMP
@@ -20,12 +23,12 @@ XS7 VDD VSS VINP VINN T7 T1 VREFP CLKGB RST TRKB PD THERM7 dawlatch_slice
 * wire loads
 XWCLK CLK VSS cparasitic c=10f
 XWCLKG CLKG VSS cparasitic c=10f
-XWCLKGB CLKGB VSS cparasitic c=60f
+XWCLKGB CLKGB VSS cparasitic c=10f
 XWLCLK LCLK VSS cparasitic c=20f
-XWRST RST VSS cparasitic c=60f
-XWTRKB TRKB VSS cparasitic c=60f
-XWINP VINP VSS cparasitic c=60f
-XWINN VINN VSS cparasitic c=60f
+XWRST RST VSS cparasitic c=10f
+XWTRKB TRKB VSS cparasitic c=10f
+XWINP VINP VSS cparasitic c=10f
+XWINN VINN VSS cparasitic c=10f
 XWSMPE SMPE VSS cparasitic c=10f
 XWSMP SMP VSS cparasitic c=10f
 XWTOP LADTOP VSS cparasitic c=10f

@@ -12,7 +12,7 @@ XMND2 PDG PDB VSS VSS sg13_lv_nmos w=3u l=0.13u ng=2 as=0.57e-12 ad=0.57e-12 ps=
 XMH LADTOP PDG VREFP VDD sg13_lv_pmos w=1000u l=0.13u ng=100 as=190e-12 ad=190e-12 ps=1000e-6 pd=1000e-6
 
 * clkg = clk or pd, the clock generator's local clock: track while asleep. clkgb, the same
-* nor made strong, drives the slices' comparator clocks along the row (about 100 fF).
+* nor made strong, drives the slices' comparator clocks along the row (about 210 fF drawn).
 * the pd-gated pmos sit at the rail for the same reason as below
 XMPG1 NG1 PD VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68e-12 ad=0.68e-12 ps=4.68e-6 pd=4.68e-6
 XMPG2 CLKN CLK NG1 VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68e-12 ad=0.68e-12 ps=4.68e-6 pd=4.68e-6
@@ -20,8 +20,8 @@ XMNG1 CLKN CLK VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17e-12 ad=0.17e-12 
 XMNG2 CLKN PD VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17e-12 ad=0.17e-12 ps=1.68e-6 pd=1.68e-6
 XMPG3 CLKG CLKN VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68e-12 ad=0.68e-12 ps=4.68e-6 pd=4.68e-6
 XMNG3 CLKG CLKN VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34e-12 ad=0.34e-12 ps=2.68e-6 pd=2.68e-6
-XMPB1 NB1 PD VDD VDD sg13_lv_pmos w=8u l=0.13u ng=2 as=2.04e-12 ad=2.04e-12 ps=13e-6 pd=13e-6
-XMPB2 CLKGB CLK NB1 VDD sg13_lv_pmos w=8u l=0.13u ng=2 as=2.04e-12 ad=2.04e-12 ps=13e-6 pd=13e-6
+XMPB1 NB1 PD VDD VDD sg13_lv_pmos w=16u l=0.13u ng=4 as=3.4e-12 ad=3.4e-12 ps=21.7e-6 pd=21.7e-6
+XMPB2 CLKGB CLK NB1 VDD sg13_lv_pmos w=16u l=0.13u ng=4 as=3.4e-12 ad=3.4e-12 ps=21.7e-6 pd=21.7e-6
 XMNB1 CLKGB CLK VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68e-12 ad=0.68e-12 ps=4.68e-6 pd=4.68e-6
 XMNB2 CLKGB PD VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34e-12 ad=0.34e-12 ps=2.68e-6 pd=2.68e-6
 

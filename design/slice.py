@@ -25,12 +25,16 @@ from search import DECISION_WINDOW, FAR, OVERDRIVE, THRESHOLD_WINDOW, Bench, dec
 INNER = ["xp", "xn", "xsmp.ap", "xsmp.an", "xsmp.gtp", "rstb", "trks", "xsmp.gtn", "xsmp.gin"]
 PLACES = {"slice": ("xs.", ""), "core": ("xdut.xs7.", "xdut.")}
 DUT = "slice"
+EXTRACTED = None
 
 
 def node(name):
     """Waveform key of a slice node ('xp') or of a core node ('t7')."""
     inside, outside = PLACES[DUT]
-    return inside + name if name in INNER else outside + name
+    if name not in INNER:
+        return outside + name
+    # an extracted slice has flat names
+    return inside + (name.replace(".", "_") if EXTRACTED else name)
 
 
 def extra():
@@ -45,7 +49,10 @@ def prepare(folder, corner, mismatch=False, seed=1):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "header.spice").write_text(sim.header(sim.corners()[corner], mismatch, seed, OPTIONS))
     cells = ["dawlatch_slice"] if DUT == "slice" else sim.CELLS
-    (folder / "netlist.spice").write_text("".join(f".include {ROOT}/cells/{c}.spice\n" for c in cells))
+    files = [EXTRACTED if c == "dawlatch_slice" and EXTRACTED else ROOT / f"cells/{c}.spice" for c in cells]
+    # inline, so that the search finds the extracted slice's flat names
+    (folder / "netlist.spice").write_text("".join(
+        pathlib.Path(f).read_text() if f == EXTRACTED else f".include {f}\n" for f in files))
     return folder / "header.spice", folder / "netlist.spice", sim.corners()[corner]["vdd"]
 
 
@@ -156,10 +163,13 @@ def main():
     parser.add_argument("--workers", type=int, default=2)
     parser.add_argument("--options", help="simulator options in place of the sign-off ones")
     parser.add_argument("--dut", choices=list(PLACES), default="slice")
+    parser.add_argument("--extracted", help="an extracted dawlatch_slice netlist in place of its schematic")
     args = parser.parse_args()
     if args.options:
         globals()["OPTIONS"] = args.options
     globals()["DUT"] = args.dut
+    if args.extracted:
+        globals()["EXTRACTED"] = pathlib.Path(args.extracted).resolve()
     out = pathlib.Path(args.out)
     if args.what == "split":
         split(args.corner, out)

@@ -201,6 +201,56 @@ Extracted wiring stopped the bootstraps
   the input and took about 1 ns to do so. Fix: bootstrap capacitor 100 fF, stronger top
   and bottom-plate devices, and each bootstrap drawn beside its switch.
 
+Tap bootstraps starved on the second extraction
+  What failed: on the redrawn slice the k = +3 slice at ss_hot left its tap switches off
+  from the second clock on, and at ss_cold stored a threshold 68 mV off (design/slice.py
+  split on the extraction). Cause: TRKG, a 0.6/0.3 um inverter on 22 fF of drawn line,
+  rose to 0.56 V only, so the tap bootstraps' bottom plates stayed at 0.44 V and their
+  gates never rose; where they did, an 80 fF capacitor against 17 fF of gate and wiring
+  lifted the gate to 56 % of VDD above the tap, and AP settled about 150 ps late. Fix:
+  TRKG 2/1 um, TRKSB 2/1 um and TRKBD 1.5/0.75 um; tap bootstrap capacitor 120 fF, its
+  top pmos, start-up pmos and input nmos 3 um, the pull-down of its gate line 1 um.
+
+Delay line lengthened past the track
+  What failed: the delay line's four first inverters at l 0.5 um (for a longer RST) left
+  the input switches about 200 ps of tracking at ss_hot, and the input bootstrap never
+  reached its full gate. Cause: the delay line slows more than the gates it times at
+  85 C. Fix: l 0.3 um, about 100 ps longer at ss_cold; tracking 503 ps at ss_cold and
+  422 ps at ss_hot on the extraction, against a 57 ps time constant.
+
+Latch nodes coupled across
+  What failed: on the extraction the k = +3 slice left both outputs high 1.85 ns after
+  a sample within microvolts of its trip point, at ss_hot, and a 2 mV decision took
+  710 ps in the comparator against 459 ps on the schematic. Cause: LP and LN ran on
+  neighbouring Metal4 rows across the comparator (3.95 fF between them), DP and DN too
+  (1.71 fF), and SC beside SCB (4.37 fF); a balanced latch sits near 0.54 V, above the
+  output inverters' threshold, and regenerates with a time constant near 130 ps at ss_hot.
+  Fix: VSS rows between LP and LN and between DP and DN, a VDD row between SC and SCB
+  (1.28, 0 and 2.47 fF left), latch tail 8 um and latch pmos 4 um, and an SC driver of 3 um;
+  650 to 673 ps in the comparator at ss_cold. A 1.4/0.13 um latch nmos pair was tried and
+  was 48 ps slower. The search repeats a test that is still undecided at the read 0.2 mV
+  higher, at most twice, and reports how often it did.
+
+Threshold pushed through the pair while DP rose
+  What failed: XP stood 40 mV above VREFP at the end of RST on the extraction, 15 mV more
+  after a far sample below than above, so the trip point after -0.5 V lay 31 mV below
+  the one after +0.5 V at ss_cold. Cause: the 0.5 um reset pmos took 700 ps to lift DP and
+  DN (9 fF drawn), and their rise came through the input pair's channel onto XP and XN
+  through the whole reset; the tap switch and the 6 um reset pmos in series settled the
+  stored charge with a time constant near 140 ps. Fix: DP, DN reset pmos 1.5 um, reset
+  pmos 12 um with an RSTB driver of 5/2.5 um, delay line at l 0.3 um: -14, -11 and -10 mV
+  at ss_cold, ss_hot and ff_hot.
+
+Drawn slices overloaded the row drivers
+  What failed: in the whole core on seven extracted slices at ss_cold the sampling edge
+  came 497 ps after the CLK pin (303 ps for one slice on stand-in loads) and a 2 mV
+  decision took 1.47 ns (design/slice.py split --dut core, reltol 1e-3). Cause: each drawn
+  slice puts about 48 fF of bus and gates on TRKB, 51 fF on RST and 28 fF on CLKGB, where
+  the drivers were sized for 150 fF a line, and the core's 60 fF row estimates counted the
+  slices' own bus a second time. Fix: TRKB's pmos pair 32 um, RST's driver 16/8 um and its
+  nand 2/4 um, CLKGB's nor 16 um; the row estimates cut to the 50 um stubs (10 fF); the
+  one-slice bench's stand-ins raised to six drawn slices' loads.
+
 Logic
 -----
 Icarus co-simulation runs once a process

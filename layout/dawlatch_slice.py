@@ -38,11 +38,11 @@ SIZES = {
         'XM1': ('nmos', 8, 0.3, 2),
         'XM2': ('nmos', 8, 0.3, 2),
         'XM3': ('nmos', 1.6, 0.13, 1),
-        'XM4': ('pmos', 0.5, 0.13, 1),
-        'XM5': ('pmos', 0.5, 0.13, 1),
-        'XM6': ('pmos', 5, 0.15, 2),
-        'XM7': ('pmos', 3, 0.13, 1),
-        'XM8': ('pmos', 3, 0.13, 1),
+        'XM4': ('pmos', 1.5, 0.13, 1),
+        'XM5': ('pmos', 1.5, 0.13, 1),
+        'XM6': ('pmos', 8, 0.2, 2),
+        'XM7': ('pmos', 4, 0.13, 1),
+        'XM8': ('pmos', 4, 0.13, 1),
         'XM9': ('nmos', 0.7, 0.25, 1),
         'XM10': ('nmos', 0.7, 0.25, 1),
         'XM11': ('nmos', 6, 0.15, 2),
@@ -57,14 +57,14 @@ SIZES = {
         'XM20': ('pmos', 1.5, 0.15, 1),
     },
     'dawlatch_tapboot': {
-        'xcb': ('cmim', 7.305, 7.305, 1),
+        'xcb': ('cmim', 8.95, 8.95, 1),
         'xmbt': ('pmos', 1, 0.13, 1),
         'xmbb': ('nmos', 1, 0.13, 1),
-        'xmbi': ('nmos', 2, 0.13, 1),
-        'xmbp': ('pmos', 2, 0.13, 1),
+        'xmbi': ('nmos', 3, 0.13, 1),
+        'xmbp': ('pmos', 3, 0.13, 1),
         'xmg': ('pmos', 2, 0.13, 1),
         'xmgu': ('pmos', 0.3, 0.13, 1),
-        'xmgn': ('nmos', 0.6, 0.13, 1),
+        'xmgn': ('nmos', 1, 0.15, 1),
         'xmgm': ('nmos', 0.3, 0.13, 1),
         'xmpc': ('nmos', 1, 0.13, 1),
         'xmpd': ('nmos', 1, 0.13, 1),
@@ -85,26 +85,26 @@ SIZES = {
         'xmpd': ('nmos', 2, 0.13, 1),
     },
     'dawlatch_phasebuf': {
-        'xrp': ('pmos', 2.5, 0.13, 1),
-        'xrn': ('nmos', 1.25, 0.13, 1),
+        'xrp': ('pmos', 5, 0.13, 1),
+        'xrn': ('nmos', 2.5, 0.15, 1),
         'xtp': ('pmos', 1, 0.13, 1),
         'xtn': ('nmos', 0.5, 0.13, 1),
-        'xdp': ('pmos', 0.6, 0.13, 1),
-        'xdn': ('nmos', 0.3, 0.13, 1),
+        'xdp': ('pmos', 1, 0.13, 1),
+        'xdn': ('nmos', 0.5, 0.13, 1),
         'xsp': ('pmos', 2, 0.13, 1),
         'xsq': ('pmos', 2, 0.13, 1),
         'xsn': ('nmos', 0.5, 0.13, 1),
         'xsm': ('nmos', 0.5, 0.13, 1),
         'xsbp': ('pmos', 1, 0.13, 1),
-        'xsbn': ('nmos', 0.5, 0.13, 1),
-        'xgp': ('pmos', 0.6, 0.13, 1),
+        'xsbn': ('nmos', 1, 0.13, 1),
+        'xgp': ('pmos', 2, 0.13, 1),
         'xgn': ('nmos', 0.3, 0.13, 1),
         'xnp': ('pmos', 1, 0.13, 1),
         'xnq': ('pmos', 1, 0.13, 1),
-        'xnn': ('nmos', 2, 0.13, 1),
-        'xnm': ('nmos', 2, 0.13, 1),
-        'xcp': ('pmos', 2, 0.13, 1),
-        'xcn': ('nmos', 1, 0.13, 1),
+        'xnn': ('nmos', 3, 0.13, 1),
+        'xnm': ('nmos', 3, 0.13, 1),
+        'xcp': ('pmos', 3, 0.15, 1),
+        'xcn': ('nmos', 1.5, 0.13, 1),
         'xbp': ('pmos', 1.5, 0.13, 1),
         'xbn': ('nmos', 1.5, 0.13, 1),
     },
@@ -113,8 +113,8 @@ SIZES = {
         'xcn': ('cmim', 7.305, 7.305, 1),
         'xhp': ('cmim', 4.08, 4.08, 1),
         'xhn': ('cmim', 4.08, 4.08, 1),
-        'xmrp': ('pmos', 6, 0.13, 2),
-        'xmrn': ('pmos', 6, 0.13, 2),
+        'xmrp': ('pmos', 12, 0.13, 2),
+        'xmrn': ('pmos', 12, 0.13, 2),
         'xmip': ('nmos', 3, 0.13, 1),
         'xmin': ('nmos', 3, 0.13, 1),
         'xmtp': ('nmos', 5, 0.13, 2),
@@ -191,6 +191,7 @@ class Sheet:
     def via(self, x, y, lo, hi, net, horiz=None):
         """via stack lo -> hi at (x, y); the end metals get 0.05 endcaps along x (horiz) or y,
         the metals between a pad of the minimum area"""
+        x, y = g(x) * DBU, g(y) * DBU              # cuts of exact size on the grid
         i, j = METALS.index(lo), METALS.index(hi)
         for k in range(i, j):
             a, b = METALS[k], METALS[k + 1]
@@ -306,10 +307,13 @@ class Sheet:
         if kind == 'ptap':
             self.rect('psd', x1 - 0.1, y - h / 2 - 0.1, x2 + 0.1, y + h / 2 + 0.1)
 
-    def inst(self, other, x, y, mirror=False, nets=None):
-        """place a block with its lower left (or, mirrored, lower right) at (x, y); nets renames
-        the block's nets to this cell's, for the self-check"""
-        t = db.Trans(db.Trans.M90, g(x), g(y)) if mirror else db.Trans(g(x), g(y))
+    def inst(self, other, x, y, mirror=False, nets=None, flip=False):
+        """place a block with its lower left (or, mirrored, lower right) at (x, y); flip turns
+        it upside down, (x, y) then its upper left; nets renames the block's nets to this
+        cell's, for the self-check"""
+        rot = {(False, False): db.Trans.R0, (True, False): db.Trans.M90,
+               (False, True): db.Trans.M0, (True, True): db.Trans.R180}[(mirror, flip)]
+        t = db.Trans(rot, g(x), g(y))
         self.cell.insert(db.CellInstArray(other.cell.cell_index(), t))
         nets = nets or {}
         for layer, r, net in other.shapes:
@@ -728,6 +732,7 @@ def cmos(ly, cell, cols, ports, gap=0.5, well_gap=2.7, joins=None, gate_row=None
         yy = ys + ([rail] if rail is not None else [])
         sh.joins[net] = (joins[net], min(yy), max(yy))
     sh.width, sh.height = width, rd + 0.6
+    sh.segs = segs
     sh.rails = {'VSS': ('m1', (width / 2, rv - 0.25))}
     for net, x1, x2 in segs:
         if net in ports or net in ('VDD',):
@@ -758,81 +763,120 @@ def srlatch(ly):
     return cmos(ly, 'lat', cols, ports=('S', 'R', 'PD', 'Q', 'QB'))
 
 
-def boot_cap(sh, sub, top='bt', bot='bb'):
-    """the boost capacitor over the block: bt from the right end of the bt well's rail up to
-    a TopMetal1 pad beside the plate, bb from its m3 join up through the bottom plate"""
+CAP_X0 = 4.5         # boost capacitors' MIMs from the block's outer end: VIN rises beside them
+# the boost capacitors are drawn narrow and tall, the schematic's area in a width that leaves the
+# row's middle free for the phase buffer and the lanes
+CAP_W = {'dawlatch_inboot': 6.0, 'dawlatch_tapboot': 5.5}
+
+
+def boot_cap(sh, sub, xb):
+    """the boost capacitor above the block, over bare field, CAP_X0 in from the outer end:
+    bt from the bt well's rail up to a TopMetal1 strap onto the plate, bb from its m3 join up
+    into the bottom plate's margin. xb: the bt rail's extent"""
     k, w, l, ng = size(sub, 'xcb')
-    w, l = g(w) * DBU, g(l) * DBU
-    xb, yb = sh.width - 1.0, sh.rd
-    sh.via(xb, yb, 'm1', 'tm1', top)
-    x0 = 0.9
-    y0 = yb - 0.82 - 1.64 - l
-    tm = sh.cap('xcb', w, l, x0, y0, top, bot)
-    sh.rect('tm1', tm.right * DBU - 1.64, tm.top * DBU - 1.64, xb + 0.82, yb + 0.82, top)
-    xj, yj = sh.pins.pop(bot)[1]
-    sh.via(xj, yj, 'm3', 'm5', bot)
-    sh.ybot = min(0.0, y0 - 0.6)
+    w, l = CAP_W[sub], g(w * l / CAP_W[sub]) * DBU
+    yr = sh.rd + 0.25                           # top rail's middle
+    y0 = yr + 0.31 + 0.21 + 0.6 + 0.1           # the MIM's lower edge
+    xj, y1, y2 = sh.joins['bb']
+    x0 = max(CAP_X0, xj + 0.6 - w)
+    xb = min(max(xb[0] + 0.5, x0 + 1.0), xb[1] - 0.5)
+    sh.via(xb, yr, 'm1', 'tm1', 'bt')
+    tm = sh.cap('xcb', w, l, x0, y0, 'bt', 'bb')
+    # one strap from the pad into the plate, at least 1.64 um inside it (TM1.a at the corner)
+    xl = tm.left * DBU
+    sh.rect('tm1', min(xb - 0.82, xl), yr - 0.82, max(xb + 0.82, xl + 1.64),
+            tm.bottom * DBU + 1.0, 'bt')
+    assert x0 - 0.3 < xj < x0 + w + 0.3, xj
+    yv = y0 - 0.3
+    sh.vwire('m3', xj, y2 - 0.145, yv + 0.145, 'bb')
+    sh.via(xj, yv, 'm3', 'm5', 'bb')
+    sh.pins.pop('bb', None)
+    sh.height = y0 + l + 0.6
+    sh.cap_box = (x0 - 0.6, y0 - 0.6, x0 + w + 0.6, y0 + l + 0.6)
+
+
+def boot(ly, sub, name, frame=None):
+    """a bootstrap and the switch it drives (xsw), drawn from the outer end: the switch, the bt
+    well (xmbt, xmg), then the G, gp and bb devices, the start-up and pull-down devices
+    last; the boost capacitor above the bt end. G, gp and bt stay within the first four
+    columns, bb within the first seven"""
+    D = lambda *a, **k: Dev(sub, *a, **k)  # noqa: E731
+    if sub == 'dawlatch_inboot':
+        sw = Dev('dawlatch_sampler', 'xmip', 'VIN', 'G', 'A', 'VSS')
+        tail = [(D('xmgu', 'gp', 'S', 'VDD', 'VDD'), D('xmgn', 'gp', 'S', 'bb', 'VSS'), 0),
+                (None, D('xmbb', 'bb', 'SBD', 'mb', 'VSS', True), 0),
+                (D('xmbq', 'bb', 'SN', 'bq', 'VDD', True), D('xmbc', 'mb', 'SN', 'VSS', 'VSS'), 0),
+                (D('xmbp', 'bq', 'SB', 'VIN', 'VDD', True), D('xmpd', 'm', 'SB', 'VSS', 'VSS'), 0)]
+        ports = ('VIN', 'SB', 'S', 'SN', 'SBD', 'G', 'bb', 'A')
+    else:
+        sw = Dev('dawlatch_sampler', 'xmtp', 'VIN', 'G', 'A', 'VSS')
+        tail = [(D('xmgu', 'gp', 'S', 'VDD', 'VDD'), D('xmgn', 'gp', 'S', 'bb', 'VSS'), 0),
+                (None, D('xmbb', 'bb', 'X', 'VSS', 'VSS', True), 0),
+                (D('xmbp', 'VIN', 'SB', 'bb', 'VDD'), D('xmpd', 'm', 'SB', 'VSS', 'VSS'), 0)]
+        ports = ('VIN', 'S', 'SB', 'X', 'G', 'bb', 'A')
+    cols = [(None, sw, 0),
+            (D('xmbt', 'bt', 'G', 'VDD', 'bt', True), D('xmbi', 'VIN', 'G', 'bb', 'VSS'), 0),
+            (D('xmg', 'G', 'gp', 'bt', 'bt', True), D('xmgm', 'gp', 'G', 'bb', 'VSS', free=True), 0),
+            (None, D('xmpc', 'G', 'VDD', 'm', 'VSS'), 0)] + tail
+    # A's join at the outer edge, away from VIN's, so AP's lane down the row keeps its distance
+    sh = cmos(ly, name, cols, ports=ports, frame=frame, joins={'A': 0.3})
+    xb = next((x1, x2) for net, x1, x2 in sh.segs if net == 'bt')
+    boot_cap(sh, sub, xb)
+    return sh
 
 
 def tapboot(ly, name='tboot', frame=None):
-    """dawlatch_tapboot: xmbt and xmg in their own well on bt, the 80 fF xcb over the devices"""
-    D = lambda *a, **k: Dev('dawlatch_tapboot', *a, **k)  # noqa: E731
-    cols = [(D('xmgu', 'gp', 'S', 'VDD', 'VDD'), D('xmgn', 'gp', 'S', 'bb', 'VSS'), 0),
-            (D('xmbp', 'T', 'SB', 'bb', 'VDD'), D('xmpd', 'm', 'SB', 'VSS', 'VSS'), 0),
-            (None, D('xmpc', 'G', 'VDD', 'm', 'VSS'), 0),
-            (None, D('xmbb', 'bb', 'X', 'VSS', 'VSS', True), 0),
-            (D('xmbt', 'bt', 'G', 'VDD', 'bt'), D('xmbi', 'T', 'G', 'bb', 'VSS'), 0),
-            (D('xmg', 'G', 'gp', 'bt', 'bt'), None, 0),
-            (None, D('xmgm', 'gp', 'G', 'bb', 'VSS'), 0)]
-    sh = cmos(ly, name, cols, ports=('T', 'S', 'SB', 'X', 'G', 'bb'), frame=frame)
-    boot_cap(sh, 'dawlatch_tapboot')
-    return sh
+    """dawlatch_tapboot and the tap switch xmtp"""
+    return boot(ly, 'dawlatch_tapboot', name, frame)
 
 
 def inboot(ly, name='iboot', frame=None):
-    """dawlatch_inboot: as the tap bootstrap, with the split pull-down (xmbb, xmbc) and the
-    start-up pmos pair xmbp, xmbq; xmbp shares SB's poly line with xmpd"""
-    D = lambda *a, **k: Dev('dawlatch_inboot', *a, **k)  # noqa: E731
-    cols = [(D('xmgu', 'gp', 'S', 'VDD', 'VDD'), D('xmgn', 'gp', 'S', 'bb', 'VSS'), 0),
-            (None, D('xmbb', 'bb', 'SBD', 'mb', 'VSS'), 0),
-            (D('xmbq', 'bb', 'SN', 'bq', 'VDD'), D('xmbc', 'mb', 'SN', 'VSS', 'VSS'), 0),
-            (D('xmbp', 'VIN', 'SB', 'bq', 'VDD'), D('xmpd', 'm', 'SB', 'VSS', 'VSS'), 0),
-            (None, D('xmpc', 'G', 'VDD', 'm', 'VSS'), 0),
-            (D('xmbt', 'bt', 'G', 'VDD', 'bt'), D('xmbi', 'VIN', 'G', 'bb', 'VSS'), 0),
-            (D('xmg', 'G', 'gp', 'bt', 'bt'), None, 0),
-            (None, D('xmgm', 'gp', 'G', 'bb', 'VSS'), 0)]
-    sh = cmos(ly, name, cols, ports=('VIN', 'SB', 'S', 'SN', 'SBD', 'G', 'bb'),
-              frame=frame)
-    boot_cap(sh, 'dawlatch_inboot')
-    return sh
+    """dawlatch_inboot and the input switch xmip"""
+    return boot(ly, 'dawlatch_inboot', name, frame)
 
 
-def phasebuf(ly, name='pbuf', frame=None):
-    """dawlatch_phasebuf: inverters, the SC nand and the TRKS nor, each pair on one poly line;
-    SC and SCB in the middle, away from the reset switches at either side"""
+PB_UPPER = ['xt', 'xd', 'xs', 'xsq', 'xsb', 'xg']
+PB_LOWER = ['xr', 'xn', 'xnq', 'xc', 'xb']
+
+
+def phasebuf(ly, name='pbuf', frame=None, part=None):
+    """dawlatch_phasebuf: inverters, the SC nand and the TRKS nor, each pair on one poly line.
+    part 'upper': the tracking phases (TRK, TRKBD, TRKS, TRKSB, TRKG); 'lower': RSTB, the SC
+    nand and SC, SCB; None: all in one row"""
     D = lambda *a, **k: Dev('dawlatch_phasebuf', *a, **k)  # noqa: E731
-    cols = [(D('xrp', 'RSTB', 'RST', 'VDD', 'VDD'), D('xrn', 'RSTB', 'RST', 'VSS', 'VSS'), 0),
-            (D('xtp', 'TRK', 'TRKB', 'VDD', 'VDD'), D('xtn', 'TRK', 'TRKB', 'VSS', 'VSS'), 0),
-            (D('xdp', 'TRKBD', 'TRK', 'VDD', 'VDD'), D('xdn', 'TRKBD', 'TRK', 'VSS', 'VSS'), 0),
-            (D('xnp', 'scn', 'TRKB', 'VDD', 'VDD'), D('xnn', 'scn', 'TRKB', 'xsc', 'VSS'), 0),
-            (D('xnq', 'scn', 'CLKGB', 'VDD', 'VDD'), D('xnm', 'xsc', 'CLKGB', 'VSS', 'VSS'), 0),
-            (D('xcp', 'SC', 'scn', 'VDD', 'VDD'), D('xcn', 'SC', 'scn', 'VSS', 'VSS'), 0),
-            (D('xbp', 'SCB', 'SC', 'VDD', 'VDD'), D('xbn', 'SCB', 'SC', 'VSS', 'VSS'), 0),
-            (D('xsp', 'xs', 'TRKB', 'VDD', 'VDD'), D('xsn', 'TRKS', 'TRKB', 'VSS', 'VSS'), 0),
-            (D('xsq', 'TRKS', 'RST', 'xs', 'VDD'), D('xsm', 'TRKS', 'RST', 'VSS', 'VSS'), 0),
-            (D('xsbp', 'TRKSB', 'TRKS', 'VDD', 'VDD'), D('xsbn', 'TRKSB', 'TRKS', 'VSS', 'VSS'), 0),
-            (D('xgp', 'TRKG', 'TRKSB', 'VDD', 'VDD'), D('xgn', 'TRKG', 'TRKSB', 'VSS', 'VSS'), 0)]
-    return cmos(ly, name, cols, ports=('CLKGB', 'RST', 'TRKB', 'RSTB', 'TRKBD', 'TRKS', 'TRKSB',
-                                       'TRKG', 'SC', 'SCB'), frame=frame)
+    cols = {'xr': (D('xrp', 'RSTB', 'RST', 'VDD', 'VDD'), D('xrn', 'RSTB', 'RST', 'VSS', 'VSS'), 0),
+            'xt': (D('xtp', 'TRK', 'TRKB', 'VDD', 'VDD'), D('xtn', 'TRK', 'TRKB', 'VSS', 'VSS'), 0),
+            'xd': (D('xdp', 'TRKBD', 'TRK', 'VDD', 'VDD'), D('xdn', 'TRKBD', 'TRK', 'VSS', 'VSS'), 0),
+            'xn': (D('xnp', 'scn', 'TRKB', 'VDD', 'VDD'), D('xnn', 'scn', 'TRKB', 'xsc', 'VSS'), 0),
+            'xnq': (D('xnq', 'scn', 'CLKGB', 'VDD', 'VDD'), D('xnm', 'xsc', 'CLKGB', 'VSS', 'VSS'), 0),
+            'xc': (D('xcp', 'SC', 'scn', 'VDD', 'VDD'), D('xcn', 'SC', 'scn', 'VSS', 'VSS'), 0),
+            'xb': (D('xbp', 'SCB', 'SC', 'VDD', 'VDD'), D('xbn', 'SCB', 'SC', 'VSS', 'VSS'), 0),
+            'xs': (D('xsp', 'xs', 'TRKB', 'VDD', 'VDD'), D('xsn', 'TRKS', 'TRKB', 'VSS', 'VSS'), 0),
+            'xsq': (D('xsq', 'TRKS', 'RST', 'xs', 'VDD'), D('xsm', 'TRKS', 'RST', 'VSS', 'VSS'), 0),
+            'xsb': (D('xsbp', 'TRKSB', 'TRKS', 'VDD', 'VDD'),
+                    D('xsbn', 'TRKSB', 'TRKS', 'VSS', 'VSS'), 0),
+            'xg': (D('xgp', 'TRKG', 'TRKSB', 'VDD', 'VDD'), D('xgn', 'TRKG', 'TRKSB', 'VSS', 'VSS'), 0)}
+    keys = {'upper': PB_UPPER, 'lower': PB_LOWER}.get(part, ['xr'] + PB_UPPER[:2] + PB_LOWER[1:]
+                                                        + PB_UPPER[2:])
+    ports = ('CLKGB', 'RST', 'TRKB', 'RSTB', 'TRKBD', 'TRKS', 'TRKSB', 'TRKG', 'SC', 'SCB')
+    return cmos(ly, name, [cols[k] for k in keys], ports=ports, frame=frame)
+
+
+def resets(ly, name='rst'):
+    """the reset pmos xmrp, drawn for the P side; the slice mirrors it for N. Its fingers
+    read VREF X VREF, so X has a VREF strip on either side"""
+    cols = [(Dev('dawlatch_sampler', 'xmrp', 'X', 'RB', 'VREF', 'VDD'), None, 0)]
+    return cmos(ly, name, cols, ports=('X', 'RB', 'VREF'))
 
 
 ACT_GAP = 0.21       # Act.b: the quad's actives and the dummies
 SHIELD_X = 0.25      # the comparator's shield rows meet their rails at its edges
 # the comparator's m4 rows, from the half's first track down and from its last track up; the
 # two nets of a pair lie between the same neighbours, so what couples into one couples into
-# the other (XP and XN share a row, on either side of the axis)
-CMP_DOWN = ['VSS', 'LP', 'LN', 'VSS', 'DP', 'DN', 'VSS', 'TAIL']
-CMP_UP = ['VDD', 'X', 'VDD', 'TOP', 'SC', 'SCB']
+# the other
+# shields between the pair's rows: LP beside LN would slow the latch (4 fF across it drawn)
+CMP_DOWN = ['VSS', 'LP', 'VSS', 'LN', 'VSS', 'DP', 'VSS', 'DN', 'VSS', 'TAIL']
+CMP_UP = ['VDD', 'TOP', 'SC', 'VDD', 'SCB']
 
 
 def cmp_half(ly, name='cmph'):
@@ -843,8 +887,7 @@ def cmp_half(ly, name='cmph'):
     quad's nets have names of their own (qo, qi: outer and inner gate; qdo, qdi, qt: outer and
     inner drain, tail), since the mirror puts the same nets, not the other side's, at the same
     places: the quad reads A B | B A. Its drains and tail rise straight to their m4 rows; its
-    gates meet two m2 bridges that cross the axis, from x xj on (.xj), between two VSS
-    lines tied to the inner dummy."""
+    gates meet two m2 bridges that cross the axis, from x xj on (.xj), 1.5 um apart."""
     sub = 'dawlatch_comparator'
     D = lambda *a, **k: Dev(sub, *a, **k)  # noqa: E731
     k, w, l, ng = size(sub, 'XM3')
@@ -866,9 +909,9 @@ def cmp_half(ly, name='cmph'):
             (None, D('XDO', 'VSS', 'VSS', 'VSS', 'VSS', dims=dummy), 0),
             (None, quad, 0),
             (None, inner, 0)]
-    # XP joins the gate bridges 0.2 left of the outer finger, 0.54 from the tail's m3; the
-    # bridges start there, their shields 0.5 further left, and no other track runs on their
-    # four rows within 3 um (a track's end on a bridge's row couples to that bridge alone)
+    # the risers join the gate bridges 0.2 left of the outer finger, 0.54 from the tail's m3;
+    # the bridges start there, and no other track runs on their four rows within 3 um (a
+    # track's end on a bridge's row couples to that bridge alone)
     xj = lambda q: q.pxs()[0] - 0.2  # noqa: E731
     sh = cmos(ly, name, cols, ports=('OUTP', 'LP', 'LN', 'DP', 'TAIL', 'TOP', 'SC', 'SCB'),
               end_gap=ACT_GAP / 2, reach=2.5, keepout=lambda d: (xj(d['XQ']) - 3.0, 4,
@@ -882,18 +925,13 @@ def cmp_half(ly, name='cmph'):
     sh.rows = [(net, ybot - PITCH * i) for i, net in enumerate(CMP_DOWN)]
     sh.rows += [(net, ytop + PITCH * (i + 1)) for i, net in enumerate(CMP_UP)]
     ry = dict(sh.rows)
-    # quad: gates on the bridges (qo below qi), drains and tail up to their rows
+    # quad: gates on the bridges (qo 1.5 um below qi), drains and tail up to their rows
     sh.xj = xj(quad)
     ys = [sh.yg + PITCH * i for i in range(4)]
-    for i, (net, y) in enumerate((('qo', ys[1]), ('qi', ys[2]))):
+    for i, (net, y) in enumerate((('qo', ys[0]), ('qi', ys[3]))):
         sh.gate(quad.mos, 'top', ytrack=y, finger=i, bar=False, net=net)
-    for net, y in zip(('VSS', 'qo', 'qi', 'VSS'), ys):
-        sh.hwire('m2', sh.xj - (0.645 if net == 'VSS' else 0.145), sh.width, y, net)
-    xs = inner.sxs()[-1]
-    sh.rect('m1', xs - 0.08, inner.mos.y + inner.fw, xs + 0.08, ys[3], 'VSS')
-    for y in (ys[0], ys[3]):
-        sh.via(xs, y, 'm1', 'm2', 'VSS', horiz=True)
-    sh.bridges = {'qo': ys[1], 'qi': ys[2]}
+        sh.hwire('m2', sh.xj - 0.145, sh.width, y, net)
+    sh.bridges = {'qo': ys[0], 'qi': ys[3]}
     for net, xx in zip(quad.snets(), quad.sxs()):
         row = {'qdo': 'DP', 'qdi': 'DN', 'qt': 'TAIL'}[net]
         sh.via(xx, ry[row], 'm1', 'm4', net, horiz=False)
@@ -917,13 +955,12 @@ def comparator(ly, name='cmp'):
     sh.rect('activ', h.width - 0.3, yv - 0.18, h.width + 0.3, yv + 0.18, 'VSS')
     sh.rect('psd', h.width - 0.3, yv - 0.28, h.width + 0.3, yv + 0.28)
     ry = {net: y for net, y in h.rows if net not in ('VDD', 'VSS')}
-    # XP joins the bridges left of the quad, XN at the mirror place; both run up to row X
-    for net, x, y in (('XP', h.xj, h.bridges['qo']), ('XN', wc - h.xj, h.bridges['qi'])):
+    # XP joins its bridge right of the quad, XN at the mirror place; both rise to the top edge,
+    # each across the other's bridge end
+    top = max(h.height, max(ry.values()) + 0.5)
+    for net, x, y in (('XP', wc - h.xj, h.bridges['qo']), ('XN', h.xj, h.bridges['qi'])):
         sh.via(x, y, 'm2', 'm3', net, horiz=True)
-        sh.vwire('m3', x, h.bridges['qo'] - 0.145, ry['X'] + 0.145, net)
-        sh.via(x, ry['X'], 'm3', 'm4', net, horiz=True)
-    sh.hwire('m4', 0.0, h.xj + 0.145, ry['X'], 'XP')
-    sh.hwire('m4', wc - h.xj - 0.145, wc, ry['X'], 'XN')
+        sh.vwire('m3', x, h.bridges['qo'] - 0.145, top, net)
     # the other rows: each net's joins, (x, the half's net)
     jx = {n: v[0] for n, v in h.joins.items()}
     ends = {
@@ -976,13 +1013,12 @@ def comparator(ly, name='cmp'):
             if not y1 <= yl <= y2 or not y1 <= y <= y2:
                 sh.vwire('m3', x, min(yl, y1) - 0.145, max(y, y2) + 0.145, net)
             sh.via(x, y, 'm3', 'm4', net, horiz=True)
-    top = max(h.height, max(ry.values()) + 0.5)
     for net, xs in drop.items():
         for x in xs:
             sh.vwire('m3', x, ry[net] - 0.145, top, net)
             sh.via(x, ry[net], 'm3', 'm4', net, horiz=True)
     sh.width, sh.height = wc, top
-    sh.pins = {'XP': ('m4', (0.2, ry['X'])), 'XN': ('m4', (wc - 0.2, ry['X'])),
+    sh.pins = {'XP': ('m3', (wc - h.xj, top - 0.3)), 'XN': ('m3', (h.xj, top - 0.3)),
                'SC': ('m3', (drop['SC'][0], top - 0.3)), 'SCB': ('m3', (drop['SCB'][0], top - 0.3)),
                'OUTP': ('m3', (jx['OUTP'], 0.3)), 'OUTN': ('m3', (wc - jx['OUTP'], 0.3))}
     sh.rails = {'VSS': ('m1', (wc / 2, h.vss_y)), 'VDD': ('m1', (wc / 2, h.vdd_y))}
@@ -992,177 +1028,218 @@ def comparator(ly, name='cmp'):
     return sh
 
 
-def switches(ly, name='sw', frame=None):
-    """one side's switches, drawn for the P side and mirrored for N: input (xmip) and tap (xmtp)
-    nmos onto A, reset pmos (xmrp) onto X; the hold capacitor xhp over them, its bottom plate
-    on the VSS rail, its top plate down to A's join through an island beside the plate"""
-    D = lambda *a, **k: Dev('dawlatch_sampler', *a, **k)  # noqa: E731
-    cols = [(None, D('xmip', 'VIN', 'GI', 'A', 'VSS'), 0),
-            (None, D('xmtp', 'T', 'GT', 'A', 'VSS'), 0),
-            (D('xmrp', 'X', 'RB', 'VREF', 'VDD'), None, 0)]
-    sh = cmos(ly, name, cols, ports=('VIN', 'GI', 'T', 'GT', 'A', 'X', 'RB', 'VREF'), gap=0.8,
-              frame=frame)
-    k, w, l, ng = size('dawlatch_sampler', 'xhp')
-    u = g(w) * DBU
-    xa, ya = sh.pins['A'][1]
-    xm, ym = xa + 1.12, sh.vss_y + 0.1
-    sh.cap('xhp', u, u, xm, ym, 'A', 'VSS')
-    sh.via(xm + u / 2, sh.vss_y, 'm1', 'm5', 'VSS')
-    yi = ym + u + 0.6 + 0.52
-    sh.via(xa, yi, 'm4', 'tm1', 'A')
-    sh.rect('tm1', xa - 0.82, ym + u - 0.15 - 1.64, xm + 0.15 + 1.64, yi + 0.82, 'A')
-    sh.via(xa, ya, 'm3', 'm4', 'A', horiz=False)
-    sh.vwire('m4', xa, ya, yi, 'A')
-    sh.pins['A'] = ('m4', (xa, yi))
-    sh.height = max(sh.height, yi + 0.82)
-    return sh
+# sampling capacitors: CP and CN as two units each in a cross-quad, P N over N P, with a ring
+# of dummies on VSS. Units stand 8 um apart (Magic's coupling halo), so no unit sees another's
+# plates; the lines run in the channel between the rows and cross at the axis.
+DUMMY = 2.6          # dummy width: the PCell's TopMetal1 reaches 1.64 um (TM1.a) from 2.6 um
+GAP_X = 8.0          # units' MIMs, across the axis
+GAP_Y = 10.0         # units' MIMs, across the channel
+GAP_D = 3.0          # unit to dummy, MIM to MIM
+FRAME = 1.2          # dummy MIM to the array's edge
+X_SEP = 4.0
+XA_SEP = 1.2
 
 
-# sampling capacitors: CP and CN as UNITS units each, interleaved, rows of
-# P N N P over N P P N; top plates leave row 1 upwards and row 0 downwards
-UNITS = 4
-PATTERN = ['PNNP', 'NPPN']
-DUMMY = 2.6          # dummy ring width: the PCell's TopMetal1 reaches 1.64 um (TM1.a) from 2.6 um
+def crossing(sh, xc, e, yu, yl, pnet, nnet):
+    """pnet on track yu left of the axis and yl right of it, nnet the mirror: each climbs down
+    from its upper track on m3 at xc -+ e, crosses the axis on m1 (pnet CROSS_H above the middle,
+    nnet CROSS_H below) and climbs to its lower track on m2, CROSS_D further out, so both nets
+    use the same layers; the verticals run the full height between the two m1 pieces
+    whichever one they end at, so only the m1 pieces differ, in height"""
+    ym = (yu + yl) / 2
+    for net, sgn, yj in ((pnet, 1, ym + CROSS_H), (nnet, -1, ym - CROSS_H)):
+        xa, xb = xc - sgn * e, xc + sgn * (e + CROSS_D)
+        sh.via(xa, yu, 'm3', 'm4', net, horiz=False)
+        sh.vwire('m3', xa, ym - CROSS_H - 0.145, yu + 0.145, net)
+        sh.via(xa, yj, 'm1', 'm3', net, horiz=True)
+        sh.hwire('m1', min(xa, xb) - 0.15, max(xa, xb) + 0.15, yj, net, w=0.3)
+        sh.via(xb, yj, 'm1', 'm2', net, horiz=True)
+        sh.vwire('m2', xb, yl - 0.145, ym + CROSS_H + 0.145, net)
+        sh.via(xb, yl, 'm2', 'm4', net, horiz=False)
 
 
-def caparray(ly, name='caps'):
-    """CP, CN in unit capacitors with a ring of dummies on VSS; XP, XN, AP, AN leave on m3
-    verticals under the left (P) and right (N) dummies"""
+EXITS = ('up', 'drop')
+CROSS_E = 1.5        # the crossings' m3 verticals, off the axis
+SCB_R = 1.0          # SCB crosses the array as a pair, this far off the axis; SC on it
+CROSS_D = 0.6        # their m2 verticals, further out
+CROSS_H = 0.8        # the m1 pieces, above and below the middle
+UP_R = 2.5           # XP, XN up to the reset switches, off the axis
+DROP_R = 2.665       # XP, XN down to the comparator's risers, off the axis
+TAB_IN = 0.5         # AP, AN tabs out of the top row's top edges, from the outer corner
+
+
+def caparray(ly, name='caps', axis=True):
+    """CP, CN: two units each, TL and BR for P, TR and BL for N. Top plates and bottom plates
+    reach the channel between the rows: the top row's top plates by TopMetal1 straps and via
+    stacks onto track X upper, their bottom plates by Metal5 tabs onto track A upper; the
+    bottom row's onto the lower tracks. X and A cross at the axis. XP leaves upwards on m3 from
+    X upper (UP_R left of the axis) and downwards from X lower (DROP_R right of it), AP upwards
+    from a tab on TL's top edge; N mirrored. axis: SC (m3) passes on the axis, SCB (m4) SCB_R
+    either side of it."""
     sh = Sheet(ly, name)
     k, w, l, ng = size('dawlatch_sampler', 'xcp')
-    u = g((w * l / UNITS) ** 0.5) * DBU
-    px = u + 1.2 + 0.6                       # unit pitch: plates 0.6 apart
-    ncol = len(PATTERN[0])
-    x0 = 1.2 + DUMMY + 0.6 + 0.6 + 0.6       # first unit's MIM
-    zone = 3.4                               # plate edge to the dummy's plate, top and bottom
-    y0 = 1.8 + DUMMY + 0.6 + zone + 0.6
+    u = g((w * l / 2) ** 0.5) * DBU
+    xL = FRAME + DUMMY + GAP_D
+    xc = xL + u + GAP_X / 2
+    xR = xc + GAP_X / 2
+    W = 2 * xc
+    yB = FRAME + DUMMY + GAP_D
+    yT = yB + u + GAP_Y
+    H = yT + u + GAP_D + DUMMY + FRAME
+    units = {'TL': ('P', xL, yT), 'TR': ('N', xR, yT), 'BL': ('N', xL, yB), 'BR': ('P', xR, yB)}
     top = {'P': 'XP', 'N': 'XN'}
     bot = {'P': 'AP', 'N': 'AN'}
-    xs = [x0 + c * px + u / 2 for c in range(ncol)]
-    xr = x0 + ncol * px - 0.6 - 0.6          # units' plates, right edge
-    rows, tms = [], {}
-    for r, pat in enumerate(PATTERN):
-        y = y0 + r * px
-        for c, ch in enumerate(pat):
-            tms[(r, c)] = sh.cap('u', u, u, x0 + c * px, y, top[ch], bot[ch])
-        rows.append(y)
-    # verticals under the side dummies: XP, AP left; XN, AN right
-    xe = xr + 0.6 + 0.6 + DUMMY + 1.2                     # right edge
-    vx = {'XP': 1.6, 'AP': 2.4, 'AN': xe - 2.4, 'XN': xe - 1.6}
-    # top plates: middle units near (0.52 off the plate), end units far (0.9 further)
-    lines = {}
-    for r, pat in enumerate(PATTERN):
-        if r == 0:
-            edge, sgn = rows[0] - 0.6, -1
+    tms = {k: sh.cap('u', u, u, x, y, top[c], bot[c]) for k, (c, x, y) in units.items()}
+    ct, cb = yT - 0.6, yB + u + 0.6            # channel between the rows' Metal5
+    xu = ct - 0.52                             # top row's strap vias land on X upper
+    xlo = xu - X_SEP
+    au = xlo - XA_SEP
+    al = cb + 0.45
+    e = CROSS_E
+    # straps: the bottom row's at the units' inner ends, the top row's 3.3 um further out, so
+    # that no two straps face each other
+    xs_in = GAP_X / 2 + 0.06 + 0.82
+    xs_out = xs_in + 3.3
+    for key, off, y_t in (('TL', -xs_out, xu), ('TR', xs_out, xu), ('BL', -xs_in, xlo),
+                          ('BR', xs_in, xlo)):
+        c, ux, uy = units[key]
+        net = top[c]
+        x = xc + off
+        tm = tms[key]
+        if key[0] == 'T':
+            yv = ct - 0.52
+            sh.rect('tm1', x - 0.82, yv - 0.82, x + 0.82, tm.bottom * DBU + 0.5, net)
+            sh.via(x, yv, 'm4', 'tm1', net)
         else:
-            edge, sgn = rows[-1] + u + 0.6, 1
-        for c, ch in enumerate(pat):
-            far = c in (0, ncol - 1)
-            yv = edge + sgn * (0.52 + (0.9 if far else 0))
-            net = top[ch]
-            tm = tms[(r, c)]                    # the PCell's top plate, inset 0.15 to 0.57 um
-            yt = (tm.top - 1) * DBU if r else (tm.bottom + 1) * DBU
-            sh.rect('tm1', xs[c] - 0.82, min(yt, yv), xs[c] + 0.82, max(yt, yv), net)
-            sh.via(xs[c], yv, 'm4', 'tm1', net)
-            lines.setdefault((net, yv), []).append(xs[c])
-    # bottom plates: two m4 lines under each row
-    for r, pat in enumerate(PATTERN):
-        for c, ch in enumerate(pat):
-            net = bot[ch]
-            yv = rows[r] + u / 2 + (-0.6 if net == 'AP' else 0.6)
-            sh.via(xs[c], yv, 'm4', 'm5', net)
-            lines.setdefault((net, yv), []).append(xs[c])
-    for (net, yv), v in lines.items():
-        sh.via(vx[net], yv, 'm3', 'm4', net, horiz=True)
-        track(sh, net, yv, v + [vx[net]], layer='m4')
-    ys = {}
-    for (net, yv) in lines:
-        ys.setdefault(net, []).append(yv)
-    # dummy ring: four MIMs on one VSS frame; each top plate is tied to the frame by a
-    # TopVia1 0.8 um outside its MIM (the frame reaches 1.2 um out on that side)
-    ya = 1.2 + 0.6                                   # bottom dummy's MIM
-    yb = y0 + (len(PATTERN) - 1) * px + u + 0.6 + zone + 0.6
-    x9 = xr + 0.6 + 0.6
-    xa = 1.2                                         # left dummy's MIM
-    dm = [(xa, ya, DUMMY, yb + DUMMY - ya, 'l'),
-          (x9, ya, DUMMY, yb + DUMMY - ya, 'r'),
-          (xa + DUMMY + 2.0, ya, x9 - 2.0 - xa - DUMMY - 2.0, DUMMY, 'b'),
-          (xa + DUMMY + 2.0, yb, x9 - 2.0 - xa - DUMMY - 2.0, DUMMY, 't')]
-    width = x9 + DUMMY + 1.2
-    height = yb + DUMMY + 1.2
+            yv = cb + 0.52
+            sh.rect('tm1', x - 0.82, tm.top * DBU - 0.5, x + 0.82, yv + 0.82, net)
+            sh.via(x, yv, 'm3', 'tm1', net)
+            sh.vwire('m3', x, yv - 0.145, y_t + 0.145, net)
+            sh.via(x, y_t, 'm3', 'm4', net, horiz=True)
+    # bottom plates: tabs into the channel, TL's beside its strap, BL's at its inner corner
+    tabs = {'TL': -(GAP_X / 2 + 2.5), 'TR': GAP_X / 2 + 2.5,
+            'BL': -(GAP_X / 2 - 0.29), 'BR': GAP_X / 2 - 0.29}
+    for key, off in tabs.items():
+        c, ux, uy = units[key]
+        net = bot[c]
+        x = xc + off
+        if key[0] == 'T':
+            sh.rect('m5', x - 0.31, au - 0.31, x + 0.31, ct + 0.01, net)
+            sh.via(x, au, 'm4', 'm5', net)
+        else:
+            sh.rect('m5', x - 0.31, cb - 0.01, x + 0.31, al + 0.31, net)
+            sh.via(x, al, 'm4', 'm5', net)
+    # tracks: upper ones from the top row's strap or tab to the crossing, lower ones from the
+    # bottom row's
+    for net, sgn in (('XP', -1), ('XN', 1)):
+        a = xc + sgn * (xs_out + 0.145)
+        b = xc + sgn * (e - 0.145)
+        sh.hwire('m4', min(a, b), max(a, b), xu, net)
+    for net, sgn in (('AP', -1), ('AN', 1)):
+        a = xc + sgn * (-tabs['TL'] + 0.145)
+        b = xc + sgn * (e - 0.145)
+        sh.hwire('m4', min(a, b), max(a, b), au, net)
+    for net, sgn in (('XN', -1), ('XP', 1)):
+        a = xc + sgn * (xs_in + 0.145)
+        b = xc + sgn * (e + CROSS_D - 0.145)
+        sh.hwire('m4', min(a, b), max(a, b), xlo, net)
+    for net, sgn in (('AN', -1), ('AP', 1)):
+        a = xc + sgn * (tabs['BR'] + 0.145)
+        b = xc + sgn * (e + CROSS_D - 0.145)
+        sh.hwire('m4', min(a, b), max(a, b), al, net)
+    crossing(sh, xc, e, xu, xlo, 'XP', 'XN')
+    crossing(sh, xc, e, au, al, 'AP', 'AN')
+    # exits: XP up from X upper, down from X lower; AP up from a tab on TL's top edge
+    for net, sgn in (('XP', -1), ('XN', 1)):
+        x = xc + sgn * UP_R
+        if 'up' in EXITS:
+            sh.via(x, xu, 'm3', 'm4', net, horiz=True)
+            sh.vwire('m3', x, xu - 0.145, H, net)
+        x = xc - sgn * DROP_R
+        if 'drop' in EXITS:
+            sh.via(x, xlo, 'm3', 'm4', net, horiz=True)
+            sh.vwire('m3', x, 0.0, xlo + 0.145, net)
+    ytab = yT + u + 0.6 + 0.45
+    for net, key in (('AP', 'TL'), ('AN', 'TR')):
+        x = xL + TAB_IN if key == 'TL' else W - xL - TAB_IN
+        sh.rect('m5', x - 0.31, yT + u + 0.59, x + 0.31, ytab + 0.31, net)
+        sh.via(x, ytab, 'm3', 'm5', net)
+        sh.vwire('m3', x, ytab - 0.145, H, net)
+    if axis:
+        sh.vwire('m3', xc, 0.0, H, 'SC')
+        for x in (xc - SCB_R, xc + SCB_R):
+            sh.vwire('m4', x, 0.0, H, 'SCB')
+    # dummies: beside each row at both sides, one above and one below; each top plate tied to
+    # its Metal5 0.8 um outside the MIM; Metal5 out to a frame in two halves, the channel's
+    # ends left open
+    xa, x9 = FRAME, W - FRAME - DUMMY
+    dm = [(xa, yT, DUMMY, u, 'l'), (xa, yB, DUMMY, u, 'l'),
+          (x9, yT, DUMMY, u, 'r'), (x9, yB, DUMMY, u, 'r'),
+          (xL, FRAME, xR + u - xL, DUMMY, 'b'), (xL, H - FRAME - DUMMY, xR + u - xL, DUMMY, 't')]
     for i, (x, y, w_, l_, side) in enumerate(dm):
         sh.cap('d%d' % i, w_, l_, x, y, 'VSS', 'VSS')
         if side in 'lr':
             xt = x - 0.8 if side == 'l' else x + w_ + 0.8
             yt = y + l_ / 2
             sh.via(xt, yt, 'm5', 'tm1', 'VSS')
-            sh.rect('tm1', xt, yt - 0.82, x + w_ / 2, yt + 0.82, 'VSS')
-            sh.rect('m5', min(xt - 0.4, x - 0.6), y - 0.6, max(xt + 0.4, x + w_ + 0.6),
-                    y + l_ + 0.6, 'VSS')
+            sh.rect('tm1', min(xt, x + w_ / 2), yt - 0.82, max(xt, x + w_ / 2), yt + 0.82, 'VSS')
+            x1, x2 = (0.0, x + w_ + 0.6) if side == 'l' else (x - 0.6, W)
+            sh.rect('m5', x1, y - 0.6, x2, y + l_ + 0.6, 'VSS')
         else:
-            xt = x + w_ / 2
+            xt = x + w_ / 4
             yt = y - 0.8 if side == 'b' else y + l_ + 0.8
-            sh.via(xt, yt, 'm5', 'tm1', 'VSS')
-            sh.rect('tm1', xt - 0.82, yt, xt + 0.82, y + l_ / 2, 'VSS')
-            sh.rect('m5', x - 0.6, min(yt - 0.4, y - 0.6), x + w_ + 0.6,
-                    max(yt + 0.4, y + l_ + 0.6), 'VSS')
-    # the frame's corners
-    sh.rect('m5', 0, 0, width, ya, 'VSS')
-    sh.rect('m5', 0, yb + DUMMY, width, height, 'VSS')
-    sh.via(width / 2 + 1.0, 0.4, 'm4', 'm5', 'VSS')
-    track(sh, 'VSS', 0.4, [width / 2 + 1.0], layer='m4')
-    sh.width, sh.height = width, height
-    sh.pins = {}
-    sh.vx, sh.ys = vx, ys
-    for net, v in ys.items():
-        sh.vwire('m3', vx[net], min(v) - 0.145, height, net)
-        sh.pins[net] = ('m3', (vx[net], height - 0.3))
-    sh.pins['VSS'] = ('m4', (width / 2 + 1.0, 0.4))
+            for xt in (x + w_ / 4, x + 3 * w_ / 4):
+                sh.via(xt, yt, 'm5', 'tm1', 'VSS')
+                sh.rect('tm1', xt - 0.82, min(yt, y + l_ / 2), xt + 0.82, max(yt, y + l_ / 2),
+                        'VSS')
+            y1, y2 = (0.0, y + l_ + 0.6) if side == 'b' else (y - 0.6, H)
+            sh.rect('m5', x - 0.6, y1, x + w_ + 0.6, y2, 'VSS')
+    for y1, y2 in ((0.0, yB + u + 0.6), (yT - 0.6, H)):
+        sh.rect('m5', 0.0, y1, xa + DUMMY + 0.6, y2, 'VSS')
+        sh.rect('m5', x9 - 0.6, y1, W, y2, 'VSS')
+    for y1, y2 in ((0.0, FRAME - 0.2), (H - FRAME + 0.2, H)):
+        sh.rect('m5', 0.0, y1, W, y2, 'VSS')
+    sh.width, sh.height = W, H
+    sh.vss = [(x, y) for y in (0.4, H - 0.4) for x in (xc - 6.0, xc + 6.0)]
+    for x, y in sh.vss:
+        sh.via(x, y, 'm4', 'm5', 'VSS')
+    sh.pins = {'VSS': ('m4', sh.vss[0])}
+    for net, sgn in (('XP', -1), ('XN', 1)):
+        sh.pins[net] = (('m3', (xc + sgn * UP_R, H - 0.3)) if 'up' in EXITS else
+                        ('m3', (xc - sgn * DROP_R, 0.3)))
+    sh.pins['AP'] = ('m3', (xL + TAB_IN, H - 0.3))
+    sh.pins['AN'] = ('m3', (W - xL - TAB_IN, H - 0.3))
     sh.rails = {}
+    sh.xc = xc
     return sh
 
 
 # ---------------------------------------------------------------------------
-# the slice: a 40 um column, seven of which stand side by side
+# the slice: a 40 um column, seven of which stand side by side. From the bottom edge:
 #
-#   top      bus: VINP VINN VREFP PD CLKGB RST TRKB (m4, across the column); TP, TN pins
-#   row A    input bootstraps, P left, N mirrored right
-#   row B    tap bootstraps, P and N; lanes between them
-#   row S    switches P | phase buffer | switches N (mirrored)
-#   row D    comparator
-#   row L    sr latch
-#   bottom   sampling capacitor array; THERM leaves at the bottom edge
+#   EL       THERM to the bottom edge
+#   latch    sr latch; LC: OUTP, OUTN, PD
+#   cmp      comparator; DS: SC, SCB onto its drops, XP, XN straight into its risers
+#   array    CP, CN; XP, XN, SC, SCB cross it on m3, m4
+#   AS       hold capacitors over the array's top edge, reset pmos pair at the axis
+#   row A    tap bootstraps with xmtp, P at the left edge, N mirrored; the phase buffer's
+#            lower part (RSTB, SC, SCB) between them
+#   AB       phases to the bootstraps, TP and TN
+#   row B    input bootstraps with xmip; the phase buffer's upper part above the middle
+#   TOP      bus: VINP VINN VREFP VSS PD CLKGB RST TRKB (m4, across the column)
 #
-# channels between rows hold m4 tracks; m3 verticals are the blocks' joins, extended to a
-# channel, and lanes between blocks. VSS and VDD: m3 straps at both edges, m1 rails to them.
+# m3 verticals are the blocks' joins, extended, and lanes; m4 tracks run in the channels. AP
+# runs down the left edge from xmip past xmtp to TL's tab; VIN rises beside the capacitors.
 W = 40.0
 X0 = 3.5                                   # blocks' outer edge
 STRAPS = (('VSS', 0.6), ('VDD', 1.7))      # left; the right side mirrors
-SIDE = 2.5                                 # side lanes: PD left, THERM right; TP, TN 0.55 in
+SIDE = 2.5                                 # PD left, THERM right
+TP_X = 3.05                                # TP lane and port; TN mirrored
 PORTS = ['VDD', 'VSS', 'VINP', 'VINN', 'TP', 'TN', 'VREFP', 'CLKGB', 'RST', 'TRKB', 'PD',
          'THERM']
-# the bus from row A up: inputs and reference, a VSS shield, then the digital lines
+# the bus from row B up: inputs and reference, a VSS shield, then the digital lines
 BUS = ['VINP', 'VINN', 'VREFP', 'VSS', 'PD', 'CLKGB', 'RST', 'TRKB']
-NSIDE = {'VINP': 'VINN', 'gip': 'gin', 'TP': 'TN', 'gtp': 'gtn', 'AP': 'AN', 'XP': 'XN'}
-
-
-class Plan:
-    """m4 tracks by channel, m3 verticals between symbolic heights"""
-
-    def __init__(self):
-        self.ch = {}          # channel -> net -> [x]
-        self.full = {}        # channel -> nets whose track spans the column
-        self.vert = []        # (net, x, ref, ref)
-
-    def at(self, chan, net, x):
-        self.ch.setdefault(chan, {}).setdefault(net, []).append(x)
-
-    def v(self, net, x, a, b):
-        """vertical from a to b: ('ch', name) a track, ('y', f) a height f(Y) once placed"""
-        self.vert.append((net, x, a, b))
-        for r in (a, b):
-            if r[0] == 'ch':
-                self.at(r[1], net, x)
+NSIDE = {'VINP': 'VINN', 'TP': 'TN', 'AP': 'AN', 'XP': 'XN'}
 
 
 def frame_of(blocks):
@@ -1173,233 +1250,409 @@ def frame_of(blocks):
     return f
 
 
+class Place:
+    """a block's place in the slice: local (x, y) to the slice's"""
+
+    def __init__(self, blk, x, y, mirror=False, flip=False):
+        self.b, self.x, self.y, self.mirror, self.flip = blk, x, y, mirror, flip
+
+    def X(self, lx):
+        return self.x - lx if self.mirror else self.x + lx
+
+    def Y(self, ly):
+        return self.y - ly if self.flip else self.y + ly
+
+    def join(self, net):
+        """(x, y low, y high) of a join in the slice"""
+        x, a, b = self.b.joins[net]
+        ya, yb = self.Y(a), self.Y(b)
+        return self.X(x), min(ya, yb), max(ya, yb)
+
+
+def channel(tracks, y0):
+    """tracks: [(net, x1, x2)] in rows from the bottom (None: a row of its own); returns
+    {(net, x1): y} and the channel's height"""
+    spans = {}
+    order = []
+    for i, (net, a, b) in enumerate(tracks):
+        key = (net, a)
+        spans[key] = (min(a, b) - 0.145, max(a, b) + 0.145)
+        order.append(key)
+    rows, n = left_edge(spans)
+    return {k: y0 + 0.45 + rows[k] * PITCH for k in order}, (n - 1) * PITCH + 0.9
+
+
 def dawlatch_slice(ly):
     """the slice's Sheet"""
-    # frames: blocks in one row share their rails
     scratch = db.Layout()
-    fs = frame_of([switches(scratch), phasebuf(scratch)])
-    ca = caparray(ly)
-    lat = srlatch(ly)
-    sw = switches(ly, frame=fs)
-    pb = phasebuf(ly, frame=fs)
-    tb = tapboot(ly)
+    fa = frame_of([tapboot(scratch), phasebuf(scratch, part='lower')])
+    tb = tapboot(ly, frame=fa)
+    pl = phasebuf(ly, 'pbl', frame=fa, part='lower')
     ib = inboot(ly)
+    pu = phasebuf(ly, 'pbu', part='upper')
+    rs = resets(ly)
+    ca = caparray(ly)
     cm = comparator(ly)
+    lat = srlatch(ly)
     sh = Sheet(ly, 'dawlatch_slice')
+    mx = lambda x: W - x  # noqa: E731
+    vias = {}
+
+    def vwire(net, x, y1, y2, layer='m3'):
+        sh.vwire(layer, x, min(y1, y2) - 0.145, max(y1, y2) + 0.145, net)
+
+    def hwire(net, x1, x2, y, layer='m4'):
+        a, b = extent([x1, x2])
+        sh.hwire(layer, a, b, y, net)
+
+    def via(net, x, y, lo='m3', hi='m4'):
+        key = (net, lo, hi, round(y, 3))
+        if any(abs(x - u) < 0.3 for u in vias.get(key, [])):
+            return
+        vias.setdefault(key, []).append(x)
+        sh.via(x, y, lo, hi, net, horiz=False)
+
+    def drop(net, x, y1, y2):
+        """m3 from y1 onto an m4 track at y2"""
+        vwire(net, x, y1, y2)
+        via(net, x, y2)
+
+    # x places
     ax = (W - ca.width) / 2
-    lx = (W - lat.width) / 2
     cx = (W - cm.width) / 2
-    px = (W - pb.width) / 2
-
-    def jx(blk, net, side):
-        """a join's x in the slice: P blocks at X0, N blocks mirrored at W - X0"""
-        x = blk.joins[net][0]
-        return X0 + x if side == 'P' else W - X0 - x
-
-    P = Plan()
-    # per side (N mirrors P and renames its nets)
-    for side in 'PN':
-        nm = (lambda n: n) if side == 'P' else (lambda n: NSIDE.get(n, n))
-        mx = (lambda x: x) if side == 'P' else (lambda x: W - x)
-        caj = lambda net: ('y', lambda Y, net=net: Y['A0'] + ca.height)  # noqa: E731
-        # AP, XP: array to switches, XP to the comparator
-        P.v(nm('AP'), mx(ax + ca.vx['AP']), caj('AP'), ('ch', 'DS'))
-        P.v(nm('XP'), mx(ax + ca.vx['XP']), caj('XP'), ('ch', 'DS'))
-        for net, pin in (('AP', 'A'), ('XP', 'X')):
-            x = jx(sw, pin, side)
-            P.v(nm(net), x, ('y', lambda Y, p=pin: Y['S'] + sw.joins[p][1]), ('ch', 'DS'))
-        # switch gates and inputs from row S up to channel SB
-        for net, pin in (('gip', 'GI'), ('gtp', 'GT'), ('TP', 'T'), ('VINP', 'VIN'),
-                         ('VREFP', 'VREF'), ('RSTB', 'RB')):
-            P.v(nm(net), jx(sw, pin, side), ('y', lambda Y, p=pin: Y['S'] + sw.joins[p][2]),
-                ('ch', 'SB'))
-        # tap bootstrap: down to SB (G, T, SB, X), up to BA (S, T)
-        for net, pin in (('gtp', 'G'), ('TP', 'T'), ('RSTB', 'SB'), ('TRKG', 'X')):
-            P.v(nm(net), jx(tb, pin, side), ('y', lambda Y, p=pin: Y['B'] + tb.joins[p][1]),
-                ('ch', 'SB'))
-        for net, pin in (('RST', 'S'), ('TP', 'T')):
-            P.v(nm(net), jx(tb, pin, side), ('y', lambda Y, p=pin: Y['B'] + tb.joins[p][2]),
-                ('ch', 'BA'))
-        # input bootstrap: down to BA, VIN also up to the bus
-        for net, pin in (('gip', 'G'), ('VINP', 'VIN'), ('TRKB', 'SB'), ('TRKS', 'S'),
-                         ('TRKSB', 'SN'), ('TRKBD', 'SBD')):
-            P.v(nm(net), jx(ib, pin, side), ('y', lambda Y, p=pin: Y['A'] + ib.joins[p][1]),
-                ('ch', 'BA'))
-        P.v(nm('VINP'), jx(ib, 'VIN', side), ('y', lambda Y: Y['A'] + ib.joins['VIN'][2]),
-            ('ch', 'TOP'))
-    # phase buffer: inputs and bootstrap phases up to SB, comparator clocks down to DS
-    for net in ('CLKGB', 'RST', 'TRKB', 'RSTB', 'TRKG', 'TRKBD', 'TRKS', 'TRKSB'):
-        P.v(net, px + pb.joins[net][0], ('y', lambda Y, n=net: Y['S'] + pb.joins[n][2]),
-            ('ch', 'SB'))
-    for net in ('SC', 'SCB'):
-        P.v(net, px + pb.joins[net][0], ('y', lambda Y, n=net: Y['S'] + pb.joins[n][1]),
-            ('ch', 'DS'))
-        for x, y in cm.drops[net]:
-            P.v(net, cx + x, ('ch', 'DS'), ('y', lambda Y, y=y: Y['D'] + y))
-    # lanes through rows A and B. The phase buffer's nets rise on its own joins; the others
-    # take free places in the gaps, at least 0.5 um from every other lane; TP and TN come
-    # down the sides
-    gap_a = (X0 + ib.width + 0.4, W - X0 - ib.width - 0.4)
-    gap_b = (X0 + tb.width + 0.4, W - X0 - tb.width - 0.4)
-    used = []
-
-    def free(lo, hi, want):
-        cand = [lo + 0.05 * i for i in range(int((hi - lo) / 0.05) + 1)]
-        ok = [c for c in cand if all(abs(c - u_) >= 0.5 for u_ in used)]
-        x = min(ok, key=lambda c: abs(c - want))
-        used.append(x)
-        return x
-    pbx = {net: px + pb.joins[net][0] for net in
-           ('CLKGB', 'RST', 'TRKB', 'TRKS', 'TRKSB', 'TRKBD')}
-    used += [v[1] for v in P.vert] + list(pbx.values())
-    for net in ('TRKS', 'TRKSB', 'TRKBD'):
-        P.v(net, pbx[net], ('ch', 'SB'), ('ch', 'BA'))
-    for net in ('RST', 'TRKB', 'CLKGB'):
-        x = pbx[net]
-        P.v(net, x, ('ch', 'SB'), ('ch', 'BA'))
-        if gap_a[0] + 0.3 <= x <= gap_a[1] - 0.3:
-            P.v(net, x, ('ch', 'BA'), ('ch', 'TOP'))
-        else:
-            P.v(net, free(gap_a[0], gap_a[1], x), ('ch', 'BA'), ('ch', 'TOP'))
-    x = free(gap_a[0], gap_a[1], W / 2)
-    P.v('VREFP', x, ('ch', 'TOP'), ('ch', 'BA'))
-    P.v('VREFP', x, ('ch', 'BA'), ('ch', 'SB'))
-    P.pins = {}
-    for net, x in (('TP', SIDE + 0.55), ('TN', W - SIDE - 0.55)):
-        P.v(net, x, ('y', lambda Y: Y['H']), ('ch', 'BA'))
-        P.pins[net] = ('m3', x)
-    for net, want in (('gip', gap_b[0]), ('VINP', gap_b[0]), ('gin', gap_b[1]),
-                      ('VINN', gap_b[1])):
-        P.v(net, free(gap_b[0], gap_b[1], want), ('ch', 'BA'), ('ch', 'SB'))
-    # latch: PD from the side lane, S and R from the comparator, THERM to the bottom edge
-    P.v('PD', SIDE, ('ch', 'TOP'), ('ch', 'LC'))
-    P.v('PD', lx + lat.joins['PD'][0], ('y', lambda Y: Y['L'] + lat.joins['PD'][2]), ('ch', 'LC'))
-    for net, pin in (('OUTP', 'S'), ('OUTN', 'R')):
-        P.v(net, lx + lat.joins[pin][0], ('y', lambda Y, p=pin: Y['L'] + lat.joins[p][2]),
-            ('ch', 'LC'))
-        x, y = cm.pins[net][1]
-        P.v(net, cx + x, ('ch', 'LC'), ('y', lambda Y, y=y: Y['D'] + y))
-    P.v('THERM', lx + lat.joins['Q'][0], ('y', lambda Y: Y['L'] + lat.joins['Q'][1]),
-        ('ch', 'EL'))
-    P.v('THERM', W - SIDE, ('ch', 'EL'), ('y', lambda Y: 0.0))
-    for net in BUS:
-        P.full.setdefault('TOP', set()).add(net)
-    # tracks
-    tracks, height = {}, {}
-    for chan, nets in P.ch.items():
-        spans = {}
-        for net, v in nets.items():
-            spans[net] = (0.0, W) if net in P.full.get(chan, ()) else extent(v)
-        for net in P.full.get(chan, ()):
-            spans.setdefault(net, (0.0, W))
-        rows, n = left_edge(spans)
-        if chan == 'TOP':
-            rows, n = {net: i for i, net in enumerate(BUS)}, len(BUS)
-        tracks[chan] = (rows, spans)
-        height[chan] = (n + 1) * PITCH + 0.4
-    # heights, bottom up
-    Y = {'A0': 0.0}
-    Y['EL'] = ca.height + 0.2
-    Y['L'] = Y['EL'] + height.get('EL', 1.0)
+    lx = (W - lat.width) / 2
+    xpl = (W - pl.width) / 2
+    xpu = (W - pu.width) / 2 - 0.22        # its lanes clear of the lower part's joins
+    xrs = ax + ca.xc - UP_R - rs.joins['X'][0]          # the reset pmos' X over the up-line
+    # ---- bottom: EL, latch, LC, comparator, DS, array ----
+    Y = {}
+    Y['EL'] = 0.0
+    Y['L'] = 1.4
+    L = Place(lat, lx, Y['L'])
+    C = Place(cm, cx, 0.0)
+    lc_tracks = [('OUTP', L.join('S')[0], C.X(cm.pins['OUTP'][1][0])),
+                 ('OUTN', L.join('R')[0], C.X(cm.pins['OUTN'][1][0])),
+                 ('PD', SIDE, L.join('PD')[0])]
     Y['LC'] = Y['L'] + lat.height
-    Y['D'] = Y['LC'] + height.get('LC', 1.0)
+    lcy, hlc = channel(lc_tracks, Y['LC'])
+    Y['D'] = Y['LC'] + hlc
+    C = Place(cm, cx, Y['D'])
     Y['DS'] = Y['D'] + cm.height
-    Y['S'] = Y['DS'] + height['DS'] + 0.3
-    Y['SB'] = Y['S'] + max(sw.height, pb.height)
-    Y['B'] = Y['SB'] + height['SB']
-    Y['BA'] = Y['B'] + tb.height
-    Y['A'] = Y['BA'] + height['BA']
-    Y['TOP'] = Y['A'] + ib.height
-    Y['H'] = Y['TOP'] + height['TOP']
-    ty = {}
-    for chan, (rows, spans) in tracks.items():
-        for net, r in rows.items():
-            ty[(chan, net)] = Y[chan] + 0.45 + r * PITCH
-    # blocks
-    sh.inst(ca, ax, 0.0)
-    sh.inst(lat, lx, Y['L'], nets={'S': 'OUTP', 'R': 'OUTN', 'Q': 'THERM'})
-    sh.inst(pb, px, Y['S'])
-    sh.inst(cm, cx, Y['D'])
-    # XP, XN: the comparator's rows out to the array's verticals beside it
-    for net, side in (('XP', 'P'), ('XN', 'N')):
-        x, y = cm.pins[net][1]
-        xv = ax + ca.vx[net]
-        xe = cx if side == 'P' else cx + cm.width
-        sh.hwire('m4', min(xv, xe) - 0.145, max(xv, xe) + 0.145, Y['D'] + y, net)
-        sh.via(xv, Y['D'] + y, 'm3', 'm4', net, horiz=True)
-    for side in 'PN':
+    Y['C'] = Y['DS'] + 1.6
+    A_ = Place(ca, ax, Y['C'])
+    # ---- AS: hold capacitors, reset pmos pair ----
+    Y['AS'] = Y['C'] + ca.height
+    k, hw, hl, ng = size('dawlatch_sampler', 'xhp')
+    hu = g(hw) * DBU
+    y_rs = Y['AS'] + 0.6                   # reset blocks above the array's frame
+    as_top = max(y_rs + rs.height, Y['AS'] + 0.6 + hu + 0.6) + 0.3
+    # AS tracks above the reset pair: SCB lowest (it turns down onto the axis on m4), SC
+    # highest (its drops from the lower phase buffer stay above the others), the rest between
+    TB = [Place(tb, X0, 0.0), Place(tb, mx(X0), 0.0, mirror=True)]
+    RS = [Place(rs, xrs, y_rs), Place(rs, mx(xrs), y_rs, mirror=True)]
+    PL = Place(pl, xpl, 0.0)
+    trkg_a, rst_a = xpl - 1.05, xpl - 0.5
+    # PD comes down the left edge past row B, through row A left of TRKG (AP takes the edge
+    # there) and back to the edge in AS, on to the latch
+    pd_a = trkg_a - 0.55
+    vref_a = mx(trkg_a)
+    xvr = [R.join('VREF')[0] for R in RS]
+    xr_vdd = xrs - 0.65                    # the reset pair's VDD riser, outside the block
+    as_tracks = []
+    for net, pin in (('RSTB', 'SB'), ('RST', 'S'), ('TRKG', 'X')):
+        xs = [T.join(pin)[0] for T in TB]
+        as_tracks.append((net, min(xs), max(xs)))
+    as_tracks.append(('VREFP', min(xvr + [vref_a]), max(xvr + [vref_a])))
+    for i, side in enumerate('PN'):
+        xs = STRAPS[1][1] if side == 'P' else mx(STRAPS[1][1])
+        xr = xr_vdd if side == 'P' else mx(xr_vdd)
+        as_tracks.append(('VDD', xs, xr))
+    as_tracks.append(('PD', SIDE, pd_a))
+    y_scb = as_top + 0.2
+    asy, has = channel(as_tracks, y_scb + 0.05)
+    x_sc = PL.join('SC')[0]
+    asy[('SC', x_sc)] = y_scb + has + 0.15
+    as_tracks.append(('SC', x_sc, mx(x_sc)))
+    Y['A'] = asy[('SC', x_sc)] + 0.5
+    TB = [Place(tb, X0, Y['A']), Place(tb, mx(X0), Y['A'], mirror=True)]
+    PL = Place(pl, xpl, Y['A'])
+    Y['AB'] = Y['A'] + tb.height
+    IB0 = [Place(ib, X0, 0.0), Place(ib, mx(X0), 0.0, mirror=True)]
+    ab_tracks = []
+    for i, side in enumerate('PN'):
+        T, I = TB[i], IB0[i]
+        m = (lambda n: n) if side == 'P' else (lambda n: NSIDE.get(n, n))
+        xt = T.join('VIN')[0]
+        ab_tracks.append((m('TP'), TP_X if side == 'P' else mx(TP_X), xt))
+        ab_tracks.append((m('AP'), I.join('A')[0], T.join('A')[0]))
+        ab_tracks.append(('VDD', I.join('VDD')[0], STRAPS[1][1] if side == 'P' else mx(STRAPS[1][1])))
+    PU0 = Place(pu, xpu, 0.0, flip=True)
+    lane = {'TRKB': PU0.join('TRKB')[0], 'RST': PU0.join('RST')[0],
+            'TRKS': PU0.join('TRKS')[0], 'TRKSB': PU0.join('TRKSB')[0],
+            'TRKBD': PU0.join('TRKBD')[0], 'TRKG': PU0.join('TRKG')[0]}
+    lane['CLKGB'] = PU0.join('TRKG')[0] + 0.57           # right of the upper part's joins
+    # VREFP comes down right of the upper phase buffer and passes row A right of the lower
+    # one; TRKG and RST pass row A left of it
+    lane['VREFP'] = vref_a
+    for net, xs in (('TRKB', [lane['TRKB'], PL.join('TRKB')[0]] + [I.join('SB')[0] for I in IB0]),
+                    ('TRKBD', [lane['TRKBD']] + [I.join('SBD')[0] for I in IB0]),
+                    ('TRKS', [lane['TRKS']] + [I.join('S')[0] for I in IB0]),
+                    ('TRKSB', [lane['TRKSB']] + [I.join('SN')[0] for I in IB0]),
+                    ('CLKGB', [lane['CLKGB'], PL.join('CLKGB')[0]]),
+                    ('RST', [lane['RST'], PL.join('RST')[0], rst_a]),
+                    ('VREFP', [lane['VREFP'], vref_a]),
+                    ('TRKG', [lane['TRKG'], trkg_a]),
+                    ('PD', [SIDE, pd_a])):
+        ab_tracks.append((net, min(xs), max(xs)))
+    aby, hab = channel(ab_tracks, Y['AB'])
+    Y['B'] = Y['AB'] + hab
+    IB = [Place(ib, X0, Y['B']), Place(ib, mx(X0), Y['B'], mirror=True)]
+    yvdd_b = Y['B'] + ib.rd + 0.25                          # ib's top rail
+    # upside down, its VDD rail 1.5 um over ib's (the wells apart), joined by m1 stubs
+    PU = Place(pu, xpu, yvdd_b + 1.5 + pu.rd + 0.25, flip=True)
+    Y['TOP'] = Y['B'] + ib.height + 0.2
+    Y['H'] = Y['TOP'] + (len(BUS) + 1) * PITCH + 0.4
+    bus = {net: Y['TOP'] + 0.45 + i * PITCH for i, net in enumerate(BUS)}
+    # ---- blocks ----
+    sh.inst(lat, L.x, L.y, nets={'S': 'OUTP', 'R': 'OUTN', 'Q': 'THERM'})
+    sh.inst(cm, C.x, C.y)
+    sh.inst(ca, A_.x, A_.y)
+    sh.inst(pl, PL.x, PL.y)
+    sh.inst(pu, PU.x, PU.y, flip=True)
+    xib = X0 + ib.width                       # ib P's inner edge
+    for a, b in ((xpu, xib), (mx(xib), xpu + pu.width)):
+        assert b - a > 0.2, (a, b)
+        sh.rect('m1', a + 0.02, yvdd_b, b - 0.02, yvdd_b + 1.5, 'VDD')
+    for i, side in enumerate('PN'):
         mir = side == 'N'
-        x0 = X0 if side == 'P' else W - X0
-        sh.inst(sw, x0, Y['S'], mirror=mir, nets={
-            'VIN': 'VIN' + side, 'GI': 'gi' + side.lower(), 'T': 'T' + side,
-            'GT': 'gt' + side.lower(), 'A': 'A' + side, 'X': 'X' + side, 'RB': 'RSTB',
-            'VREF': 'VREFP'})
-        sh.inst(tb, x0, Y['B'], mirror=mir, nets={
-            'T': 'T' + side, 'S': 'RST', 'SB': 'RSTB', 'X': 'TRKG', 'G': 'gt' + side.lower(),
-            'bb': 'tbb' + side, 'bt': 'tbt' + side, 'gp': 'tgp' + side, 'm': 'tm' + side})
-        sh.inst(ib, x0, Y['A'], mirror=mir, nets={
-            'VIN': 'VIN' + side, 'SB': 'TRKB', 'S': 'TRKS', 'SN': 'TRKSB',
-            'SBD': 'TRKBD', 'G': 'gi' + side.lower(), 'bb': 'ibb' + side, 'bt': 'ibt' + side,
+        s_ = side.lower()
+        sh.inst(tb, TB[i].x, TB[i].y, mirror=mir, nets={
+            'VIN': 'T' + side, 'S': 'RST', 'SB': 'RSTB', 'X': 'TRKG', 'G': 'gt' + s_,
+            'A': 'A' + side, 'bb': 'tbb' + side, 'bt': 'tbt' + side, 'gp': 'tgp' + side,
+            'm': 'tm' + side})
+        sh.inst(ib, IB[i].x, IB[i].y, mirror=mir, nets={
+            'VIN': 'VIN' + side, 'SB': 'TRKB', 'S': 'TRKS', 'SN': 'TRKSB', 'SBD': 'TRKBD',
+            'G': 'gi' + s_, 'A': 'A' + side, 'bb': 'ibb' + side, 'bt': 'ibt' + side,
             'gp': 'igp' + side, 'm': 'im' + side, 'mb': 'imb' + side, 'bq': 'ibq' + side})
-    # tracks and verticals
-    for chan, (rows, spans) in tracks.items():
-        for net in rows:
-            a, b = spans[net]
-            sh.hwire('m4', a, b, ty[(chan, net)], net)
-    placed = {}
-    for net, x, a, b in P.vert:
-        ys = []
-        for r in (a, b):
-            if r[0] == 'ch':
-                y = ty[(r[1], net)]
-                near = placed.setdefault((r[1], net), [])
-                if all(abs(x - u_) > 0.3 for u_ in near):      # else its m3 overlaps that via
-                    sh.via(x, y, 'm3', 'm4', net, horiz=False)
-                    near.append(x)
-            else:
-                y = r[1](Y)
-            ys.append(y)
-        sh.vwire('m3', x, max(0.0, min(ys) - 0.145), min(Y['H'], max(ys) + 0.145), net)
-    # supplies: straps at both edges, every row's rails out to them
+        xr = xrs if side == 'P' else mx(xrs)
+        sh.inst(rs, xr, y_rs, mirror=mir, nets={'X': 'X' + side, 'RB': 'RSTB', 'VREF': 'VREFP'})
+    # ---- supplies: straps at both edges, rails out to them ----
     for net, x in STRAPS:
-        for xs in (x, W - x):
+        for xs in (x, mx(x)):
             sh.vwire('m3', xs, 0.0, Y['H'], net, w=0.8)
-    rails = [(Y['L'], lat, lx), (Y['D'], cm, cx)]
-    for yb, blk in ((Y['S'], sw), (Y['B'], tb), (Y['A'], ib)):
-        rails.append((yb, blk, None))
-    for yb, blk, bx in rails:
-        for net, y in (('VSS', blk.vss_y), ('VDD', blk.vdd_y)):
-            xs = dict(STRAPS)[net]
-            for side in 'PN':
-                if bx is not None:
-                    a, b = ((xs - 0.4, bx + 0.1) if side == 'P' else
-                            (bx + blk.width - 0.1, W - xs + 0.4))
-                else:
-                    a, b = (xs - 0.4, X0 + 0.1) if side == 'P' else (W - X0 - 0.1, W - xs + 0.4)
-                sh.rect('m1', a, yb + y - 0.25, b, yb + y + 0.25, net)
-                sh.via(xs if side == 'P' else W - xs, yb + y, 'm1', 'm3', net)
-    # row S: rails across the gaps to the phase buffer
-    for net, y in (('VSS', sw.vss_y), ('VDD', sw.vdd_y)):
-        sh.rect('m1', X0 + sw.width - 0.1, Y['S'] + y - 0.25, px + 0.1, Y['S'] + y + 0.25, net)
-        sh.rect('m1', px + pb.width - 0.1, Y['S'] + y - 0.25, W - X0 - sw.width + 0.1,
-                Y['S'] + y + 0.25, net)
-    # the array's VSS frame to the left strap
-    vx, vy = ca.pins['VSS'][1]
-    sh.hwire('m4', 0.2, ax + vx, vy, 'VSS')
-    sh.via(0.6, vy, 'm3', 'm4', 'VSS', horiz=True)
-    # ports
+
+    def rail(net, y, x_in):
+        """an m1 rail at y from the strap of its net out to x_in (P side), and mirrored"""
+        xs = dict(STRAPS)[net]
+        for a, b, xv in ((xs - 0.4, x_in, xs), (mx(x_in), mx(xs) + 0.4, mx(xs))):
+            sh.rect('m1', a, y - 0.25, b, y + 0.25, net)
+            sh.via(xv, y, 'm1', 'm3', net)
+    rail('VSS', L.Y(lat.vss_y), lx + 0.1)
+    rail('VDD', L.Y(lat.vdd_y), lx + 0.1)
+    rail('VSS', C.Y(cm.vss_y), cx + 0.1)
+    rail('VDD', C.Y(cm.vdd_y), cx + 0.1)
+    rail('VSS', TB[0].Y(tb.vss_y), X0 + 0.1)
+    rail('VSS', IB[0].Y(ib.vss_y), X0 + 0.1)
+    # row A: the lower phase buffer's rails meet the tap bootstraps'
+    for y in (tb.vss_y, tb.rd + 0.25):
+        sh.rect('m1', X0 + tb.width - 0.1, Y['A'] + y - 0.25, xpl + 0.1, Y['A'] + y + 0.25,
+                'VSS' if y == tb.vss_y else 'VDD')
+        sh.rect('m1', xpl + pl.width - 0.1, Y['A'] + y - 0.25, mx(X0 + tb.width) + 0.1,
+                Y['A'] + y + 0.25, 'VSS' if y == tb.vss_y else 'VDD')
+    # reset pair: rails across the axis and out to the straps, under the hold capacitors
+    for net, y in (('VSS', rs.vss_y), ('VDD', rs.rd + 0.25)):
+        if net == 'VSS':
+            rail(net, y_rs + y, xrs + 0.1)
+        sh.rect('m1', xrs + rs.width - 0.1, y_rs + y - 0.25, mx(xrs + rs.width) + 0.1,
+                y_rs + y + 0.25, net)
+    # VDD: the rail out past the blocks' outer ends, up onto the AS VDD tracks
+    for i, side in enumerate('PN'):
+        x = xr_vdd if side == 'P' else mx(xr_vdd)
+        y = [v for (n_, x1), v in asy.items() if n_ == 'VDD' and (x1 < W / 2) == (side == 'P')][0]
+        yv = y_rs + rs.rd + 0.25
+        sh.rect('m1', min(x, mx(x)) - 0.3, yv - 0.25, min(x, mx(x)) + 1.0, yv + 0.25, 'VDD')
+        sh.rect('m1', max(x, mx(x)) - 1.0, yv - 0.25, max(x, mx(x)) + 0.3, yv + 0.25, 'VDD')
+        sh.via(x, yv, 'm1', 'm3', 'VDD')
+        drop('VDD', x, yv, y)
+    # the array's frame: VSS lines at its top and bottom vias out to the straps
+    for x, y in ca.vss:
+        yy = A_.Y(y)
+        xa = A_.X(x)
+        xs = 0.6 if xa < W / 2 else mx(0.6)
+        sh.hwire('m4', min(xs, xa) - 0.2, max(xs, xa) + 0.2, yy, 'VSS')
+        sh.via(xs, yy, 'm3', 'm4', 'VSS', horiz=True)
+    # ---- the comparator: XP, XN from the array's drops, SC, SCB from the axis ----
+    ys_sc, ys_scb = Y['DS'] + 0.45, Y['DS'] + 1.05
+    xc = W / 2
+    for net, (layer, (x, y)) in cm.pins.items():
+        if net in ('XP', 'XN'):
+            vwire(net, C.X(x), Y['DS'] - 0.3, Y['C'] + 0.3)
+    for x in cm.drops['SC']:
+        vwire('SC', C.X(x[0]), Y['DS'] - 0.3, ys_sc)
+    sh.hwire('m3', xc - 0.4, xc + 0.4, ys_sc, 'SC', w=0.3)
+    vwire('SC', xc, ys_sc, Y['C'] + 0.3)
+    for x in cm.drops['SCB']:
+        vwire('SCB', C.X(x[0]), Y['DS'] - 0.3, ys_scb)
+        sh.via(C.X(x[0]), ys_scb, 'm3', 'm4', 'SCB', horiz=True)
+    hwire('SCB', C.X(cm.drops['SCB'][0][0]), C.X(cm.drops['SCB'][1][0]), ys_scb)
+    for x in (xc - SCB_R, xc + SCB_R):
+        vwire('SCB', x, ys_scb, Y['C'] + 0.3, layer='m4')
+    # ---- latch: OUTP, OUTN from the comparator, PD from the side lane, THERM down ----
+    for net, x1, x2 in lc_tracks:
+        y = lcy[(net, x1)]
+        hwire(net, x1, x2, y)
+    for net, pin in (('OUTP', 'S'), ('OUTN', 'R')):
+        x, a, b = L.join(pin)
+        drop(net, x, b, lcy[(net, x)])
+        xo = C.X(cm.pins[net][1][0])
+        drop(net, xo, Y['D'] + 0.3, lcy[(lc_tracks[0 if net == 'OUTP' else 1][0],
+                                        lc_tracks[0 if net == 'OUTP' else 1][1])])
+    x, a, b = L.join('PD')
+    drop('PD', x, b, lcy[('PD', SIDE)])
+    x, a, b = L.join('Q')
+    y_th = Y['EL'] + 0.7
+    drop('THERM', x, a, y_th)
+    hwire('THERM', x, mx(SIDE), y_th)
+    drop('THERM', mx(SIDE), 0.0, y_th)
+    # ---- AS: up-lines into the reset pmos, hold capacitors on AP, AP's line to the tab ----
+    for i, side in enumerate('PN'):
+        R = RS[i]
+        x, a, b = R.join('X')
+        vwire('X' + side, x, Y['AS'] - 0.3, a)
+    y_hc = Y['AS'] + 0.6                                     # hold capacitors' MIMs
+    y_ap = as_top - 0.1
+    for i, side in enumerate('PN'):
+        net = 'A' + side
+        xt = A_.X(ca.pins[net][1][0])                        # the tab's m3
+        sgn = 1 if side == 'P' else -1
+        xm = xt - sgn * (0.31 + 0.21 + 0.6 + hu)             # the MIM's outer edge
+        xm0 = min(xm, xm + sgn * hu)
+        sh.cap('xh' + side.lower(), hu, hu, xm0, y_hc, net, 'VSS')
+        yv = y_hc + hu / 2
+        sh.via(xt, yv, 'm3', 'tm1', net)
+        xin = xm0 + hu - 0.5 if side == 'P' else xm0 + 0.5
+        sh.rect('tm1', min(xin, xt), yv - 0.82, max(xin, xt), yv + 0.82, net)
+        vwire(net, xt, Y['C'] + ca.height - 0.3, y_ap)
+        via(net, xt, y_ap)
+        xa = TB[i].join('A')[0]
+        hwire(net, xa, xt, y_ap)
+        x, a, b = TB[i].join('A')
+        vwire(net, x, y_ap, b)
+        via(net, x, y_ap)
+    for net, x1, x2 in as_tracks:
+        hwire(net, x1, x2, asy[(net, x1)])
+    yr = asy[('RSTB', as_tracks[0][1])]
+    for T in TB:
+        for net, pin in (('RSTB', 'SB'), ('RST', 'S'), ('TRKG', 'X')):
+            x, a, b = T.join(pin)
+            y = asy[[(n_, x1) for n_, x1 in asy if n_ == net][0]]
+            drop(net, x, a, y)
+        x, a, b = T.join('VDD')
+        y = [v for (n_, x1), v in asy.items() if n_ == 'VDD' and (x1 < W / 2) == (x < W / 2)][0]
+        drop('VDD', x, a, y)
+        via('VDD', STRAPS[1][1] if T.x < W / 2 else mx(STRAPS[1][1]), y)
+    for R in RS:
+        x, a, b = R.join('RB')
+        drop('RSTB', x, b, yr)
+        x, a, b = R.join('VREF')
+        drop('VREFP', x, b, asy[[(n_, x1) for n_, x1 in asy if n_ == 'VREFP'][0]])
+    x, a, b = PL.join('RSTB')
+    drop('RSTB', x, a, yr)
+    # SC and SCB reach the axis on tracks that span the mirror of their joins too, and the
+    # joins have dangling twins at the mirror places, so both sides see the same of them
+    ysc = asy[('SC', PL.join('SC')[0])]
+    x, a, b = PL.join('SC')
+    for xx in (x, mx(x)):
+        drop('SC', xx, a, ysc)
+    vwire('SC', xc, ysc, Y['C'] + ca.height - 0.3)
+    via('SC', xc, ysc)
+    x, a, b = PL.join('SCB')
+    for xx in (x, mx(x)):
+        drop('SCB', xx, a, y_scb)
+    hwire('SCB', x, mx(x), y_scb)
+    for xx in (xc - SCB_R, xc + SCB_R):
+        vwire('SCB', xx, y_scb, Y['C'] + ca.height - 0.3, layer='m4')
+    # lanes through row A beside the lower phase buffer: TRKG and RST left, VREFP right
+    vr_as = asy[[(n_, x1) for n_, x1 in asy if n_ == 'VREFP'][0]]
+    tg_as = asy[[(n_, x1) for n_, x1 in asy if n_ == 'TRKG'][0]]
+    rs_as = asy[[(n_, x1) for n_, x1 in asy if n_ == 'RST'][0]]
+    ab = {}
+    for (net, x1), y in aby.items():
+        ab.setdefault(net, []).append((x1, y))
+    aby_of = lambda net, x: [y for x1, y in ab[net] if True][0] if len(ab[net]) == 1 else \
+        [y for x1, y in ab[net] if abs(x1 - x) < 30][0]  # noqa: E731
+    pd_as = asy[('PD', SIDE)]
+    drop('PD', SIDE, lcy[('PD', SIDE)], pd_as)
+    via('PD', SIDE, lcy[('PD', SIDE)])
+    pd_ab = aby[('PD', SIDE)]
+    drop('PD', SIDE, bus['PD'], pd_ab)
+    via('PD', SIDE, bus['PD'])
+    for net, x, y_lo in (('VREFP', vref_a, vr_as), ('TRKG', trkg_a, tg_as),
+                         ('RST', rst_a, rs_as), ('PD', pd_a, pd_as)):
+        y_hi = ab[net][0][1]
+        vwire(net, x, y_lo, y_hi)
+        via(net, x, y_lo)
+        via(net, x, y_hi)
+    # ---- AB: phases into row B and the lower phase buffer, TP, AP, VDD ----
+    for (net, x1), y in aby.items():
+        pass
+    for net, x1, x2 in ab_tracks:
+        hwire(net, x1, x2, aby[(net, x1)])
+    for i, side in enumerate('PN'):
+        I, T = IB[i], TB[i]
+        m = (lambda n: n) if side == 'P' else (lambda n: NSIDE.get(n, n))
+        yab = lambda net: [y for (n_, x1), y in aby.items() if n_ == net and  # noqa: E731
+                           (x1 < W / 2) == (side == 'P') or n_ == net and net in
+                           ('TRKB', 'TRKBD', 'TRKS', 'TRKSB', 'CLKGB', 'RST', 'VREFP', 'TRKG')][0]
+        for net, pin in (('TRKB', 'SB'), ('TRKBD', 'SBD'), ('TRKS', 'S'), ('TRKSB', 'SN')):
+            x, a, b = I.join(pin)
+            drop(net, x, a, yab(net))
+        x, a, b = I.join('VDD')
+        drop('VDD', x, a, yab('VDD'))
+        via('VDD', STRAPS[1][1] if side == 'P' else mx(STRAPS[1][1]), yab('VDD'))
+        x, a, b = I.join('A')
+        drop(m('AP'), x, a, yab(m('AP')))
+        x, a, b = T.join('A')
+        drop(m('AP'), x, b, yab(m('AP')))
+        x, a, b = T.join('VIN')
+        drop(m('TP'), x, b, yab(m('TP')))
+        xtp = TP_X if side == 'P' else mx(TP_X)
+        drop(m('TP'), xtp, Y['H'], yab(m('TP')))
+        # VIN up beside the capacitor to the bus
+        x, a, b = I.join('VIN')
+        drop(m('VINP'), x, b, bus[m('VINP')])
+    for net in ('TRKB', 'RST', 'CLKGB'):
+        x, a, b = PL.join(net)
+        drop(net, x, b, [y for (n_, x1), y in aby.items() if n_ == net][0])
+    # lanes from the upper phase buffer and the bus down to AB
+    for net in ('TRKBD', 'TRKS', 'TRKSB', 'TRKG'):
+        x, a, b = PU.join(net)
+        drop(net, x, a, [y for (n_, x1), y in aby.items() if n_ == net][0])
+    for net in ('TRKB', 'RST'):
+        x, a, b = PU.join(net)
+        drop(net, x, a, [y for (n_, x1), y in aby.items() if n_ == net][0])
+        drop(net, x, b, bus[net])
+    for net in ('CLKGB', 'VREFP'):
+        x = lane[net]
+        drop(net, x, bus[net], [y for (n_, x1), y in aby.items() if n_ == net][0])
+        via(net, x, bus[net])
+    # the upper phase buffer's VSS rail (its top) to the bus shield
+    xv = PU.x + 0.3
+    sh.via(xv, PU.Y(pu.vss_y), 'm1', 'm3', 'VSS')
+    drop('VSS', xv, PU.Y(pu.vss_y), bus['VSS'])
+    # ---- bus and ports ----
+    for net, y in bus.items():
+        sh.hwire('m4', 0.0, W, y, net)
+    for x in (0.6, mx(0.6)):
+        sh.via(x, bus['VSS'], 'm3', 'm4', 'VSS', horiz=False)
     sh.rails = {}
     sh.pins = {}
     for net in BUS:
-        y = ty[('TOP', net)]
-        if net == 'VSS':
-            for x in (0.6, W - 0.6):
-                sh.via(x, y, 'm3', 'm4', 'VSS', horiz=False)
-            continue
-        sh.pins[net] = ('m4', (W / 2 if net != 'PD' else SIDE + 1.0, y))
-    for net, (layer, x) in P.pins.items():
-        sh.pins[net] = ('m3', (x, Y['H'] - 0.3))
-    sh.pins['THERM'] = ('m3', (W - SIDE, 0.3))
+        if net != 'VSS':
+            sh.pins[net] = ('m4', (W / 2 if net != 'PD' else SIDE + 1.0, bus[net]))
+    sh.pins['TP'] = ('m3', (TP_X, Y['H'] - 0.3))
+    sh.pins['TN'] = ('m3', (mx(TP_X), Y['H'] - 0.3))
+    sh.pins['THERM'] = ('m3', (mx(SIDE), 0.3))
     sh.pins['VSS'] = ('m3', (0.6, Y['H'] - 0.5))
     sh.pins['VDD'] = ('m3', (1.7, Y['H'] - 0.5))
     sh.width, sh.height, sh.Y = W, Y['H'], Y
@@ -1471,15 +1724,13 @@ def main():
     ib = inboot(ly)
     pb = phasebuf(ly)
     ca = caparray(ly)
-    sw = switches(ly)
     cm = comparator(ly)
-    for sh in (tb, ib, pb, ca, sw, cm):
+    for sh in (tb, ib, pb, ca, cm):
         bad += sh.check()
     if blocks:
         for sh, sub in ((lat, 'dawlatch_srlatch'), (tb, 'dawlatch_tapboot'),
                         (ib, 'dawlatch_inboot'), (pb, 'dawlatch_phasebuf'),
-                        (ca, 'dawlatch_caparray'), (sw, 'dawlatch_sw'),
-                        (cm, 'dawlatch_comparator')):
+                        (ca, 'dawlatch_caparray'), (cm, 'dawlatch_comparator')):
             export(ly, sh, sub, os.path.join(out, sub + '.gds'))
     sl = dawlatch_slice(ly)
     bad += sl.check()

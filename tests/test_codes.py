@@ -140,6 +140,22 @@ def test_sleep_window_must_be_asleep(capsys):
         codes.judge_sleep(waves, VDD)
 
 
+def test_sleep_current_leaves_out_coupled_input(capsys):
+    # 0.2 uA from the supply, and 3 uA peak of capacitive current at the input's fs/8
+    time = np.linspace(0, 104e-9, 10401)
+    clk = np.where(np.mod(time, PERIOD) < PERIOD / 2, VDD, 0.0)
+    coupled = 3e-6 * np.sin(2 * np.pi * time / (8 * PERIOD) + 0.7)
+    waves = {"time": time, "clk": clk, "pd": np.where(time > 9e-9, VDD, 0.0),
+             "vdd": np.full_like(time, 1.2), "vrefp": np.full_like(time, 0.85),
+             "vrefn": np.full_like(time, 0.35), "ivdd": np.full_like(time, -0.2e-6),
+             "ivrefp": coupled, "ivrefn": np.zeros_like(time)}
+    codes.judge_sleep(waves, VDD)
+    assert float(capsys.readouterr().out.split("=")[1]) == pytest.approx(0.2, abs=0.01)
+    # half a period of it would count
+    codes.judge_sleep(waves, VDD, cycles=4)
+    assert abs(float(capsys.readouterr().out.split("=")[1]) - 0.2) > 0.1
+
+
 def test_sine_figures(capsys):
     values = [0.5 * np.sin(2 * np.pi * 31 * n / 64) for n in range(82)]
     waves = synth(values)

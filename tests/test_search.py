@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from measure import MeasureError
-from search import WIDENINGS, SearchError, TripSearch, decision_split
+from search import METASTABLE_RETRIES, METASTABLE_STEP, WIDENINGS, Bench, SearchError, TripSearch, Undecided, decision_split
 from spice import Session, SpiceError
 
 
@@ -48,6 +48,76 @@ def test_empty_window_and_stray_decision():
         TripSearch(0.375, 0.0, 0.002)
     with pytest.raises(SearchError):
         TripSearch(0.375, 0.032, 0.002).feed(True)
+
+
+class FakeBench(Bench):
+    """A bench without ngspice: a latch that is metastable within 20 uV of its trip point."""
+
+    def __init__(self, trip, window=20e-6):
+        self.trip_point, self.window = trip, window
+        self.retried = 0
+        self.samples = 0
+        self.level = None
+        self.levels = []
+
+    def set_next(self, level, far=None):
+        self.level = level
+        self.levels.append(level)
+
+    def sample(self):
+        self.samples += 1
+        if abs(self.level - self.trip_point) < self.window:
+            raise Undecided("the comparator has not decided")
+        return self.level > self.trip_point, 0.0
+
+
+class Commands:
+    def __init__(self):
+        self.sent = []
+
+    def command(self, text):
+        self.sent.append(text)
+
+
+def test_warm_up_pair_at_the_far_level():
+    bench = FakeBench(0.371)
+    bench.far, bench.session, bench.level = -0.5, Commands(), -0.5
+    bench.warm_up()
+    assert bench.session.sent == ["alter VTST dc = -0.5"] and bench.samples == 1
+    # a circuit that decides the far side the wrong way fails
+    bench = FakeBench(-0.6)
+    bench.far, bench.session, bench.level = -0.5, Commands(), -0.5
+    with pytest.raises(SearchError, match="warm-up"):
+        bench.warm_up()
+
+
+def test_metastable_test_is_repeated_higher():
+    bench = FakeBench(0.371)
+    bench.set_next(0.371)
+    assert bench.settled_sample(0.371) is True
+    assert bench.retried == 1
+    assert bench.levels[-1] == pytest.approx(0.371 + METASTABLE_STEP)
+
+
+def test_latch_that_never_decides_fails():
+    bench = FakeBench(0.371, window=1.0)
+    bench.set_next(0.371)
+    with pytest.raises(Undecided):
+        bench.settled_sample(0.371)
+    assert bench.samples == METASTABLE_RETRIES + 1
+
+
+def test_search_through_a_metastable_level():
+    # the trip point sits on a level that the window halving visits
+    search = TripSearch(0.375, 0.016, 0.001)
+    bench = FakeBench(0.367)
+    level = search.point()
+    while level is not None:
+        bench.set_next(level)
+        search.feed(bench.settled_sample(level))
+        level = search.point()
+    assert bench.retried >= 1
+    assert abs(search.trip - 0.367) <= 0.0005 + 1e-9
 
 
 def edges(time, rises=(), falls=(), start=0.0, level=1.2):

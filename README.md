@@ -11,12 +11,12 @@ its reference ladder, sleeps during row blanking, and flags its codes VALID with
              VREFP                                    VINP VINN
                |                                        |    |
         +------+------+    T1..T7    +------------------+----+------------------+
-  PD -->| header      |----ladder--->| 7 x slice: phase buffers, bottom-plate   |
- CLK -->| clock gate  |  (rppd,      |  sampler, double-tail comparator,        |--> THERM[6:0]
-        +--+-------+--+   cap_cmim)  |  SR latch                                |
-           |CLKG   |LCLK             +------------------^-----------------------+
-           v       |                                    | PH1E PH1 PH2 CMP
-        +-------------+                                 |
+  PD -->| header      |----ladder--->| 7 x slice: phase buffer, sampler (two    |
+ CLK -->| clock gate  |  (rppd,      |  capacitors that hold the threshold,     |--> THERM[6:0]
+        +--+-------+--+   cap_cmim)  |  bootstrapped switches), double-tail     |
+           |CLKG   |LCLK             |  comparator, SR latch                    |
+           v       |                 +------------------^-----------------------+
+        +-------------+                                 | RST TRKB CLKGB
         | clock gen   |---------------------------------+----> SMPE, SMP (MDAC sampling)
         +-------------+
                    |LCLK
@@ -64,14 +64,16 @@ signed off.
 | CLK | in | 250 MHz, 50% duty; track while high, sample on the falling edge |
 | RST_N | in | asynchronous reset of the logic, active low |
 | SLEEP | in | asynchronous power-down, active high |
-| THERM[6:0] | out | thermometer code from the latches, due within 1.4 ns of the falling CLK edge (not met at ss, see the results) |
+| THERM[6:0] | out | thermometer code from the latches, due within 1.4 ns of the falling CLK edge |
 | SMPE, SMP | out | sampling phases for the MDAC's bottom-plate and top-plate switches |
 | CODE[2:0] | out | count of thresholds exceeded, 1.5 clocks after sampling, never masked |
 | VALID | out | high while CODE is correct |
 
-The slices sample on the falling edge of their own PH1E, about 250 ps after the falling
-CLK edge at the slow corners. SMPE and SMP are PH1E and PH1 buffered like a slice's own
-phases, so the MDAC must sample on SMPE, not on CLK.
+Each slice stores its threshold on its two sampling capacitors while RST is high, after
+the rising CLK edge, then tracks the input through them. It samples when its input
+switches open, one gate and a pull-down after the falling CLK edge at the pin (about
+370 ps at ss_cold), and the comparator starts one gate later. SMPE falls with the slices'
+input switches and SMP two inverters later, so the MDAC must sample on SMPE, not on CLK.
 
 ## Use
 
