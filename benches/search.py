@@ -7,6 +7,7 @@ test level is set on a source that the input does not follow at that moment, and
 transient resumes. Run by sign-off as a command bench; it reads $SIGNOFF_HEADER and
 $SIGNOFF_NETLIST and works in $SIGNOFF_DIR.
 """
+import concurrent.futures
 import os
 import pathlib
 import sys
@@ -307,34 +308,49 @@ def run_threshold(folder, vdd, header, netlist, dut="core"):
     print(f"error_mv = {(trip - ideal) * 1e3:.3f}")
 
 
+def decide_slice(folder, vdd, dut, header, netlist, k):
+    """Trip points after each far side and the decisions 2 mV past them, for slice k."""
+    trips = {}
+    bench = Bench(folder, vdd, dut, header, netlist, k, -FAR, options=TIMING_OPTIONS)
+    try:
+        sides = ((-FAR, 1, "rise"), (FAR, -1, "fall"))
+        for far, sign, edge in sides:
+            trips[edge] = bench.trip(k * 0.125, DECISION_WINDOW, far)
+            if bench.timed_sample(trips[edge] + sign * OVERDRIVE) != (edge == "rise"):
+                raise SearchError(f"slice {k:+d} decided the wrong way at {sign * OVERDRIVE * 1e3:+g} mV "
+                                  "from its trip point")
+        waves = bench.waves()
+    finally:
+        bench.close()
+    splits = {edge: decision_split(waves, vdd, edge, falling)
+              for (_, _, edge), falling in zip(sides, bench.timed)}
+    return trips, splits, bench.retried
+
+
 def run_decision(folder, vdd, header, netlist, dut="core"):
     """Each side is timed at 2 mV past its own trip point, searched after the same far-side
-    sample, because the previous sample can move the trip point."""
+    sample, because the previous sample can move the trip point. The slices run as two
+    ngspice sessions side by side, each in a folder of its own."""
     slices = (0, 3) if dut == "core" else (3,)
+    folders = {k: pathlib.Path(folder) / f"k{k}" for k in slices}
+    for path in folders.values():
+        path.mkdir(parents=True, exist_ok=True)
+    with concurrent.futures.ThreadPoolExecutor(len(slices)) as pool:
+        jobs = {k: pool.submit(decide_slice, folders[k], vdd, dut, header, netlist, k) for k in slices}
+        results = {k: job.result() for k, job in jobs.items()}
     worst = None
     skews = []
     for k in slices:
-        trips = {}
-        bench = Bench(folder, vdd, dut, header, netlist, k, -FAR, options=TIMING_OPTIONS)
-        try:
-            sides = ((-FAR, 1, "rise"), (FAR, -1, "fall"))
-            for far, sign, edge in sides:
-                trips[edge] = bench.trip(k * 0.125, DECISION_WINDOW, far)
-                if bench.timed_sample(trips[edge] + sign * OVERDRIVE) != (edge == "rise"):
-                    raise SearchError(f"slice {k:+d} decided the wrong way at {sign * OVERDRIVE * 1e3:+g} mV "
-                                      "from its trip point")
-            waves = bench.waves()
-        finally:
-            bench.close()
-        for (far, sign, edge), falling in zip(sides, bench.timed):
-            split = decision_split(waves, vdd, edge, falling)
+        trips, splits, retried = results[k]
+        for edge in ("rise", "fall"):
+            split = splits[edge]
             skews.append(abs(split["skew"]))
             print(f"trip{k}_{edge}_mv = {trips[edge] * 1e3:.3f}")
             print(f"t_k{k}_{edge}_ns = {split['total'] * 1e9:.4f}")
             if worst is None or split["total"] > worst["total"]:
                 worst = split
         print(f"memory{k}_mv = {(trips['rise'] - trips['fall']) * 1e3:.3f}")
-        print(f"metastable_retries{k} = {bench.retried}")
+        print(f"metastable_retries{k} = {retried}")
     for name in ("clk_sample", "sample_cmp", "comparator", "latch"):
         print(f"split_{name}_ps = {worst[name] * 1e12:.1f}")
     print(f"sample_skew_ps = {max(skews) * 1e12:.1f}")

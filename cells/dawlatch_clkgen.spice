@@ -3,23 +3,24 @@
 * rising clock for the length of the delay line, tracking from D to the falling clock
 .subckt dawlatch_clkgen VDD VSS CLK PD CLKG RST TRKB SMPE SMP
 
-* reset length: CLKG delayed by four inverters of l = 0.3 um and one of 0.2 um, then DB's
+* reset length: CLKG delayed by four inverters of l = 0.4 um and one of 0.2 um, then DB's
 * driver. RST outlasts the stored charge's settling (tap switch and reset pmos in series, about
 * 140 ps at ss with a 0.6 V step); tracking near a threshold moves AP by millivolts only
-xd1n d1 CLKG VSS VSS sg13_lv_nmos w=0.3u l=0.3u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xd1p d1 CLKG VDD VDD sg13_lv_pmos w=0.6u l=0.3u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xd2n d2 d1 VSS VSS sg13_lv_nmos w=0.3u l=0.3u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xd2p d2 d1 VDD VDD sg13_lv_pmos w=0.6u l=0.3u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xd3n d3 d2 VSS VSS sg13_lv_nmos w=0.3u l=0.3u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xd3p d3 d2 VDD VDD sg13_lv_pmos w=0.6u l=0.3u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xd4n d4 d3 VSS VSS sg13_lv_nmos w=0.3u l=0.3u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xd4p d4 d3 VDD VDD sg13_lv_pmos w=0.6u l=0.3u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xd1n d1 CLKG VSS VSS sg13_lv_nmos w=0.3u l=0.4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xd1p d1 CLKG VDD VDD sg13_lv_pmos w=0.6u l=0.4u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xd2n d2 d1 VSS VSS sg13_lv_nmos w=0.3u l=0.4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xd2p d2 d1 VDD VDD sg13_lv_pmos w=0.6u l=0.4u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xd3n d3 d2 VSS VSS sg13_lv_nmos w=0.3u l=0.4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xd3p d3 d2 VDD VDD sg13_lv_pmos w=0.6u l=0.4u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xd4n d4 d3 VSS VSS sg13_lv_nmos w=0.3u l=0.4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xd4p d4 d3 VDD VDD sg13_lv_pmos w=0.6u l=0.4u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xd5n DB d4 VSS VSS sg13_lv_nmos w=0.5u l=0.2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xd5p DB d4 VDD VDD sg13_lv_pmos w=1u l=0.2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xd6n D DB VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
 xd6p D DB VDD VDD sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 
-* RST = CLK and not D: a nand on the pin, then the line driver (7 drawn slices, 370 fF).
+* RST = CLK and not D: a nand on the pin, then the line driver (7 drawn slices, 370 fF);
+* its 16 um nmos ends RST within 100 ps at ss, and tracking follows
 * asleep D is high, so RST stays low although CLK runs; the driver's pmos at l 0.15, being
 * off asleep with VDD across it
 xrpa rstx CLK VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -27,17 +28,18 @@ xrpb rstx DB VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u p
 xrna rstx CLK xr VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xrnb xr DB VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xrdp RST rstx VDD VDD sg13_lv_pmos w=8u l=0.15u ng=2 as=2.04p ad=2.04p ps=13.02u pd=13.02u
-xrdn RST rstx VSS VSS sg13_lv_nmos w=8u l=0.13u ng=4 as=1.7p ad=1.7p ps=11.7u pd=11.7u
+xrdn RST rstx VSS VSS sg13_lv_nmos w=16u l=0.13u ng=4 as=3.4p ad=3.4p ps=21.7u pd=21.7u
 
 * TRKB = not ((CLK or PD) and D): one gate from the pin to the slices' bootstrap pull-downs,
 * which set the sampling instant, and their comparator clocks, along the row (about 330 fF
-* on the drawn slices).
+* on the drawn slices). Its falling edge starts the tracking once RST ends, so the nmos pair
+* is 12 um: 4 um left 150 to 230 ps of tracking at ss.
 * the clk pmos and its pd-gated partner carry the sampling edge; pd at the rail
 xtpp xt PD VDD VDD sg13_lv_pmos w=32u l=0.13u ng=8 as=6.12p ad=6.12p ps=39.06u pd=39.06u
 xtpc TRKB CLK xt VDD sg13_lv_pmos w=32u l=0.13u ng=8 as=6.12p ad=6.12p ps=39.06u pd=39.06u
 xtpd TRKB D VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xtnd TRKB D xn VSS sg13_lv_nmos w=4u l=0.13u ng=2 as=1.02p ad=1.02p ps=7.02u pd=7.02u
-xtnc xn CLK VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2 as=1.02p ad=1.02p ps=7.02u pd=7.02u
+xtnd TRKB D xn VSS sg13_lv_nmos w=12u l=0.13u ng=4 as=2.55p ad=2.55p ps=16.7u pd=16.7u
+xtnc xn CLK VSS VSS sg13_lv_nmos w=12u l=0.13u ng=4 as=2.55p ad=2.55p ps=16.7u pd=16.7u
 xtnp xn PD VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * mdac ports: SMPE falls with the slices' input gates; its 1.5 um nmos matches their drawn

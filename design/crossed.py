@@ -24,6 +24,7 @@ import sim  # noqa: E402
 from spice import FAILURES  # noqa: E402
 
 WORKERS = 2
+EXTRACTED = None      # an extracted dawlatch_slice netlist for the split, in place of its schematic
 
 # lines of the design notes, held at every crossing
 SPLIT_TOTAL_PS = 1400
@@ -88,8 +89,9 @@ class Split(Bench):
     name = "slice_split"
 
     def command(self, corner, out):
+        extracted = ["--extracted", EXTRACTED] if EXTRACTED else []
         return [sys.executable, str(ROOT / "design/slice.py"), "split", "--corner", corner,
-                "--out", str(out / "slice")]
+                "--out", str(out / "slice")] + extracted
 
     def logs(self, corner, out):
         # the pipe-mode session stops its transient on purpose and fails on any error itself
@@ -239,7 +241,10 @@ def main():
     parser.add_argument("--out", default=str(ROOT / "build/crossed"))
     parser.add_argument("--corner", action="append", help="a crossing or locked corner; all crossings if none")
     parser.add_argument("--bench", action="append", help="one bench by name; all if none")
+    parser.add_argument("--extracted", help="an extracted dawlatch_slice netlist for the slice's split")
     args = parser.parse_args()
+    if args.extracted:
+        globals()["EXTRACTED"] = str(pathlib.Path(args.extracted).resolve())
     out = pathlib.Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
     corners = args.corner or list(sim.CROSSINGS)

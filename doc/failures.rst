@@ -247,9 +247,34 @@ Drawn slices overloaded the row drivers
   decision took 1.47 ns (design/slice.py split --dut core, reltol 1e-3). Cause: each drawn
   slice puts about 48 fF of bus and gates on TRKB, 51 fF on RST and 28 fF on CLKGB, where
   the drivers were sized for 150 fF a line, and the core's 60 fF row estimates counted the
-  slices' own bus a second time. Fix: TRKB's pmos pair 32 um, RST's driver 16/8 um and its
-  nand 2/4 um, CLKGB's nor 16 um; the row estimates cut to the 50 um stubs (10 fF); the
+  slices' own bus a second time. Fix: TRKB's pmos pair 32 um (nmos pair 12 um, below), RST's
+  driver nmos 16 um and its nand 2/4 um, CLKGB's nor 16 um; the row estimates cut to the 50 um stubs (10 fF); the
   one-slice bench's stand-ins raised to six drawn slices' loads.
+
+Tracking starved by the falling TRKB edge
+  What failed: after the row drivers were strengthened for the sampling edge, the input
+  switches of the k = +3 slice tracked for 29 to 161 ps at ss_hot and 139 to 227 ps at
+  ss_cold on one extracted slice, and AP ended 127 mV from a far-side input. Cause: TRKB's
+  falling edge, which starts tracking, came from a 4 um nmos pair on about 330 fF; the nand
+  of RST had also been enlarged, which slowed DB and lengthened RST. Fix: TRKB's nmos pair
+  12 um, RST's nmos 16 um; tracking 580 to 750 ps at the slow corners in the whole core.
+
+Sleep current over the limit after the resizing
+  What failed: 3.1 uA at ff_hot against 2 uA (sleep bench, extracted slices). Causes: the
+  larger drivers' off current and gate leakage (about 0.3 uA; ``design/sleep_split.sp``
+  gives each block's share), and 0.97 uA on VREFP that the running sine coupled into the
+  reference through the drawn bus, averaged over four clocks that are not a whole period of
+  the input. Fix: the sleep bench's input at fs/8 and its window eight clocks, one whole
+  period; l 0.15 or 0.2 on the off-asleep devices of the latch tail, the RST, RSTB and SC
+  drivers and the SMP chain; TRKG's nmos, TRKSB's and TRKBD's pmos and the tap bootstrap's
+  gate pmos back to small sizes.
+
+Stored threshold unsettled at the end of RST in the whole core
+  What failed: with seven extracted slices the k = +3 trip point lay 26 mV below its ideal
+  at ss_hot and 31 mV at ss_cold (design/slice.py split --dut core, reltol 1e-3), XP 12 to
+  35 mV above VREFP at the end of RST against 10 to 12 mV for XN. Cause: RST lasted 633 ps at
+  ss_cold and 712 ps at ss_hot, while RST's end, TRKS and the input bootstrap left 430 to
+  500 ps unused before tracking. Fix: the delay line's first four inverters at l 0.4 um.
 
 Logic
 -----

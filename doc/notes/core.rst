@@ -18,40 +18,49 @@ clock charges no node from VDD while asleep.
 Ladder
 ------
 
-Eight rppd segments of 4 um by 1.65 um (124 ohm at tt) give 0.5 mA from the reference and
-0.24 mW net (VREFN is a sink). Each tap is decoupled by a 1 pF cap_cmim, which holds the
-kickback of a 100 fF reference capacitor to about 20 mV and lets it settle within 0.3 ns.
+Eight rppd segments, 4 um wide and 3.06 to 4.0 um long (about 250 ohm each, 2 kohm in all),
+give 0.245 mA from the reference and 0.12 mW net at tt (VREFN is a sink). Each tap is
+decoupled by a 1 pF cap_cmim. The segment lengths are trimmed at tt for the slices'
+switched load: the tap bootstraps' bottom plates and the sampling capacitors draw their
+charge from the taps every RST, which compresses the ladder toward its middle.
 
-Static taps through the header and 10 ohm reference sources, ``design/ladder_taps.sp``:
+Static taps through the header and 10 ohm reference sources, no switched load
+(``design/ladder_taps.sp``, 2026-12-21, commit 018d9f4); the T7 - T1 error is against 3/4 of
+the span at the VREFP and VREFN pins, and reads high here because the trim is for the load:
 
 ========  ===========  ====================  ==========  ==========
 Corner    header drop  T7 - T1 error (span)  ladder      net power
 ========  ===========  ====================  ==========  ==========
-tt        2.07 mV      -1.55 mV              0.490 mA    0.240 mW
-ss_cold   2.30 mV      -1.73 mV              0.452 mA    0.222 mW
-ss_hot    2.30 mV      -1.72 mV              0.451 mA    0.221 mW
-ff_hot    1.83 mV      -1.38 mV              0.535 mA    0.262 mW
+tt        1.02 mV      +2.21 mV              0.245 mA    0.121 mW
+ss_cold   1.13 mV      +2.13 mV              0.225 mA    0.112 mW
+ss_hot    1.12 mV      +2.17 mV              0.223 mA    0.110 mW
+ff_hot    0.91 mV      +2.28 mV              0.268 mA    0.133 mW
 ========  ===========  ====================  ==========  ==========
 
-The T7 - T1 error is against 3/4 of the span measured at the VREFP and VREFN pins, so the
-10 ohm sources count nothing.
+With the switched load (``design/ladder_load.sp``: the whole core on its schematic slices,
+the input at VCM, mean tap voltages over running clocks; same day and commit), T7 - T1 lies
+within 0.5 mV of 3/4 of the span: +0.13 mV at tt and -0.46 mV at ss_cold.
 
 Floorplan and wire loads
 ------------------------
 
-The seven slices stand in a row of 40 um columns, 280 um long, with the ladder beside the
-row and the header and clock generator at its clock end. The core file carries the wire
-loads of that sketch as cparasitic, at 0.2 fF per um of Metal2 or Metal3: 60 fF on each
-phase line and on VINP and VINN (the length of the row), 8 to 16 fF on the taps, 10 fF on
-CLK, CLKG and each THERM, 20 fF on LCLK. The slice file adds 2 to 3 fF on its comparator
-and latch nets.
+The seven slices abut in a row of 40 um columns, 280 um long, with the ladder beside the
+row and the header and clock generator at its clock end. The row's lines (VINP, VINN,
+VREFP, PD, CLKGB, RST, TRKB) are the slices' own bus, drawn across each column, so each
+slice's extraction holds its share of them. The core file loads, as cparasitic at 0.2 fF
+per um: 10 fF on each of those lines for the 50 um from the pins, header and clock
+generator to the row's end, 8 to 16 fF on the taps, 10 fF on CLK, CLKG, SMPE, SMP and each
+THERM, 20 fF on LCLK. On the drawn slices the lines carry, per slice, about 48 fF on TRKB,
+51 fF on RST and 28 fF on CLKGB (bus and gates); their drivers are sized for that
+(Design failures, Drawn slices overloaded the row drivers).
 
 MDAC sampling ports
 -------------------
 
-A ninth phase buffer, a copy of a slice's, drives SMPE and SMP from PH1E and PH1 for the
-MDAC's sampling switches, so that the MDAC and the slices sample at one instant. The
-decision bench prints the skew between SMPE and the sampling edge of the slice it times.
+SMPE is TRKB inverted in the clock generator, its 1.5 um pull-down matched to the drawn
+slices' input-gate pull-downs at the end of the row, and SMP follows two inverters later,
+so that the MDAC and the slices sample at one instant. The decision bench prints the skew
+between SMPE and the sampling edge of the slices it times.
 
 Decision path
 -------------
