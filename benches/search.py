@@ -27,7 +27,9 @@ DECISION_WINDOW = (0.016, 0.001)
 WIDENINGS = 3
 # a test sample within microvolts of the trip point can leave the latch metastable past the
 # read (a balanced latch regenerates with a time constant near 130 ps at ss on the drawn
-# slice); the pair is then repeated 0.2 mV further up, inside the 1 mV bin, at most twice
+# slice); the pair is then repeated 0.2 mV further up, inside the 1 mV bin, at most twice.
+# A level still undecided after that, between two decided sides, is taken as the trip point
+# (the middle of the retried span)
 METASTABLE_STEP = 0.2e-3
 METASTABLE_RETRIES = 2
 # the decision bench times edges, so it runs at the tighter tolerance that the other benches
@@ -103,6 +105,10 @@ class TripSearch:
             return None
         return self.pending
 
+    def bracketed(self, level):
+        """Whether both sides have been decided and level lies between them."""
+        return self.seen_low and self.seen_high and self.low < level < self.high
+
     def feed(self, above):
         level, self.pending = self.pending, None
         if level is None:
@@ -160,6 +166,7 @@ class Bench:
                       "ginp": inside + (".xsmp_gip" if flat else ".xsmp.gip")}
         self.samples = 0
         self.retried = 0
+        self.balanced = 0
         self.far = far
         self.test = 0.0
         self.timed = []
@@ -222,7 +229,16 @@ class Bench:
         level = search.point()
         self.set_next(level, far)
         while level is not None:
-            search.feed(self.settled_sample(level))
+            try:
+                above = self.settled_sample(level)
+            except Undecided:
+                # still balanced at the read on every retry: the trip point lies within the
+                # retried span, once both sides have been seen around it
+                if not search.bracketed(level):
+                    raise
+                self.balanced += 1
+                return level + METASTABLE_STEP * METASTABLE_RETRIES / 2
+            search.feed(above)
             level = search.point()
             if level is not None:
                 self.set_next(level)
@@ -303,6 +319,7 @@ def run_threshold(folder, vdd, header, netlist, dut="core"):
     ideal = k * reference_span(waves, FIRST_FALL, waves["time"][-1]) / 4
     print(f"tests = {tests}")
     print(f"metastable_retries = {bench.retried}")
+    print(f"balanced_trips = {bench.balanced}")
     print(f"trip_mv = {trip * 1e3:.3f}")
     print(f"ideal_mv = {ideal * 1e3:.3f}")
     print(f"error_mv = {(trip - ideal) * 1e3:.3f}")
@@ -324,7 +341,7 @@ def decide_slice(folder, vdd, dut, header, netlist, k):
         bench.close()
     splits = {edge: decision_split(waves, vdd, edge, falling)
               for (_, _, edge), falling in zip(sides, bench.timed)}
-    return trips, splits, bench.retried
+    return trips, splits, bench.retried, bench.balanced
 
 
 def run_decision(folder, vdd, header, netlist, dut="core"):
@@ -341,7 +358,7 @@ def run_decision(folder, vdd, header, netlist, dut="core"):
     worst = None
     skews = []
     for k in slices:
-        trips, splits, retried = results[k]
+        trips, splits, retried, balanced = results[k]
         for edge in ("rise", "fall"):
             split = splits[edge]
             skews.append(abs(split["skew"]))
@@ -351,6 +368,7 @@ def run_decision(folder, vdd, header, netlist, dut="core"):
                 worst = split
         print(f"memory{k}_mv = {(trips['rise'] - trips['fall']) * 1e3:.3f}")
         print(f"metastable_retries{k} = {retried}")
+        print(f"balanced_trips{k} = {balanced}")
     for name in ("clk_sample", "sample_cmp", "comparator", "latch"):
         print(f"split_{name}_ps = {worst[name] * 1e12:.1f}")
     print(f"sample_skew_ps = {max(skews) * 1e12:.1f}")

@@ -122,11 +122,16 @@ class Split(Bench):
                 missing.append(f"{edge} common mode")
         patterns = {
             ("gain_sample", "gain_50ps"): r"gain at sampling (\S+), 50 ps after the comparator clock (\S+)",
-            ("reset_xp_mv", "reset_ap_mv"): r"reset end: XP - VREFP (\S+) mV, AP - T7 (\S+) mV",
-            ("track_ps", "tau_ps", "step_mv"): r"track: length (\S+) ps, time constant (\S+) ps \(step (\S+) mV\)",
+            ("reset_xp_mv", "reset_ap_mv", "reset_xn_mv", "reset_an_mv"):
+                r"reset end: XP - VREFP (\S+), AP - T7 (\S+), XN - VREFP (\S+), AN - T1 (\S+) mV",
+            ("track_ps",): r"^track: .* length (\S+) ps",
+            ("track_left_mv",): r"track before a far sample: .*AP (\S+) mV from VINP at the end",
         }
+        fitted = re.search(r"track before a far sample: time constant (\S+) ps", text)
+        if fitted:
+            figures["tau_ps"] = fitted[1]
         for keys, pattern in patterns.items():
-            m = re.search(pattern, text)
+            m = re.search(pattern, text, re.M)
             if m:
                 figures.update(zip(keys, m.groups()))
             else:
@@ -139,7 +144,9 @@ class Split(Bench):
             total = figures.get(f"total_{edge}")
             if total is not None and float(total) > SPLIT_TOTAL_PS:
                 out.append(f"split {edge} {total} ps > {SPLIT_TOTAL_PS}")
-        if "tau_ps" in figures and float(figures["tau_ps"]) > TRACK_TAU_PS:
+        if "tau_ps" not in figures:
+            out.append("track tau not fitted")
+        elif float(figures["tau_ps"]) > TRACK_TAU_PS:
             out.append(f"track tau {figures['tau_ps']} ps > {TRACK_TAU_PS}")
         return out
 

@@ -111,25 +111,32 @@ def split(corner, out):
                 for a, b in (("xp", "vrefp"), ("xsmp.ap", "t7"), ("xn", "vrefp"), ("xsmp.an", "t1"))]
     print("reset end: XP - VREFP {:.2f}, AP - T7 {:.2f}, XN - VREFP {:.2f}, AN - T1 {:.2f} mV".format(
         *(r * 1e3 for r in residues)))
+    clock = crossing(t, waves["clk"], half, "rise", after=rst_end - 2e-9)
+    rst_start = crossing(t, waves[node("rstb")], half, "fall", after=clock)
+    rst_stop = crossing(t, waves[node("rstb")], half, "rise", after=rst_start)
+    print(f"rst: {(rst_start - clock) * 1e12:.0f} to {(rst_stop - clock) * 1e12:.0f} ps after the rising CLK (RSTB at VDD/2)")
     on = crossing(t, waves["ginp"] - waves["vinp"], half, "rise", after=tap_off)
     off = crossing(t, waves["ginp"] - waves["vinp"], half, "fall", after=on)
-    print(f"track: length {(off - on) * 1e12:.0f} ps, time constant {track_constant(waves, bench.timed[0] - 4e-9, half) * 1e12:.1f} ps")
+    print(f"track: {(on - clock) * 1e12:.0f} to {(off - clock) * 1e12:.0f} ps after the rising CLK, length {(off - on) * 1e12:.0f} ps")
+    print("track before a far sample: " + track_constant(waves, bench.timed[0] - 4e-9, half))
 
 
 def track_constant(waves, falling, half):
     """Time constant of AP's settling to VINP in the track before a far-side sample, from the
-    tail of the exponential (residue 50 mV to 3 mV), once the bootstrapped gate is fully up."""
+    tail of the exponential (residue 50 mV to 3 mV), once the bootstrapped gate is fully up;
+    and AP's distance from VINP as the input gate falls through VDD/2 above VINP."""
     t = waves["time"]
     on = crossing(t, waves["ginp"] - waves["vinp"], half, "rise", after=falling - 2e-9)
     off = crossing(t, waves["ginp"] - waves["vinp"], half, "fall", after=on)
     window = (t > on) & (t < off - 20e-12)
     residue = np.abs(waves[node("xsmp.ap")] - waves["vinp"])[window]
     times = t[window]
+    left = abs(value_at(t, waves[node("xsmp.ap")] - waves["vinp"], off)) * 1e3
     tail = (residue < 0.050) & (residue > 0.003)
     if tail.sum() < 5:
-        raise SystemExit("track: too few points in the settling tail")
+        return f"time constant not fitted ({tail.sum()} points between 50 and 3 mV), AP {left:.2f} mV from VINP at the end"
     slope = np.polyfit(times[tail], np.log(residue[tail]), 1)[0]
-    return -1 / slope
+    return f"time constant {-1 / slope * 1e12:.1f} ps, AP {left:.2f} mV from VINP at the end"
 
 
 def one_seed(corner, out, seed):

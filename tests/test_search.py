@@ -56,6 +56,7 @@ class FakeBench(Bench):
     def __init__(self, trip, window=20e-6):
         self.trip_point, self.window = trip, window
         self.retried = 0
+        self.balanced = 0
         self.samples = 0
         self.level = None
         self.levels = []
@@ -105,6 +106,22 @@ def test_latch_that_never_decides_fails():
     with pytest.raises(Undecided):
         bench.settled_sample(0.371)
     assert bench.samples == METASTABLE_RETRIES + 1
+
+
+def test_level_balanced_on_every_retry_is_the_trip_point():
+    # metastable over 0.5 mV, wider than the retried span: the search stops at that level
+    bench = FakeBench(0.371, window=0.0005)
+    bench.far = -0.5
+    trip = bench.trip(0.375, (0.016, 0.001), -0.5)
+    assert bench.balanced == 1
+    assert abs(trip - 0.371) <= 0.0005
+
+
+def test_latch_balanced_before_any_decision_fails():
+    bench = FakeBench(0.375, window=0.002)
+    bench.far = -0.5
+    with pytest.raises(Undecided):
+        bench.trip(0.375, (0.016, 0.001), -0.5)
 
 
 def test_search_through_a_metastable_level():

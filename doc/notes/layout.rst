@@ -21,8 +21,8 @@ a layer's space (``self-check``). The sign-off configuration is
 
 .. image:: ../slice_layout.png
 
-``doc/slice_layout.png``: ``klayout -zz -r layout/plot.py`` on the GDS of 2026-12-21
-(working tree after commit 9237295); Activ green, poly red, Metal1 to Metal4 blue, teal,
+``doc/slice_layout.png``: ``klayout -zz -r layout/plot.py`` on the GDS of commit 858fad9
+(2026-12-21); Activ green, poly red, Metal1 to Metal4 blue, teal,
 violet and amber, MIM hatched.
 
 The slice is 40.00 x 144.60 um (5784 um2). The TP, TN and THERM lanes end 0.145 um past the

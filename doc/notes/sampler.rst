@@ -96,6 +96,100 @@ input switches                   3/0.13    tracking time constant 57 ps at ss on
                                            drawn slice
 ===============================  ========  ==============================================
 
+One slice
+---------
+
+``python3 design/slice.py split --corner C --extracted NETLIST``: the k = +3 slice, extracted
+(commit 018d9f4's layout, C only), on the header, ladder and clock generator as
+schematics, with the other six slices as capacitors on the shared lines; reltol 1e-4. Trip
+points after a far sample below (rise) and above (fall), in 1 mV bins; the split of a
+decision 2 mV past the trip point, from the falling CLK edge at the pin; the worse edge
+where they differ. Run on 2026-12-21. The clock generator changed after it (delay line,
+TRKB's and RST's nmos, below), so its timing is not that of the final core.
+
+==================================  ========  ========  ========
+Figure                              ss_cold   ss_hot    ff_hot
+==================================  ========  ========  ========
+CLK pin to sampling edge            320 ps    293 ps    115 ps
+sampling edge to SC                 120 ps    141 ps    53 ps
+comparator, SC to its output        775 ps    723 ps    286 ps
+latch, output to THERM              155 ps    162 ps    75 ps
+total                               1.370 ns  1.304 ns  0.517 ns
+trip after -0.5 V, after +0.5 V     328.5,    359.5,    371.5,
+                                    388.5 mV  388.5 mV  384.5 mV
+XP, XN common mode at sampling,     0.893,    0.885,    0.905,
+lowest in the decision              0.685 V   0.665 V   0.612 V
+gain at sampling, 50 ps after SC    0.611,    0.492,    0.730,
+                                    0.568     0.466     0.565
+input-switch charge, AP, AN (V5)    -24.3,    -22.7,    -16.6,
+                                    -19.4 mV  -18.7 mV  -12.7 mV
+reset end: XP - VREFP, XN - VREFP   27.5,     16.4,     17.6,
+                                    9.7 mV    10.2 mV   15.7 mV
+reset end: AP - T7, AN - T1         -5.2,     -0.8,     4.8,
+                                    7.3 mV    4.0 mV    5.5 mV
+track length, time constant         (a)       (a)       1170 ps,
+                                                        24.0 ps
+==================================  ========  ========  ========
+
+(a) the track before a far sample was too short at both slow corners for the settling
+tail (AP within 50 to 3 mV of the input) that the figure is fitted to: 198 ps of tracking
+at ss_hot, AP 127 mV short of the input (Design failures, Tracking starved by the falling
+TRKB edge). The one-slice bench puts the six other slices' loads on ideal capacitors and
+only this slice on the ladder's outer taps, so its reset residues and trip points after a
+far sample differ from the whole core's; its memory (-60 mV at ss_cold) is larger than the
+core's below.
+
+Whole core
+----------
+
+``python3 design/slice.py split --dut core --corner C --extracted NETLIST --options
+"method=gear reltol=1e-3 rshunt=1e12"``: the same figures for the k = +3 slice inside the
+whole core, all seven slices extracted, at the cells of commit 858fad9; run on 2026-12-21.
+reltol 1e-3 (the threshold bench's) reads decision times 30 to 90 ps shorter than the
+decision bench's 1e-4 on one slice, so the totals here are not the decision row's.
+
+==================================  ========  ========  ========
+Figure                              ss_cold   ss_hot    ff_hot
+==================================  ========  ========  ========
+CLK pin to sampling edge            322 ps    319 ps    126 ps
+sampling edge to SC                 118 ps    106 ps    56 ps
+comparator, SC to its output        731 ps    670 ps    281 ps
+latch, output to THERM              161 ps    164 ps    74 ps
+total, worse edge                   1.330 ns  1.244 ns  0.527 ns
+trip after -0.5 V, after +0.5 V     354.5,    386.5,    363.5,
+                                    368.5 mV  388.5 mV  363.5 mV
+SMPE to sampling edge               18 ps     17 ps     7 ps
+XP, XN common mode at sampling,     0.902,    0.891,    0.919,
+lowest in the decision              0.695 V   0.671 V   0.620 V
+gain at sampling, 50 ps after SC    0.741,    0.699,    0.735,
+                                    0.676     0.647     0.571
+input-switch charge, AP, AN (V5)    -6.7,     -8.4,     +12.3,
+                                    -4.4 mV   +3.1 mV   +14.2 mV
+difference at the input (V5)        -2.2 mV   -11.5 mV  -1.9 mV
+reset end: XP - VREFP, XN - VREFP   21.8,     12.2,     15.4,
+                                    11.1 mV   8.7 mV    13.3 mV
+reset end: AP - T7, AN - T1         -0.5,     2.0,      4.2,
+                                    6.3 mV    4.2 mV    4.9 mV
+RST, after the rising CLK           472 to    492 to    236 to
+                                    1263 ps   1422 ps   751 ps
+tracking (input gate at VDD/2)      410 to    273 to    1129 to
+                                    490 ps    345 ps    1156 ps
+track time constant                 78.9 ps   (b)       (b)
+==================================  ========  ========  ========
+
+(b) not fitted: at ss_hot the settling tail was too short; at ff_hot the input gate
+rose past the tail's window. The ideal trip point is 3/8 of the
+reference span at the pins, about 371.5 mV. The common-mode fall of XP and XN during a
+decision is 207 to 220 mV at the slow corners, against the 150 mV that the plan allowed;
+the effective gain at the comparator's gates is 0.65 to 0.74 (V3). The input-switch charge
+is the step of AP and AN from 60 ps before the sampling edge to the comparator clock, at
+the trip voltages of the outer slice (V5); at ss_hot it differs by 11.5 mV between the two
+sides, the largest part of that corner's threshold error.
+
+The 10-seed threshold runs of the one-slice bench were made on earlier sizings (Design
+failures, Memory of the previous sample); on the final cells the mismatch figures are the
+threshold row's 40 samples at ss_cold and ss_hot in the run that the README names.
+
 Switch sweep (R2)
 -----------------
 

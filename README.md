@@ -28,10 +28,12 @@ its reference ladder, sleeps during row blanking, and flags its codes VALID with
 ```
 
 The circuit is hand-written SPICE on the kit's devices (cells/), one block a file. The
-logic is SystemVerilog (rtl/), run inside the transistor benches: synthesised to kit
-cells in the sine and sleep benches, so that power and sleep current hold it, and
-through ngspice's d_cosim in the wake bench. The benches (benches/) are plain ngspice
-decks and two Python-driven searches.
+comparator slice is drawn by a script (layout/) and every core bench simulates its
+C-only extraction, seven times over; header, ladder and clock generator are schematics
+with wire loads. The logic is SystemVerilog (rtl/), run inside the transistor benches:
+synthesised to kit cells in the sine and sleep benches, so that power and sleep current
+hold it, and through ngspice's d_cosim in the wake bench. The benches (benches/) are plain
+ngspice decks and two Python-driven searches.
 
 ## Results
 
@@ -78,8 +80,8 @@ input switches and SMP two inverters later, so the MDAC must sample on SMPE, not
 ## Use
 
 The project needs these tools of the machine: ngspice 45 with ivlng, Icarus Verilog,
-Yosys with read_slang, the IHP SG13G2 kit under PDK_ROOT, and `signoff`, the sign-off
-command. Only a run of `signoff` whose last line is SIGNOFF PASS is signed off; SIGNOFF
+Yosys with read_slang, KLayout's Python module (the layout script), the IHP SG13G2 kit
+under PDK_ROOT, and `signoff`, the sign-off command. Only a run of `signoff` whose last line is SIGNOFF PASS is signed off; SIGNOFF
 OPEN means that everything that failed stands in signoff/pending.
 
 Both commands below set a fresh clone up themselves: they install the Python packages
@@ -105,6 +107,7 @@ ss_hot and ff_hot and writes its figures to build/aperture/.
 | Path | Contents |
 |---|---|
 | cells/ | the blocks, one subcircuit a file; dawlatch_core holds the whole macro |
+| layout/ | the slice's layout script (make layout) and its plot |
 | rtl/ | the logic and its d_cosim wrapper |
 | benches/ | sign-off benches, their fixture, and the measurement scripts |
 | design/ | design decks and design/sim.py, which runs a deck at a locked corner |
