@@ -274,7 +274,13 @@ Stored threshold unsettled at the end of RST in the whole core
   at ss_hot and 31 mV at ss_cold (design/slice.py split --dut core, reltol 1e-3), XP 12 to
   35 mV above VREFP at the end of RST against 10 to 12 mV for XN. Cause: RST lasted 633 ps at
   ss_cold and 712 ps at ss_hot, while RST's end, TRKS and the input bootstrap left 430 to
-  500 ps unused before tracking. Fix: the delay line's first four inverters at l 0.4 um.
+  500 ps unused before tracking. Attempts: (1) 1.5 um DP and DN resets and a 12 um reset
+  pmos (above); (2) RST's nmos 16 um and TRKB's 12 um, so that RST ends and tracking
+  starts sooner; (3) the delay line's first four inverters at l 0.4 um, RST 669 ps at
+  ss_cold and 829 ps at ss_hot: XP still ends RST 21.8 mV above VREFP against 11.1 mV for
+  XN at ss_cold, and the trip point lies 17 mV below its ideal at ss_cold and 15 mV above
+  it at ss_hot, where the input switches' charge differs by 11.5 mV between the sides as
+  tracking shortened to 285 ps. Open: the threshold row stays pending.
 
 Logic
 -----

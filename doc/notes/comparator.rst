@@ -300,6 +300,30 @@ has 1.5 um S and R NMOS and a 6/0.15 um two-high stack for Q, 2 um for PD; the o
 PMOS of the comparator and the stack have l 0.15, which with 1.5 um S and R NMOS brought
 the leakage at ff_hot from 76 to 55 nA.
 
+On the drawn slice
+------------------
+
+The extraction put about 12 fF of wiring on each latch node, 8 fF on DP and DN and 17 fF
+on SC, where the sizing above saw 2 to 3 fF. Resized for it (Design failures: Latch nodes
+coupled across; Threshold pushed through the pair while DP rose; Sleep current over the
+limit after the resizing):
+
+==========================  ============  ==============================================
+Device                      Size          Reason
+==========================  ============  ==============================================
+latch tail XM6              8/0.2 um      regeneration against 12 fF a node; l 0.2 for
+                                          its off current asleep
+latch pmos XM7, XM8         4/0.13 um     the same
+DP, DN reset pmos XM4, XM5  1.5/0.13 um   DP and DN up early in RST, since their rise
+                                          reaches XP and XN through the pair
+==========================  ============  ==============================================
+
+The comparator's part of a 2 mV decision in the whole core is 759 ps at ss_cold
+(decision bench, reltol 1e-4, run F: the CI of commit 858fad9, stopped early), against
+the 550 ps of the budget. A latch balanced within about 0.4 mV of its trip point sits near
+0.54 V, above the output inverters' threshold, so both outputs rise while it resolves,
+with a time constant near 130 ps at ss_hot on one extracted slice.
+
 Targets not met
 ---------------
 

@@ -65,21 +65,31 @@ between SMPE and the sampling edge of the slices it times.
 Decision path
 -------------
 
-The decision bench prints the split of the slowest timed decision, from the falling CLK
-edge at the pin. Run E, the clean-clone CI of commit e9c0777.
+The decision bench prints the split of the slowest timed decision of slices 0 and +3,
+from the falling CLK edge at the pin, each 2 mV past its own trip point after a far
+sample; the two slices run side by side, reltol 1e-4, on seven extracted slices. Run G,
+the clean-clone CI of commit 296796c.
 
 ==================================  ========  ========  =========
 Step                                ss_cold   ss_hot    budget
 ==================================  ========  ========  =========
-CLK pin to PH1E at the slice        402 ps    401 ps    250 ps
-PH1E to CMP at the slice            709 ps    708 ps    300 ps
-comparator, CMP to its output       662 ps    679 ps    550 ps
-latch, output to THERM              172 ps    172 ps    150 ps
-total (decision_time)               1.94 ns   1.96 ns   1.40 ns
-trip-point shift by the previous    3.75 mV   5.25 mV
+CLK pin to sampling edge            322.6 ps  321.2 ps     250 ps
+sampling edge to SC                 108.7 ps  96.4 ps      300 ps
+comparator, SC to its output        758.9 ps  686.7 ps     550 ps
+latch, output to THERM              154.0 ps  160.7 ps     150 ps
+total (decision_time)               1.344 ns  1.265 ns     1.40 ns
+trip-point shift by the previous    -19.0 mV  -3.0 mV
 sample, k = 0
-SMPE to the slice's PH1E            31 ps     32 ps     40 ps
+the same, k = +3                    -16.0 mV  -2.3 mV
+SMPE to the sampling edge           17.7 ps   17.6 ps    40 ps
 ==================================  ========  ========  =========
+
+At tt and ff_hot the decision takes 0.748 and 0.524 ns, and SMPE meets the sampling edge
+within 8.6 and 7.2 ps. At ss_hot one trip search of slice +3 ended on a level that the latch
+still left balanced at the read after its retries (benches/search.py), and took it as the
+trip point. The sampling edge is one gate (TRKB) and the bootstrap pull-down from the
+pin; SC follows about 100 ps later. The comparator takes the budget's margin: its latch nodes carry 12 fF
+of drawn wiring each (comparator notes, On the drawn slice).
 
 Simulation speed
 ----------------
@@ -128,6 +138,15 @@ minutes. Decision and threshold took 24 minutes together; the sine bench took 34
 minutes at tt, and the wake bench 29 at ss_cold and 27 at ss_hot, in parallel; the
 planted fault 5 minutes. Both limits stay open in the pending list.
 
+With the seven slices extracted (run G, the clean-clone CI of commit 296796c): each
+decision search holds two ngspice sessions side by side, one a slice, at reltol 1e-4, and
+took 18 to 23 minutes a corner while twelve sessions shared the 8 cores; a threshold
+sample (reltol 1e-3) took 2 to 6 minutes, 6 to 12 test pairs after the warm-up pair.
+At reltol 1e-3 one clock of the whole core on extracted slices costs about 8.5 CPU
+seconds at ss_cold, at 1e-4 about 42; reltol 1e-3 reads a one-slice decision 30 to 90 ps
+shorter, so the decision bench keeps 1e-4. Run G's sine and wake runs were still going
+after 25 minutes each when these notes were written.
+
 Crossed corners
 ---------------
 
@@ -154,44 +173,29 @@ ngspice processes at a time, about 9 minutes, and prints every figure with works
 a miss of its line: decision split total 1.4 ns, track time constant 25 ps, input dip 5 mV,
 bootstrap drive 0.7 V.
 
-Run of 2026-12-21 on commit 6565ff3 with the working tree's cells of that day, not the
-commit's: uncommitted changes to the ladder (trimmed lengths), phase buffer, sampler (TRKG
-ground phase of the tap bootstraps) and slice cells; the sources did not change during the
-run. The comparator decks comparator_cin, comparator_decision and comparator_offset were
-included as they stood that day, while being rewritten. Worst of the three inputs for the
-bootstrap, worse edge for the split; times in ps.
+Run of 2026-12-21 on commit 296796c, the slice's split on its extraction (``python3
+design/crossed.py --extracted NETLIST``, niced beside a CI run); the script reported that
+the hash of cells/, benches/ and design/ changed during the run, so the figures are not
+certified to be of one state, though no cell, bench or deck was edited in that time.
+Worse edge for the split; times in ps; build/crossed/table.txt holds every figure.
 
-============  =====  ====  =====  =====  ======  ======  =====  =====  =====  ========
-Crossing      drive  dip   split  track  track   header  T7-T1  SC to  SC to  verdict
-              V      mV    total  tau    length  mV      mV     Q pos  Q neg
-============  =====  ====  =====  =====  ======  ======  =====  =====  =====  ========
-ss_cold_hv    1.05   2.7   624    36.1   1306    2.67    0.98   410    357    tau fails
-ff_hot_lv     0.80   1.8   631    42.8   1252    1.64    1.73   434    384    tau fails
-ss_bcs_cold   0.81   1.5   1101   72.5   836     2.72    0.84   669    582    tau fails
-ss_bcs_hot    0.81   1.5   1028   59.0   827     2.73    0.90   680    595    tau fails
-ff_wcs_cold   1.04   3.3   439    28.6   1514    1.52    1.85   294    258    tau fails
-ff_wcs_hot    1.04   3.2   479    33.8   1461    1.54    1.89   324    286    tau fails
-============  =====  ====  =====  =====  ======  ======  =====  =====  =====  ========
+============  =====  ====  =====  =====  ======  =====  =====  =======================
+Crossing      drive  dip   split  track  track   trip   T7-T1  verdict
+              V      mV    total  tau    length  rise   mV
+============  =====  ====  =====  =====  ======  =====  =====  =======================
+ss_cold_hv    1.04   6.5   725    24.9   1015    362.5  1.99   dip fails
+ff_hot_lv     0.79   4.4   728    n.f.   827     376.5  2.35   tau not fitted
+ss_bcs_cold   0.80   2.9   1283   58.1   385     363.5  1.91   tau fails
+ss_bcs_hot    0.79   3.2   1227   58.6   259     375.5  1.95   tau fails
+ff_wcs_cold   1.03   8.4   483    20.3   1279    365.5  2.42   dip fails
+ff_wcs_hot    1.02   8.4   532    n.f.   1143    371.5  2.44   dip fails, tau not fitted
+============  =====  ====  =====  =====  ======  =====  =====  =======================
 
-Drive and dip are from ``design/input_bootstrap.sp``, split and track from ``python3
-design/slice.py split``, header drop and T7 - T1 error from ``design/ladder_taps.sp``, SC to
-Q from ``design/comparator_decision.sp``. Every bench ran and printed every figure at every
-crossing; the comparator decisions were right, the comparator offset without mismatch
-stayed within the 0.06 mV bisection step, and the input capacitance was 8.2 to 8.6 fF in
-reset and 14.6 to 16.8 fF during integration.
-
-Only the track time constant fails, at all six crossings, and not because of the
-crossings: the same bench on the same cells gives 38.9 ps at tt, 69.4 at ss_cold, 57.5 at
-ss_hot and 29.5 at ff_hot (same day; only the slice bench's file layout changed during that
-run), and on the cells of 6565ff3 itself 40.2 ps at tt and 60.1 at ss_cold. It follows the
-supply: 29 to 36 ps at 1.32 V, 43 to 73 ps at 1.08 V. The figure is the 10 to 90% time of
-AP over ln 9 from the input gate's turn-on, so it holds the bootstrap's turn-on ramp. In
-that run's waveform at ss_bcs_cold the gate stands 0.54 V above the input at the turn-on and reaches 0.81 V only
-200 ps later, while AP is within 0.8 mV of its final value 300 ps after the turn-on, with
-535 ps of tracking left. The line of 25 ps is not met at the locked corners by these cells
-either.
-
-The ladder deck is static, without the slices' switched load for which the working tree's
-ladder lengths were trimmed, so its T7 - T1 error reads +0.8 to +1.9 mV here. The lowest
-bootstrap drive, 0.80 V at 0.85 V input, is at ff_hot_lv. The comparator's hold current
-reaches 51 nA at ff_hot_lv and 61 nA at ff_wcs_hot.
+n.f.: the track time constant was not fitted (too few points of the settling tail). Drive and dip are the worst of the three inputs of
+``design/input_bootstrap.sp``; trip rise is the one-slice bench's trip point after a far
+sample below (ideal 375 mV there); T7 - T1 is the static ladder deck's. Every bench ran and
+printed its figures at every crossing, every comparator decision was right, and the
+decision split stays within 1.4 ns. What fails are two lines of the design notes, not
+rows of the specification: the input bootstrap's dip at the sampling edge exceeds 5 mV at
+1.32 V (6.5 to 8.4 mV), and the track time constant exceeds 25 ps at 1.08 V with bcs
+passives (58 ps) or is not fitted, as at the locked slow corners.

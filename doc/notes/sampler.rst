@@ -170,15 +170,18 @@ reset end: XP - VREFP, XN - VREFP   21.8,     12.2,     15.4,
                                     11.1 mV   8.7 mV    13.3 mV
 reset end: AP - T7, AN - T1         -0.5,     2.0,      4.2,
                                     6.3 mV    4.2 mV    4.9 mV
-RST, after the rising CLK           472 to    492 to    236 to
-                                    1263 ps   1422 ps   751 ps
-tracking (input gate at VDD/2)      410 to    273 to    1129 to
-                                    490 ps    345 ps    1156 ps
+RST, after the rising CLK (RSTB      711 to    711 to    324 to
+at VDD/2)                           1380 ps   1540 ps   802 ps
+tracking, after the rising CLK      1856 to   1985 to   966 to
+(input gate at VDD/2 over VINP)     2277 ps   2270 ps   2100 ps
 track time constant                 78.9 ps   (b)       (b)
+AP from VINP at the end of a far    4.7 mV    13.9 mV   8.8 mV
+sample's track
 ==================================  ========  ========  ========
 
-(b) not fitted: at ss_hot the settling tail was too short; at ff_hot the input gate
-rose past the tail's window. The ideal trip point is 3/8 of the
+(b) not fitted: too few points of the settling tail (AP within 50 to 3 mV of a far
+input) before the sampling edge. The far sample's step is about 0.44 V; AP's distance at
+the end includes the switch's own charge as its gate falls. The ideal trip point is 3/8 of the
 reference span at the pins, about 371.5 mV. The common-mode fall of XP and XN during a
 decision is 207 to 220 mV at the slow corners, against the 150 mV that the plan allowed;
 the effective gain at the comparator's gates is 0.65 to 0.74 (V3). The input-switch charge

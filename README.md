@@ -37,24 +37,29 @@ ngspice decks and two Python-driven searches.
 
 ## Results
 
-Schematic figures from run E, a clean-clone `.ci/run` of commit e9c0777 (`signoff run`,
-2026-12-21, 63 minutes on 8 cores), which ended SIGNOFF OPEN; run C is
-`signoff sim signoff/dawlatch.toml noise` on commit a5ca82f, whose figures run E
-repeated. Only SIGNOFF PASS signs off; these rows are not all met, so the macro is not
-signed off.
+Figures of run G, a clean-clone `.ci/run` of commit 296796c (`signoff run`, 2026-12-21),
+on seven C-only extractions of the drawn slice; the one-slice row is from its own
+configuration in the same run. Only SIGNOFF PASS signs off; these rows are not all met,
+so the macro is not signed off.
 
-| Row | Limit | tt | ss_cold | ss_hot | ff_hot | Run | Status |
-|---|---|---|---|---|---|---|---|
-| decision_time | ≤ 1.4 ns | 1.23 | 1.94 | 1.96 | 0.88 | E | pending |
-| threshold_error, mean ± 3σ of 40 | ±30 mV | | -26.4 to 30.0 | -25.2 to 34.1 | | E | pending |
-| power, logic included | ≤ 1.6 mW | 2.03 | | | | E | pending |
-| sine_codes (wrong codes) | 0 | 0 | | | | E | met |
-| sleep_current | ≤ 2 uA | 0.31 | 0.21 | 0.33 | 1.89 | E | met |
-| wake_codes (first good sample) | ≤ 16 | 1 | 1 | 1 | 1 | E | met |
-| valid_codes (bad codes) | 0 | 0 | 0 | 0 | 0 | E | met |
-| input_noise (stretch) | ≤ 1.5 mV | 0.47 | 0.36 | 0.51 | 0.56 | C, E | met |
-| mdac_sample_skew (own row) | ≤ 40 ps | 22 | 31 | 32 | 19 | E | met |
-| model_agreement, stage_yield, logic, reset, flow | | | | | | | not built |
+| Row | Limit | tt | ss_cold | ss_hot | ff_hot | Status |
+|---|---|---|---|---|---|---|
+| decision_time | ≤ 1.4 ns | 0.748 | 1.344 | 1.265 | 0.524 | met |
+| threshold_error, mean ± 3σ of 40 | ±30 mV | | -47.8 to 15.2 (39 of 40 ran) | -14.8 to 46.4 | | pending |
+| power, logic included | ≤ 1.6 mW | (a) | | | | pending |
+| sine_codes (wrong codes) | 0 | (a) | | | | (a) |
+| sleep_current | ≤ 2 uA | 0.28 | 0.24 | 0.37 | 2.03 | pending |
+| wake_codes (first good sample) | ≤ 16 | (a) | (a) | (a) | (a) | (a) |
+| valid_codes (bad codes) | 0 | (a) | (a) | (a) | (a) | (a) |
+| input_noise (stretch) | ≤ 1.5 mV | 0.37 | 0.31 | 0.43 | 0.46 | met |
+| mdac_sample_skew (own row) | ≤ 40 ps | 8.6 | 17.7 | 17.6 | 7.2 | met |
+| slice_decision_time (one slice, own row) | ≤ 1.4 ns | 0.742 | 1.326 | 1.270 | 0.519 | met |
+| model_agreement, stage_yield, logic, reset, flow | | | | | | not built |
+
+(a) run G's sine and wake benches had not ended when these notes were written; their
+figures are in its log (build/signoff/dawlatch/report.json of that run). Power was over
+the limit on schematic slices (1.625 mW) before the drivers grew for the drawn slices, so
+it stays on the pending list.
 
 ## Ports
 
@@ -96,9 +101,9 @@ The tests (pytest, then the whole sign-off run):
 
     make test
 
-`make test` takes about 63 minutes on 8 cores (run E), because a clock of the whole core
-costs 10 to 23 CPU seconds in ngspice and the sine and wake runs take 27 to 34 CPU
-minutes each. `signoff sim signoff/dawlatch.toml BENCH --corner tt`
+`make test` took 63 minutes on 8 cores in run E, on schematic slices; on the extracted
+slices (run G) the decision searches alone took 18 to 23 minutes a corner and the sine and
+wake runs more than 25 minutes each, so it takes over an hour. `signoff sim signoff/dawlatch.toml BENCH --corner tt`
 runs one bench at one corner. `make aperture`, outside CI, runs the sine bench at
 ss_hot and ff_hot and writes its figures to build/aperture/.
 
