@@ -46,20 +46,17 @@ so the macro is not signed off.
 |---|---|---|---|---|---|---|
 | decision_time | ≤ 1.4 ns | 0.748 | 1.344 | 1.265 | 0.524 | met |
 | threshold_error, mean ± 3σ of 40 | ±30 mV | | -47.8 to 15.2 (39 of 40 ran) | -14.8 to 46.4 | | pending |
-| power, logic included | ≤ 1.6 mW | (a) | | | | pending |
-| sine_codes (wrong codes) | 0 | (a) | | | | (a) |
+| power, logic included | ≤ 1.6 mW | 2.39 | | | | pending |
+| sine_codes (wrong codes) | 0 | 1 | | | | pending |
 | sleep_current | ≤ 2 uA | 0.28 | 0.24 | 0.37 | 2.03 | pending |
-| wake_codes (first good sample) | ≤ 16 | (a) | (a) | (a) | (a) | (a) |
-| valid_codes (bad codes) | 0 | (a) | (a) | (a) | (a) | (a) |
+| wake_codes (first good sample) | ≤ 16 | 1 | 1 | 1 | (a) | (a) |
+| valid_codes (bad codes) | 0 | 0 | 0 | 0 | (a) | (a) |
 | input_noise (stretch) | ≤ 1.5 mV | 0.37 | 0.31 | 0.43 | 0.46 | met |
 | mdac_sample_skew (own row) | ≤ 40 ps | 8.6 | 17.7 | 17.6 | 7.2 | met |
 | slice_decision_time (one slice, own row) | ≤ 1.4 ns | 0.742 | 1.326 | 1.270 | 0.519 | met |
 | model_agreement, stage_yield, logic, reset, flow | | | | | | not built |
 
-(a) run G's sine and wake benches had not ended when these notes were written; their
-figures are in its log (build/signoff/dawlatch/report.json of that run). Power was over
-the limit on schematic slices (1.625 mW) before the drivers grew for the drawn slices, so
-it stays on the pending list.
+(a) run G's wake bench at ff_hot had not ended when these notes were written.
 
 ## Ports
 
@@ -79,7 +76,7 @@ it stays on the pending list.
 Each slice stores its threshold on its two sampling capacitors while RST is high, after
 the rising CLK edge, then tracks the input through them. It samples when its input
 switches open, one gate and a pull-down after the falling CLK edge at the pin (about
-370 ps at ss_cold), and the comparator starts one gate later. SMPE falls with the slices'
+320 ps at ss_cold), and the comparator starts one gate later. SMPE falls with the slices'
 input switches and SMP two inverters later, so the MDAC must sample on SMPE, not on CLK.
 
 ## Use
