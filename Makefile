@@ -48,17 +48,23 @@ $(GDS): layout/dawlatch_slice.py $(wildcard cells/*.spice)
 doc/slice_layout.png: layout/plot.py $(GDS)
 	klayout -zz -r layout/plot.py
 
+# both configurations at once, each into a log of its own, printed whole once both end:
+# the slice's ends within the core's first minutes, which it would otherwise precede
 test: setup
 	python3 -m pytest -q tests
-	signoff run $(SLICE_CONFIG)
-	signoff run $(CONFIG)
+	mkdir -p build
+	signoff run $(SLICE_CONFIG) > build/signoff_slice.log 2>&1 & slice=$$!; \
+	signoff run $(CONFIG) > build/signoff_core.log 2>&1; core=$$?; \
+	wait $$slice; slice=$$?; \
+	cat build/signoff_slice.log build/signoff_core.log; \
+	test $$slice -eq 0 && test $$core -eq 0
 
 sine: setup
 	signoff sim $(CONFIG) sine --corner tt
 
 # aperture line, outside CI: the 121 MHz sine bench at ss_hot and ff_hot, for the input
 # seen by the slices at their own sampling edges against the mdac's sample at SMPE.
-# Figures in build/aperture/CORNER.txt; about 30 CPU minutes a corner.
+# Figures in build/aperture/CORNER.txt; the bench took 19 CPU minutes at tt (2026-12-21).
 aperture: $(APERTURE_CORNERS:%=build/aperture/%.txt)
 
 build/aperture/%.txt: setup

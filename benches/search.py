@@ -13,7 +13,7 @@ import pathlib
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
-from measure import MeasureError, crossing, mean_between, read_wrdata  # noqa: E402
+from measure import MeasureError, crossing, mean_between, read_wrdata, value_at  # noqa: E402
 from spice import Session, SpiceError  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -24,6 +24,9 @@ FAR = 0.5
 OVERDRIVE = 0.002
 THRESHOLD_WINDOW = (0.032, 0.002)
 DECISION_WINDOW = (0.016, 0.001)
+# the second side's trip point, searched from the first side's: they differ by the memory of
+# the previous sample, a few mV once the stored threshold settles within RST
+FOLLOW_WINDOW = (0.004, 0.001)
 WIDENINGS = 3
 # a test sample within microvolts of the trip point can leave the latch metastable past the
 # read (a balanced latch regenerates with a time constant near 130 ps at ss on the drawn
@@ -37,6 +40,10 @@ METASTABLE_RETRIES = 2
 TIMING_OPTIONS = "reltol=1e-4"
 # the transient's nominal end, never reached: each bench pauses after its last test
 LONGEST = 1e-6
+# at reltol 1e-3 the default 50 ps step limit reads trip points 4 to 6 mV high: one sample at
+# ss_cold gave 352 mV, 346 mV at reltol 1e-5 and 348 mV at 1e-4; steps of at most 30 ps
+# gave 348 mV for 9 % more time (design notes, simulation speed)
+THRESHOLD_STEP = "30p"
 
 CLOCK = "VCLK clk_s 0 PULSE(0 {vdd} 0.1n 50p 50p 1.95n 4n)\nVSLEEP sleep_s 0 0\n"
 
@@ -60,7 +67,7 @@ DUTS = {
               "therm": "therm", "slice": "xs", "smpe": "smpe", "slices": (3,)},
 }
 
-PROBES = ["clk", "vinp", "ginp", "smpe", "sc", "outp", "outn", "therm", "vrefp", "vrefn"]
+PROBES = ["clk", "vinp", "vinn", "ginp", "smpe", "sc", "outp", "outn", "therm", "vrefp", "vrefn"]
 
 
 class SearchError(Exception):
@@ -152,8 +159,9 @@ def deck_text(dut, header, netlist, far, test, options=""):
 class Bench:
     """One transient of the core or of one slice, paused after every sample."""
 
-    def __init__(self, folder, vdd, dut, header, netlist, k, far, extra=(), options=""):
+    def __init__(self, folder, vdd, dut, header, netlist, k, far, extra=(), options="", step=None):
         self.vdd = vdd
+        self.tran = f"{step} {LONGEST:.6g} 0 {step}" if step else f"50p {LONGEST:.6g}"
         self.dut = DUTS[dut]
         if k not in self.dut["slices"]:
             raise SearchError(f"the {dut} bench has no slice {k:+d}")
@@ -170,7 +178,8 @@ class Bench:
         self.far = far
         self.test = 0.0
         self.timed = []
-        saved = ["clk", "vinp", self.nodes["ginp"], self.dut["smpe"], self.nodes["sc"], self.nodes["outp"],
+        self.tests = []
+        saved = ["clk", "vinp", "vinn", self.nodes["ginp"], self.dut["smpe"], self.nodes["sc"], self.nodes["outp"],
                  self.nodes["outn"], self.nodes["therm"], "vrefp", "vrefn"]
         self.saved = [f"v({node})" for node in saved + list(extra)]
         self.probes = PROBES + list(extra)
@@ -186,12 +195,13 @@ class Bench:
         point, not from the state of a running converter, and its first test can decide apart
         from every later one."""
         self.session.command(f"alter VTST dc = {self.far:.9g}")
+        self.test = self.far
         if self.sample()[0] != (self.far > 0):
             raise SearchError(f"warm-up sample at {self.far:+g} V decided the wrong way")
 
     def read(self, falling):
         """Decision of the sample taken at the falling edge of that time."""
-        self.session.pause_at(falling + READ_AFTER, f"50p {LONGEST:.6g}")
+        self.session.pause_at(falling + READ_AFTER, self.tran)
         nodes = self.nodes
         values = self.session.values([f"v({nodes['outp']})", f"v({nodes['outn']})", f"v({nodes['therm']})"])
         half = self.vdd / 2
@@ -214,10 +224,12 @@ class Bench:
         if far_above != (self.far > 0):
             raise SearchError(f"far-side sample at {self.far:+g} V decided the wrong way")
         above = self.read(test_fall)
+        self.tests.append((self.test, test_fall))
         return above, test_fall
 
     def set_next(self, level, far=None):
         """Levels for the next pair of samples, set while neither source is followed."""
+        self.test = level
         commands = [f"alter VTST dc = {level:.9g}"]
         if far is not None and far != self.far:
             commands.append(f"alter VFAR dc = {far:.9g}")
@@ -298,6 +310,30 @@ def reference_span(waves, start, stop):
     return mean_between(t, waves["vrefp"], start, stop) - mean_between(t, waves["vrefn"], start, stop)
 
 
+def pin_offset(waves, vdd, tests, trip):
+    """The input at the pins as the MDAC samples it (SMPE falling) minus the level set behind
+    the bench's source impedance, averaged over the two tests nearest the trip point.
+
+    The slices' own sampling kick is still settling on the input at that edge (a few mV at
+    ss_hot); codes are judged against the pins at SMPE, so the trip point is given there too.
+    """
+    missing = [name for name in ("time", "smpe", "vinp", "vinn") if name not in waves]
+    if missing:
+        raise MeasureError(f"no {', '.join(missing)} to refer the trip point to the pins")
+    nearest = sorted(tests, key=lambda test: abs(test[0] - trip))[:2]
+    if len(nearest) < 2:
+        raise MeasureError("fewer than two tests to refer the trip point to the pins")
+    t = waves["time"]
+    offsets = []
+    for level, falling in nearest:
+        edge = crossing(t, waves["smpe"], vdd / 2, "fall", after=falling - 1e-9)
+        if edge > falling + 1e-9:
+            raise MeasureError(f"no SMPE edge within 1 ns of the clock edge at {falling * 1e9:.3f} ns")
+        pins = value_at(t, waves["vinp"], edge) - value_at(t, waves["vinn"], edge)
+        offsets.append(pins - level)
+    return sum(offsets) / len(offsets)
+
+
 def environment():
     for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD"):
         if name not in os.environ:
@@ -309,7 +345,7 @@ def environment():
 def run_threshold(folder, vdd, header, netlist, dut="core"):
     """Trip point of the k = +3 slice after a sample at the other end of the range."""
     k = 3
-    bench = Bench(folder, vdd, dut, header, netlist, k, -FAR)
+    bench = Bench(folder, vdd, dut, header, netlist, k, -FAR, step=THRESHOLD_STEP)
     try:
         trip = bench.trip(k * 0.125, THRESHOLD_WINDOW, -FAR)
         tests = bench.samples - 1          # the warm-up pair left out
@@ -317,12 +353,15 @@ def run_threshold(folder, vdd, header, netlist, dut="core"):
     finally:
         bench.close()
     ideal = k * reference_span(waves, FIRST_FALL, waves["time"][-1]) / 4
+    offset = pin_offset(waves, vdd, bench.tests[1:], trip)
     print(f"tests = {tests}")
     print(f"metastable_retries = {bench.retried}")
     print(f"balanced_trips = {bench.balanced}")
-    print(f"trip_mv = {trip * 1e3:.3f}")
+    print(f"source_trip_mv = {trip * 1e3:.3f}")
+    print(f"pin_offset_mv = {offset * 1e3:.3f}")
+    print(f"trip_mv = {(trip + offset) * 1e3:.3f}")
     print(f"ideal_mv = {ideal * 1e3:.3f}")
-    print(f"error_mv = {(trip - ideal) * 1e3:.3f}")
+    print(f"error_mv = {(trip + offset - ideal) * 1e3:.3f}")
 
 
 def decide_slice(folder, vdd, dut, header, netlist, k):
@@ -332,7 +371,10 @@ def decide_slice(folder, vdd, dut, header, netlist, k):
     try:
         sides = ((-FAR, 1, "rise"), (FAR, -1, "fall"))
         for far, sign, edge in sides:
-            trips[edge] = bench.trip(k * 0.125, DECISION_WINDOW, far)
+            if edge == "rise":
+                trips[edge] = bench.trip(k * 0.125, DECISION_WINDOW, far)
+            else:
+                trips[edge] = bench.trip(trips["rise"], FOLLOW_WINDOW, far)
             if bench.timed_sample(trips[edge] + sign * OVERDRIVE) != (edge == "rise"):
                 raise SearchError(f"slice {k:+d} decided the wrong way at {sign * OVERDRIVE * 1e3:+g} mV "
                                   "from its trip point")

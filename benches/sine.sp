@@ -1,8 +1,8 @@
-sine: full-scale sine at 250 MS/s, 31 cycles in 64 samples, synthesised logic in the loop
+sine: full-scale sine at 250 MS/s, 31 cycles in 64 samples, the core without the logic
 .include cells/dawlatch_core.spice
 .include benches/fixture.spice
 .include benches/core.spice
-.include build/syn/dawlatch_logic_gates.spice
+.include benches/therm_load.spice
 
 * 121.1 MHz, every one of the 64 phases once; codes.py judges samples 17 to 80,
 * VALID flagging sample 16 first after the reset
@@ -14,21 +14,15 @@ XRSTBUF rst_n rst_s vbench 0 sg13g2_buf_2
 VINP inp_s 0 SIN({vcm} 0.25 {fin})
 VINN inn_s 0 SIN({vcm} -0.25 {fin})
 
-* the logic as kit cells on the measured supply, so the power figure holds it;
-* its THERM inputs are the THERM load beside the mdac's drivers in core.spice
-XGATES vdd 0 lclk rst_n pd therm1 therm2 therm3 therm4 therm5 therm6 therm7
-+ code0 code1 code2 valid dawlatch_logic_gates
-
-* output loads: one kit buffer input a pin
-XOC0 code0_l code0 vbench 0 sg13g2_buf_2
-XOC1 code1_l code1 vbench 0 sg13g2_buf_2
-XOC2 code2_l code2 vbench 0 sg13g2_buf_2
-XOV valid_l valid vbench 0 sg13g2_buf_2
+* the logic runs after this deck (benches/replay.py, benches/logic.sp) on the saved
+* LCLK, RST_N, SLEEP and THERM. Its loads here: the THERM buffers of therm_load.spice,
+* and on LCLK its 17 flop clock pins, 2.77 fF each (typical Liberty)
+CLCLK lclk 0 47f
 
 * the code of sample 80 is read between the rising edges at 324 and 328 ns
 .control
-save v(clk) v(smpe) v(pd) v(vinp) v(vinn) v(vrefp) v(vrefn) v(code0) v(code1) v(code2) v(valid) v(vdd) vdd#branch vrefps#branch vrefns#branch
+save v(clk) v(smpe) v(pd) v(vinp) v(vinn) v(vrefp) v(vrefn) v(vdd) vdd#branch vrefps#branch vrefns#branch v(lclk) v(rst_n) v(therm1) v(therm2) v(therm3) v(therm4) v(therm5) v(therm6) v(therm7)
 tran 50p 332n
-wrdata sine.dat v(clk) v(smpe) v(pd) v(vinp) v(vinn) v(vrefp) v(vrefn) v(code0) v(code1) v(code2) v(valid) v(vdd) vdd#branch vrefps#branch vrefns#branch
+wrdata sine.dat v(clk) v(smpe) v(pd) v(vinp) v(vinn) v(vrefp) v(vrefn) v(vdd) vdd#branch vrefps#branch vrefns#branch v(lclk) v(rst_n) v(therm1) v(therm2) v(therm3) v(therm4) v(therm5) v(therm6) v(therm7)
 .endc
 .end

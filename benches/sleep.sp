@@ -16,11 +16,27 @@ VINN inn_s 0 SIN({vcm} -0.25 {fin})
 XGATES vdd 0 lclk rst_n pd therm1 therm2 therm3 therm4 therm5 therm6 therm7
 + gcode0 gcode1 gcode2 gvalid dawlatch_logic_gates
 
+* charge meters: each pin's current into 1 pF (1 V a pC), held at zero until QRST falls at
+* 40 ns. The mean of the branch current over the gear steps reads the clock's displacement
+* currents as about 0.3 uA of leakage at ff_hot; the charge that the simulator itself
+* integrates does not (design failures, Sleep current over the limit at ff_hot, third attempt)
+.model qmeter sw vt=0.5 vh=0.1 ron=1 roff=1e15
+VQRST qrst 0 PWL(0 1 40n 1 40.01n 0)
+FQD 0 qd VDD 1
+CQD qd 0 1p
+SQD qd 0 qrst 0 qmeter
+FQP 0 qp VREFPS 1
+CQP qp 0 1p
+SQP qp 0 qrst 0 qmeter
+FQN 0 qn VREFNS 1
+CQN qn 0 1p
+SQN qn 0 qrst 0 qmeter
+
 * the taps discharge into VREFN with about 3 ns time constant after entry;
 * the window is the last eight whole clocks, one period of the input, over 50 ns after entry.
 .control
-save v(clk) v(pd) v(vrefp) v(vrefn) v(vdd) vdd#branch vrefps#branch vrefns#branch
+save v(clk) v(pd) v(qrst) v(qd) v(qp) v(qn)
 tran 50p 104n
-wrdata sleep.dat v(clk) v(pd) v(vrefp) v(vrefn) v(vdd) vdd#branch vrefps#branch vrefns#branch
+wrdata sleep.dat v(clk) v(pd) v(qrst) v(qd) v(qp) v(qn)
 .endc
 .end

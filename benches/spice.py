@@ -70,12 +70,14 @@ class Session:
 
     def pause_at(self, when, tran):
         """Run the transient (given as 'step stop') on to the first point past when."""
-        self.command(f"delete all\nstop when time > {when:.6g}")
+        # the stop time as ngspice reads it; the time read back may round to it exactly
+        limit = float(f"{when:.9g}")
+        self.command(f"delete all\nstop when time > {limit:.9g}")
         self.command("resume" if self.started else f"tran {tran}", paused=True)
         self.started = True
         reached = self.values(["time"])["time"]
-        if not reached > when:
-            raise SpiceError(f"{self.name}: the transient ended at {reached:g} s, before {when:g} s")
+        if reached < limit:
+            raise SpiceError(f"{self.name}: the transient ended at {reached:g} s, before {limit:g} s")
 
     def values(self, vectors):
         """Last value of each vector."""

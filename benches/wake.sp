@@ -1,10 +1,8 @@
-wake: awake, asleep, then SLEEP released 50 ps after a rising clock edge, ramp across all thresholds
+wake: awake, asleep, then SLEEP released 50 ps after a rising clock edge, ramp across all thresholds, the core without the logic
 .include cells/dawlatch_core.spice
 .include benches/fixture.spice
 .include benches/core.spice
-.include benches/dawlatch_logic_cosim.spice
-.model dawlatch_logic_vvp d_cosim simulation="ivlng"
-+ sim_args=["$ROOT/build/cosim/dawlatch_logic_cosim.vvp"] delay=10p
+.include benches/therm_load.spice
 
 VCLK clk_s 0 PULSE({vdd} 0 2n 50p 50p 1.95n 4n)
 VSLEEP sleep_s 0 PWL(0 0 9n 0 9.05n {vdd} 24.05n {vdd} 24.1n 0)
@@ -13,12 +11,14 @@ XRSTBUF rst_n rst_s vbench 0 sg13g2_buf_2
 VINP inp_s 0 PWL(0 {vcm-0.25} 24n {vcm-0.25} 346n {vcm+0.25})
 VINN inn_s 0 PWL(0 {vcm+0.25} 24n {vcm+0.25} 346n {vcm-0.25})
 
-XLOGIC vbench 0 lclk rst_n pd therm1 therm2 therm3 therm4 therm5 therm6 therm7
-+ code0 code1 code2 valid dawlatch_logic_cosim
+* the logic runs after this deck (benches/replay.py, benches/logic.sp) on the saved
+* LCLK, RST_N, SLEEP and THERM. Its loads here: the THERM buffers of therm_load.spice,
+* and on LCLK its 17 flop clock pins, 2.77 fF each (typical Liberty)
+CLCLK lclk 0 47f
 
 .control
-save v(clk) v(smpe) v(pd) v(vinp) v(vinn) v(vrefp) v(vrefn) v(code0) v(code1) v(code2) v(valid)
+save v(clk) v(smpe) v(pd) v(vinp) v(vinn) v(vrefp) v(vrefn) v(lclk) v(rst_n) v(therm1) v(therm2) v(therm3) v(therm4) v(therm5) v(therm6) v(therm7)
 tran 50p 354n
-wrdata wake.dat v(clk) v(smpe) v(pd) v(vinp) v(vinn) v(vrefp) v(vrefn) v(code0) v(code1) v(code2) v(valid)
+wrdata wake.dat v(clk) v(smpe) v(pd) v(vinp) v(vinn) v(vrefp) v(vrefn) v(lclk) v(rst_n) v(therm1) v(therm2) v(therm3) v(therm4) v(therm5) v(therm6) v(therm7)
 .endc
 .end

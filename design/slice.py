@@ -38,7 +38,7 @@ def node(name):
 
 
 def extra():
-    return [node(n) for n in INNER] + [node("t7"), node("t1"), "vinn"]
+    return [node(n) for n in INNER] + [node("t7"), node("t1")]
 GAIN_STEP = 0.020
 
 

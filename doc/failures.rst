@@ -269,6 +269,33 @@ Sleep current over the limit after the resizing
   drivers and the SMP chain; TRKG's nmos, TRKSB's and TRKBD's pmos and the tap bootstrap's
   gate pmos back to small sizes.
 
+Sleep current over the limit at ff_hot, third attempt
+  What failed: 2.03 uA at ff_hot against 2 uA in run G (sleep bench, clean-clone CI of
+  296796c). Cause: two parts. The leakage is 1.61 uA at dc on the same netlist (CLK low and
+  high averaged; ``design/sleep_devices.sp``, ``design/sleep_split.sp``): slices 0.79 uA
+  (phase buffers 0.24, samplers 0.23, comparators 0.23, latches 0.11), logic 0.58 (its 17
+  flops 0.35), clock generator 0.12, header 0.08, VREFN 0.03 (the tap bootstraps' 3 um
+  bottom-plate nmos, off with the tap across them). The largest off devices of header and
+  clock generator were the PD-gated pmos of TRKB and CLKGB, 32 and 16 um at l 0.13 (62 and
+  31 nA); gate current of the large on drivers is small (RST's 16 um nmos 5.7 nA, TRKB's
+  12 um nmos 4.2 nA, the header switch 4.0 nA) and the header switch's junctions draw
+  8.6 nA. The rest, about 0.3 uA, is the bench's averaging: it takes the mean of the
+  branch currents of a gear transient at 50 ps steps, in which the clock's displacement
+  currents do not cancel. The same deck gives 1.75 uA with method=trap, 1.77 uA with steps
+  of at most 10 ps and 1.75 uA through a charge integrator on each pin; at tt it reads
+  0.28 uA against 0.04 uA at dc, and 0.45 uA once the integrators were in the deck.
+  Fix: the PD-gated pmos of TRKB, CLKGB and CLKN, LCLK's pmos and D's pmos on TRKB at l 0.2,
+  1.5 times as wide where they carry an edge (this kit's pmos: 4.2 against 1.0 nA/um off
+  at ff_hot, 126 against 86 uA/um on at ss_cold): header 75 to 50 nA, clock generator 125
+  to 85 nA at dc. SMP's nmos back to l 0.13: this kit's nmos leak more when longer (1.8,
+  2.7 and 16 nA/um at l 0.13, 0.15 and 0.4, ff_hot). Sleep bench on the working tree of
+  32878b3 (2026-12-21): 1.99 uA at ff_hot, 0.30 uA at tt; 1.67 uA through the integrators
+  and 1.69 uA with 10 ps steps at ff_hot; with the 24 um RST driver of the fourth reset
+  attempt (below) 2.03 uA on the bench and 1.70 uA through the integrators. The sampling
+  edge comes 9 ps sooner at ss_cold (design/slice.py split, extracted slice), the SMPE skew
+  is unchanged. Open: the bench's averaging, and the slices' share (tap bootstrap gate
+  pmos, RSTB's nmos).
+
 Stored threshold unsettled at the end of RST in the whole core
   What failed: with seven extracted slices the k = +3 trip point lay 26 mV below its ideal
   at ss_hot and 31 mV at ss_cold (design/slice.py split --dut core, reltol 1e-3), XP 12 to
@@ -281,6 +308,41 @@ Stored threshold unsettled at the end of RST in the whole core
   XN at ss_cold, and the trip point lies 17 mV below its ideal at ss_cold and 15 mV above
   it at ss_hot, where the input switches' charge differs by 11.5 mV between the sides as
   tracking shortened to 285 ps. Open: the threshold row stays pending.
+
+Reset started late in the clock
+  What failed: the same trip point, traced through the whole core at ss_cold (reltol 1e-3,
+  20 ps steps): RSTB fell 714 ps after the rising CLK at the pin, SC 913 ps. Cause: the RST
+  driver's 8 um pmos lifted the 370 fF row line in about 500 ps, so RST spent the first
+  third of the clock's high phase rising. With the stored threshold given 650 ps, the
+  ladder taps were still 31 mV (T7) low from the tap bootstraps' bottom-plate charge,
+  which every slice draws at the start of RST and which excites the ladder's slowest mode
+  (1 pF a tap, 250 ohm a segment), and XP ended RST 9 mV further from VREFP than XN after
+  a far sample below: a trip point 21 mV low after it and 18 mV higher after a far sample
+  above. With the taps held ideal (1 uF) the trip point rose 24 mV at ss_cold and 18 mV at
+  ss_hot. Fix (fourth attempt): a 24 um driver pmos (32 um at l 0.2 in the end, for its
+  off current asleep) and 6 um nand pmos, so RSTB falls 461 ps after the rising CLK, and the
+  delay line at l 0.35 um, which ends RST 100 to 150 ps
+  sooner and gives the time to tracking. design/slice.py split --dut core, 20 ps steps:
+  with a 24 um driver at l 0.15, trip points after a far sample below and above 365.5 and
+  367.5 mV at ss_cold, 377.5 and 374.5 mV at ss_hot (ideal 371.5 mV), against 349.5 and
+  367.5, 381.5 and 384.5 mV before; tracking 516 and 416 ps against 444 and 307 ps. With
+  the delay line at l 0.4 instead the trip point sat 3 mV above its ideal at ss_cold but
+  18 mV at ss_hot (tracking 319 ps), at l 0.3 13 mV below at ss_cold. The final cells'
+  figures are in the sampler notes (whole core). Tap capacitors of 3 pF instead,
+  tried with the late reset, moved the trip point 10 mV up at ss_cold and 6 mV up at
+  ss_hot; with the early reset they moved it 2 mV the wrong way, and were not kept. Left:
+  the input switches' charge (below), and the mismatch of the 40 samples.
+
+Input switches' charge at the outer slices (V5)
+  What was seen: at the k = +3 trip point the comparator decides on XP - XN about 5 mV at
+  the moment SC rises (ss_cold and ss_hot), and XP - XN falls by that much while SC
+  rises. Cause: the input switches' gates are still falling through their last 0.4 to
+  0.8 V when the comparator starts, and a bootstrapped gate always falls to 0 V, so the
+  switch at VINP (0.79 V) couples about 0.3 V more gate swing into AP than the one at VINN
+  (0.41 V) into AN: a gain error of the sampler that moves the outer thresholds outward, 7
+  to 8 mV at the k = +3 slice, on top of the 1 to 3 mV that lands before SC. Not mended:
+  the cure is at the switch (a gate that falls to its source, or a compensating dummy) or
+  a larger hold capacitor, each a change of the drawn slice.
 
 Logic
 -----

@@ -2,7 +2,8 @@ import numpy as np
 import pytest
 
 from measure import MeasureError
-from search import METASTABLE_RETRIES, METASTABLE_STEP, WIDENINGS, Bench, SearchError, TripSearch, Undecided, decision_split
+from search import (METASTABLE_RETRIES, METASTABLE_STEP, WIDENINGS, Bench, SearchError, TripSearch, Undecided,
+                    decision_split, pin_offset)
 from spice import Session, SpiceError
 
 
@@ -174,6 +175,50 @@ def test_decision_split_known_times():
 def test_decision_split_swapped_edge_fails():
     with pytest.raises(MeasureError):
         decision_split(timed_waves(), 1.2, "fall", 4.2e-9)
+
+
+def pin_waves(offsets):
+    """Tests whose clocks fall at 4.2, 8.2 and 12.2 ns, SMPE 0.3 ns later; the pins sit at the
+    set level plus the given offset from 0.2 ns before each SMPE edge."""
+    time = np.arange(0, 14e-9, 2e-12)
+    n = 1e-9
+    falls = [4.5 * n, 8.5 * n, 12.5 * n]
+    rises = [2.6 * n, 6.6 * n, 10.6 * n]
+    levels = [0.370, 0.372, 0.380]
+    dif = np.zeros_like(time)
+    for fall, level, offset in zip(falls, levels, offsets):
+        dif = np.where(time >= fall - 0.2 * n, level + offset, dif)
+    tests = [(level, fall - 0.3 * n) for level, fall in zip(levels, falls)]
+    waves = {"time": time, "vinp": 0.6 + dif / 2, "vinn": 0.6 - dif / 2,
+             "smpe": edges(time, rises=rises, falls=[0.5 * n] + falls, start=1.2)}
+    return waves, tests
+
+
+def test_pin_offset_of_the_two_nearest_tests():
+    waves, tests = pin_waves([-0.004, -0.006, +0.050])
+    assert pin_offset(waves, 1.2, tests, 0.371) == pytest.approx(-0.005, abs=1e-6)
+    # the far test's own offset would move the mean by 15 mV
+    assert pin_offset(waves, 1.2, tests, 0.379) == pytest.approx(0.022, abs=1e-6)
+
+
+def test_pin_offset_sign():
+    waves, tests = pin_waves([+0.003, +0.003, +0.003])
+    assert pin_offset(waves, 1.2, tests, 0.371) == pytest.approx(0.003, abs=1e-6)
+
+
+def test_pin_offset_without_its_edge_or_input_fails():
+    waves, tests = pin_waves([0.0, 0.0, 0.0])
+    flat = dict(waves, smpe=np.full_like(waves["time"], 1.2))
+    with pytest.raises(MeasureError):
+        pin_offset(flat, 1.2, tests, 0.371)
+    # a rising SMPE alone is not the sampling edge
+    rising = dict(waves, smpe=edges(waves["time"], rises=[4.5e-9], start=0.0))
+    with pytest.raises(MeasureError):
+        pin_offset(rising, 1.2, tests, 0.371)
+    with pytest.raises(MeasureError):
+        pin_offset(waves, 1.2, tests[:1], 0.371)
+    with pytest.raises(MeasureError):
+        pin_offset({name: wave for name, wave in waves.items() if name != "vinn"}, 1.2, tests, 0.371)
 
 
 RC_DECK = """rc

@@ -147,6 +147,41 @@ seconds at ss_cold, at 1e-4 about 42; reltol 1e-3 reads a one-slice decision 30 
 shorter, so the decision bench keeps 1e-4. Run G's sine and wake runs were still going
 after 25 minutes each when these notes were written.
 
+Run G took over 70 minutes. Measured afterwards, one process at a time on threshold
+sample 2 of run G at ss_cold (5 tests after the warm-up pair, 12 clocks), and on its
+decision search at ss_cold:
+
+=======================================================  ===========  ======  ============
+Threshold search                                         trip (mV)    CPU s   CPU s a clock
+=======================================================  ===========  ======  ============
+reltol 1e-3, default steps (at most 50 ps)               352          119     9.9
+reltol 1e-3, at most 250 ps                              360          123     10.2
+reltol 1e-3, at most 35 ps                               350          123     10.2
+reltol 1e-3, at most 30 ps                               348          131     10.9
+reltol 1e-3, at most 20 ps                               348          162     13.5
+reltol 1e-3, chgtol 1e-16                                346          335     28
+reltol 1e-3, chgtol 1e-17                                346          416     35
+reltol 1e-4                                              348          269     22
+reltol 1e-5                                              346          553     46
+=======================================================  ===========  ======  ============
+
+The trip point depends on the step limit at reltol 1e-3 (the floating gates and plates keep
+what each step leaves of their charge), so the threshold bench limits steps to 30 ps.
+vntol 1e-5 or 1e-4 with abstol 1e-10 or 1e-9 saved 5 to 7 %. The decision search at
+reltol 1e-3 and 20 ps steps read slice 0's decision 60 ps short of reltol 1e-4 (1.284
+against 1.344 ns), so it keeps 1e-4; its second trip search now starts from the first
+side's trip point in a ±4 mV window, which cut the ss_cold search from 1469 to 1083 CPU s
+for the two slices. In the wake bench the logic's adc_bridge alone doubled the
+timepoints (1946 accepted and 593 rejected against 1151 and 169 in 10 clocks at tt),
+whatever its delay; the sine and wake benches now run the logic after the core (logic
+notes).
+
+Run in two steps, the core without the logic and then the logic alone on the core's saved
+waveforms (logic notes, Logic replayed after the core), at tt (``signoff sim``, a clean
+export of commit 32878b3 with those benches, 2026-12-21): the sine took 641 CPU s for the
+core's 83 clocks (7.7 a clock) and 483 for the logic, 18.8 minutes in all; the wake 634 for
+88 clocks and 337, 16.3 minutes.
+
 Crossed corners
 ---------------
 
@@ -173,29 +208,32 @@ ngspice processes at a time, about 9 minutes, and prints every figure with works
 a miss of its line: decision split total 1.4 ns, track time constant 25 ps, input dip 5 mV,
 bootstrap drive 0.7 V.
 
-Run of 2026-12-21 on commit 296796c, the slice's split on its extraction (``python3
-design/crossed.py --extracted NETLIST``, niced beside a CI run); the script reported that
-the hash of cells/, benches/ and design/ changed during the run, so the figures are not
-certified to be of one state, though no cell, bench or deck was edited in that time.
-Worse edge for the split; times in ps; build/crossed/table.txt holds every figure.
+Run of 2026-12-21 on the working tree after commit 32878b3 with the clock generator and
+header of run H (the fourth reset attempt and the sleep-current fix), the slice's split on
+the extraction of the layout of commit 296796c (``python3 design/crossed.py --extracted
+NETLIST``); the script recorded the files changed since that commit in
+build/crossed/sources.diff. The slice split at ss_bcs_hot stopped on a rounding of the
+pause time in benches/spice.py, since mended, and was run again alone after it. Worse edge
+for the split; times in ps; build/crossed/table.txt holds every figure.
 
 ============  =====  ====  =====  =====  ======  =====  =====  =======================
 Crossing      drive  dip   split  track  track   trip   T7-T1  verdict
               V      mV    total  tau    length  rise   mV
 ============  =====  ====  =====  =====  ======  =====  =====  =======================
-ss_cold_hv    1.04   6.5   725    24.9   1015    362.5  1.99   dip fails
-ff_hot_lv     0.79   4.4   728    n.f.   827     376.5  2.35   tau not fitted
-ss_bcs_cold   0.80   2.9   1283   58.1   385     363.5  1.91   tau fails
-ss_bcs_hot    0.79   3.2   1227   58.6   259     375.5  1.95   tau fails
-ff_wcs_cold   1.03   8.4   483    20.3   1279    365.5  2.42   dip fails
-ff_wcs_hot    1.02   8.4   532    n.f.   1143    371.5  2.44   dip fails, tau not fitted
+ss_cold_hv    1.04   6.5   726    n.f.   1058    367.5  1.99   dip fails, tau not fitted
+ff_hot_lv     0.79   4.4   732    n.f.   909     376.5  2.35   tau not fitted
+ss_bcs_cold   0.80   2.9   1281   60.8   444     370.5  1.91   tau fails
+ss_bcs_hot    0.79   3.2   1223   56.4   350     376.5  1.95   tau fails
+ff_wcs_cold   1.03   8.4   486    20.6   1324    366.5  2.42   dip fails
+ff_wcs_hot    1.02   8.4   536    n.f.   1208    371.5  2.44   dip fails, tau not fitted
 ============  =====  ====  =====  =====  ======  =====  =====  =======================
 
-n.f.: the track time constant was not fitted (too few points of the settling tail). Drive and dip are the worst of the three inputs of
-``design/input_bootstrap.sp``; trip rise is the one-slice bench's trip point after a far
-sample below (ideal 375 mV there); T7 - T1 is the static ladder deck's. Every bench ran and
-printed its figures at every crossing, every comparator decision was right, and the
-decision split stays within 1.4 ns. What fails are two lines of the design notes, not
-rows of the specification: the input bootstrap's dip at the sampling edge exceeds 5 mV at
-1.32 V (6.5 to 8.4 mV), and the track time constant exceeds 25 ps at 1.08 V with bcs
-passives (58 ps) or is not fitted, as at the locked slow corners.
+n.f.: the track time constant was not fitted (too few points of the settling tail). Drive
+and dip are the worst of the three inputs of ``design/input_bootstrap.sp``; trip rise is
+the one-slice bench's trip point after a far sample below (ideal 375 mV there); T7 - T1 is
+the static ladder deck's. Every bench ran and printed its figures at every crossing, every
+comparator decision was right (the comparator decks all work), and the decision split
+stays within 1.4 ns. What fails are two lines of the design notes, not rows of the
+specification: the input bootstrap's dip at the sampling edge exceeds 5 mV at 1.32 V (6.5
+to 8.4 mV), and the track time constant exceeds 25 ps at 1.08 V with bcs passives (56 to
+61 ps) or is not fitted, as at the locked slow corners.

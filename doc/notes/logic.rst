@@ -210,6 +210,91 @@ Kit cells in the benches
 abc on the typical Liberty) and syn/netlist_spice.py writes it as the subcircuit
 ``dawlatch_logic_gates VDD VSS LCLK RST_N SLEEP THERM1 .. THERM7 CODE0 CODE1 CODE2
 VALID`` in build/syn: 72 cells, 17 of them flops, 882 transistors (make syn of
-2026-12-21). The sine and sleep benches run it on the measured VDD, so the power and
-sleep figures hold the logic's current. The wake bench runs the logic through d_cosim,
-which costs XSPICE's truncation tolerance but few transistors.
+2026-12-21). The sleep bench runs it on the measured VDD, so the sleep figure holds the
+logic's current. The sine and wake benches run it alone after the core (below). No
+sign-off bench runs d_cosim now; design/logic_cosim.sp still does.
+
+Logic replayed after the core
+-----------------------------
+
+On the core's transient the logic as kit cells doubles the cost of a clock, and d_cosim's
+adc_bridge takes many more time points (core notes, Simulation speed). benches/replay.py
+runs the sine and wake benches as sign-off command benches in two ngspice runs, one after
+the other:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 22 42 28
+
+   * - Step
+     - Deck
+     - Circuit
+     - Saved
+   * - 1
+     - benches/sine.sp, benches/wake.sp
+     - the core and its fixture without the logic; THERM1 to THERM7 carry the MDAC
+       driver inverters (core.spice) and one sg13g2_buf_2 each (therm_load.spice), the
+       logic's stand-in; LCLK carries 47 fF, the 17 flop clock pins at 2.77 fF (typical
+       Liberty)
+     - CLK, SMPE, PD, VINP, VINN, VREFP, VREFN, LCLK, RST_N, THERM1 to THERM7; the sine
+       also VDD and the VDD, VREFP and VREFN currents
+   * - 2
+     - benches/logic.sp
+     - dawlatch_logic_gates alone on its own VDD source at the corner's vdd, CODE and
+       VALID loaded by sg13g2_buf_2; each input a PWL source that replays its step-1
+       waveform (replay.spice, written into the run's folder)
+     - CODE0 to CODE2, VALID, VDD and its current
+
+codes.py reads the input, SMPE, CLK and references from step 1, and CODE and VALID from
+step 2 on its own time points. power_mw is the core's power at the VDD, VREFP and VREFN
+pins (step 1) plus the logic's VDD power (step 2), both over the same 64 whole clocks;
+logic_power_mw is the logic's part. The charge of the logic's input pins comes from the
+core's VDD through the stand-ins in step 1, and from the replay sources in step 2, which
+no figure counts. The THERM stand-in is the heavier: 2.6 fF against a flop's D pin of
+1.4 fF (typical Liberty).
+
+Every PWL corner is a breakpoint, where ngspice cuts its integration order and its next
+step to a tenth of the gap to the following one. With every saved point of step 1 a
+corner, step 2 of the sine took 1582 CPU s against 728 for step 1. The replay therefore
+keeps a saved point only where the line between its kept neighbours would pass more than
+50 mV from a saved point (Ramer-Douglas-Peucker): about a sixth of them, mostly on the
+edges; coupling bumps under 50 mV on the held levels are not replayed. The step-1
+file of one run of ``signoff sim signoff/dawlatch.toml sine --corner tt`` (2026-12-21,
+commit 32878b3 with these benches), replayed both ways:
+
+=====================  ========  ======  ==============  ========  ===========
+Replay                 corners   CPU s   logic_power_mw  power_mw  wrong_codes
+=====================  ========  ======  ==============  ========  ===========
+every saved point      10134     1582    0.2114          2.3843    1
+within 50 mV           1678      549     0.2101          2.3830    1
+=====================  ========  ======  ==============  ========  ===========
+
+The corners are those of all ten sources together; CODE and VALID edges of the two runs
+lie within 4.2 ps of each other. The CPU times are from a shared machine.
+
+Both benches at tt against run G's single transients (``signoff sim
+signoff/dawlatch.toml sine --corner tt`` and ``wake --corner tt``, a clean export of commit
+32878b3 with these benches, 2026-12-21; run G is the clean-clone CI of commit 296796c):
+
+===========================  ==========  ==========
+Figure                       two steps   run G
+===========================  ==========  ==========
+sine wrong_codes             1           1
+sine power_mw                2.3830      2.3918
+sine logic_power_mw          0.2101
+sine vin_peak_mv             503.9
+wake first_good_sample       1           1
+wake bad_codes               0           0
+wake release_after_edge_ps   497.6
+===========================  ==========  ==========
+
+=====  ==============  ==============  ==========
+Bench  step 1 (core)   step 2 (logic)  wall time
+=====  ==============  ==============  ==========
+sine   641 CPU s       483 CPU s       18.8 min
+wake   634 CPU s       337 CPU s       16.3 min
+=====  ==============  ==============  ==========
+
+In run G each took about 29 minutes in one transient. The power figure reads 8.8 uW (0.4%)
+lower: 1.3 uW is the replay within 50 mV (table above), and the rest comes with the
+stand-ins for the flops' pins on THERM and LCLK, not split further.

@@ -144,50 +144,64 @@ Whole core
 
 ``python3 design/slice.py split --dut core --corner C --extracted NETLIST --options
 "method=gear reltol=1e-3 rshunt=1e12"``: the same figures for the k = +3 slice inside the
-whole core, all seven slices extracted, at the cells of commit 858fad9; run on 2026-12-21.
-reltol 1e-3 (the threshold bench's) reads decision times 30 to 90 ps shorter than the
-decision bench's 1e-4 on one slice, so the totals here are not the decision row's.
+whole core, all seven slices extracted (the layout of commit 296796c), with the clock
+generator and header of the fourth reset attempt and the sleep-current fix (Design
+failures); run on 2026-12-21 on the working tree before run H, with the transient's
+default steps of at most 50 ps, which read trip points 2 to 6 mV higher than the 30 ps that
+the threshold bench allows (core notes, simulation speed). reltol 1e-3 reads decision
+times shorter than the decision bench's 1e-4, so the totals here are not the decision row's.
+The column "before" is ss_cold at the cells of commit 858fad9.
 
-==================================  ========  ========  ========
-Figure                              ss_cold   ss_hot    ff_hot
-==================================  ========  ========  ========
-CLK pin to sampling edge            322 ps    319 ps    126 ps
-sampling edge to SC                 118 ps    106 ps    56 ps
-comparator, SC to its output        731 ps    670 ps    281 ps
-latch, output to THERM              161 ps    164 ps    74 ps
-total, worse edge                   1.330 ns  1.244 ns  0.527 ns
-trip after -0.5 V, after +0.5 V     354.5,    386.5,    363.5,
-                                    368.5 mV  388.5 mV  363.5 mV
-SMPE to sampling edge               18 ps     17 ps     7 ps
-XP, XN common mode at sampling,     0.902,    0.891,    0.919,
-lowest in the decision              0.695 V   0.671 V   0.620 V
-gain at sampling, 50 ps after SC    0.741,    0.699,    0.735,
-                                    0.676     0.647     0.571
-input-switch charge, AP, AN (V5)    -6.7,     -8.4,     +12.3,
-                                    -4.4 mV   +3.1 mV   +14.2 mV
-difference at the input (V5)        -2.2 mV   -11.5 mV  -1.9 mV
-reset end: XP - VREFP, XN - VREFP   21.8,     12.2,     15.4,
-                                    11.1 mV   8.7 mV    13.3 mV
-reset end: AP - T7, AN - T1         -0.5,     2.0,      4.2,
-                                    6.3 mV    4.2 mV    4.9 mV
-RST, after the rising CLK (RSTB      711 to    711 to    324 to
-at VDD/2)                           1380 ps   1540 ps   802 ps
-tracking, after the rising CLK      1856 to   1985 to   966 to
-(input gate at VDD/2 over VINP)     2277 ps   2270 ps   2100 ps
-track time constant                 78.9 ps   (b)       (b)
-AP from VINP at the end of a far    4.7 mV    13.9 mV   8.8 mV
+==================================  ========  ========  ========  ========
+Figure                              ss_cold   ss_hot    ff_hot    before
+==================================  ========  ========  ========  ========
+CLK pin to sampling edge            314 ps    314 ps    131 ps    322 ps
+sampling edge to SC                 116 ps    112 ps    57 ps     118 ps
+comparator, SC to its output        714 ps    664 ps    282 ps    731 ps
+latch, output to THERM              128 ps    130 ps    59 ps     161 ps
+total, worse edge                   1.283 ns  1.240 ns  0.529 ns  1.330 ns
+trip after -0.5 V, after +0.5 V     370.5,    381.5,    365.5,    354.5,
+                                    368.5 mV  380.5 mV  364.5 mV  368.5 mV
+SMPE to sampling edge               17 ps     18 ps     7 ps      18 ps
+XP, XN common mode at sampling,     0.913,    0.898,    0.920,    0.902,
+lowest in the decision              0.703 V   0.676 V   0.622 V   0.695 V
+gain at sampling, 50 ps after SC    0.749,    0.736,    0.736,    0.741,
+                                    0.682     0.679     0.571     0.676
+input-switch charge, AP, AN (V5)    -6.4,     -4.4,     +11.5,    -6.7,
+                                    -5.4 mV   -0.7 mV   +13.6 mV  -4.4 mV
+difference at the input (V5)        -1.0 mV   -3.7 mV   -2.0 mV   -2.2 mV
+reset end: XP - VREFP, XN - VREFP   25.5,     16.2,     15.0,     21.8,
+                                    21.2 mV   14.5 mV   13.2 mV   11.1 mV
+reset end: AP - T7, AN - T1         2.0,      2.1,      4.4,      -0.5,
+                                    4.4 mV    3.9 mV    5.2 mV    6.3 mV
+RST, after the rising CLK (RSTB      492 to    503 to    251 to    711 to
+at VDD/2)                           1302 ps   1440 ps   741 ps    1380 ps
+tracking, after the rising CLK      1801 to   1892 to   911 to    1856 to
+(input gate at VDD/2 over VINP)     2266 ps   2262 ps   2104 ps   2277 ps
+track time constant                 (b)       89.3 ps   (b)       78.9 ps
+AP from VINP at the end of a far    3.4 mV    6.2 mV    8.8 mV    4.7 mV
 sample's track
-==================================  ========  ========  ========
+==================================  ========  ========  ========  ========
 
 (b) not fitted: too few points of the settling tail (AP within 50 to 3 mV of a far
 input) before the sampling edge. The far sample's step is about 0.44 V; AP's distance at
-the end includes the switch's own charge as its gate falls. The ideal trip point is 3/8 of the
-reference span at the pins, about 371.5 mV. The common-mode fall of XP and XN during a
-decision is 207 to 220 mV at the slow corners, against the 150 mV that the plan allowed;
-the effective gain at the comparator's gates is 0.65 to 0.74 (V3). The input-switch charge
-is the step of AP and AN from 60 ps before the sampling edge to the comparator clock, at
-the trip voltages of the outer slice (V5); at ss_hot it differs by 11.5 mV between the two
-sides, the largest part of that corner's threshold error.
+the end includes the switch's own charge as its gate falls. The ideal trip point is 3/8 of
+the reference span at the pins, about 371.5 mV; the trip points here are levels set behind
+the bench's 50 ohm, and the threshold bench refers its trip point to the pins at the SMPE
+edge, where the slices' own sampling kick is still settling at ss_hot (3 to 4 mV). The
+common-mode fall of XP and XN during a decision is 210 to 222 mV at the slow corners,
+against the 150 mV that the plan allowed; the effective gain at the comparator's gates is
+0.68 to 0.75 (V3). The input-switch charge is the step of AP and AN from 60 ps before the
+sampling edge to the comparator clock, at the trip voltages of the outer slice (V5); the
+gates are still falling when SC rises, and about 5 mV more of the same difference lands
+in XP - XN while SC rises (Design failures, Input switches' charge at the outer slices).
+
+Traced through the whole core at ss_cold before the fourth reset attempt, the ladder taps
+were the largest term: the tap bootstraps' bottom plates draw about 95 fC each from their
+taps at the start of RST, T7 dipped 45 mV and was still 31 mV low when XP was released,
+and taps held ideal (1 uF each) moved the trip point 24 mV up at ss_cold and 18 mV at
+ss_hot. With RST starting 220 ps sooner the taps and XP settle within it, and the trip
+point moves by 2 mV or less with the previous sample.
 
 The 10-seed threshold runs of the one-slice bench were made on earlier sizings (Design
 failures, Memory of the previous sample); on the final cells the mismatch figures are the

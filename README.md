@@ -30,10 +30,14 @@ its reference ladder, sleeps during row blanking, and flags its codes VALID with
 The circuit is hand-written SPICE on the kit's devices (cells/), one block a file. The
 comparator slice is drawn by a script (layout/) and every core bench simulates its
 C-only extraction, seven times over; header, ladder and clock generator are schematics
-with wire loads. The logic is SystemVerilog (rtl/), run inside the transistor benches:
-synthesised to kit cells in the sine and sleep benches, so that power and sleep current
-hold it, and through ngspice's d_cosim in the wake bench. The benches (benches/) are plain
-ngspice decks and two Python-driven searches.
+with wire loads. The logic is SystemVerilog (rtl/), synthesised to kit cells for the
+transistor benches. The sleep bench runs it on the core's VDD, so that the sleep current
+holds it. The sine and wake benches run in two steps (benches/replay.py): the core without
+the logic, its THERM and LCLK lines loaded by stand-ins for the logic's inputs, then the
+logic alone on its own VDD, its inputs replayed from the core's waveforms; the codes come
+from the second run, and the power figure adds the logic's VDD power to the core's. The
+benches (benches/) are plain ngspice decks, two Python-driven searches and that two-step
+run.
 
 ## Results
 
@@ -100,7 +104,9 @@ The tests (pytest, then the whole sign-off run):
 
 `make test` took 63 minutes on 8 cores in run E, on schematic slices; on the extracted
 slices (run G) the decision searches alone took 18 to 23 minutes a corner and the sine and
-wake runs more than 25 minutes each, so it takes over an hour. `signoff sim signoff/dawlatch.toml BENCH --corner tt`
+wake runs more than 25 minutes each, so it takes over an hour. Run in two steps, the sine
+and wake benches took 18.8 and 16.3 minutes at tt (`signoff sim`, commit 32878b3 with
+them, 2026-12-21). `signoff sim signoff/dawlatch.toml BENCH --corner tt`
 runs one bench at one corner. `make aperture`, outside CI, runs the sine bench at
 ss_hot and ff_hot and writes its figures to build/aperture/.
 
