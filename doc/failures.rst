@@ -16,6 +16,14 @@ Clock gate switching while asleep
   running clock moves is charged from VDD while asleep. The slip is kept as a planted fault
   on the sleep_current row.
 
+Planted fault out of date
+  What failed: the patch of the planted clock-gate fault no longer applied to
+  cells/dawlatch_header.spice after the header's lines changed (found by reading it against
+  the cell at commit 32878b3, before run H), so sign-off could not have planted it. Fix:
+  the patch rewritten against the current header; run H planted it and the sleep row
+  failed, as it must. Any edit of the header can stale it again; the faults check of each
+  CI run is what shows it.
+
 Sleep current over the limit at ff_hot
   What failed: the CI run of commit cdd19ae measured 2.03 uA asleep at ff_hot against
   2 uA, once the synthesised logic was on VDD in the sleep bench. Cause: off-state leakage
@@ -293,8 +301,12 @@ Sleep current over the limit at ff_hot, third attempt
   and 1.69 uA with 10 ps steps at ff_hot; with the 24 um RST driver of the fourth reset
   attempt (below) 2.03 uA on the bench and 1.70 uA through the integrators. The sampling
   edge comes 9 ps sooner at ss_cold (design/slice.py split, extracted slice), the SMPE skew
-  is unchanged. Open: the bench's averaging, and the slices' share (tap bootstrap gate
-  pmos, RSTB's nmos).
+  is unchanged. The bench now meters each pin's charge (benches/sleep.sp), and RST's
+  driver pmos went to l 0.2 (32 um): run H, the clean-clone CI of 14e9b3a, read 0.18,
+  0.24, 0.35 and 1.67 uA at tt, ss_cold, ss_hot and ff_hot. Not taken: the tap bootstrap's
+  gate pmos at 3/0.2 um (83 nA less at ff_hot on the schematic, XP's reset residue 1 mV
+  more at ss_cold) and RSTB's nmos at l 0.13 (17 nA less, RSTB 12 ps later), both in the
+  drawn slice.
 
 Stored threshold unsettled at the end of RST in the whole core
   What failed: with seven extracted slices the k = +3 trip point lay 26 mV below its ideal
@@ -328,7 +340,12 @@ Reset started late in the clock
   367.5, 381.5 and 384.5 mV before; tracking 516 and 416 ps against 444 and 307 ps. With
   the delay line at l 0.4 instead the trip point sat 3 mV above its ideal at ss_cold but
   18 mV at ss_hot (tracking 319 ps), at l 0.3 13 mV below at ss_cold. The final cells'
-  figures are in the sampler notes (whole core). Tap capacitors of 3 pF instead,
+  figures are in the sampler notes (whole core). Run H, the clean-clone CI of 14e9b3a, 40
+  samples a corner: mean +- 3 sigma -26.7 to 23.3 mV at ss_cold (met) and -17.5 to 33.5
+  mV at ss_hot, means -1.7 and +8.0 mV, sigma 8.3 and 8.5 mV (run G: -47.8 to 15.2 and
+  -14.8 to 46.4 mV, sigma 10.5 and 10.2 mV); the previous sample moves the decision
+  bench's trip points by 1.5 mV or less at every corner (run G: up to 19 mV). The row
+  stays pending at ss_hot, 3.5 mV over. Tap capacitors of 3 pF instead,
   tried with the late reset, moved the trip point 10 mV up at ss_cold and 6 mV up at
   ss_hot; with the early reset they moved it 2 mV the wrong way, and were not kept. Left:
   the input switches' charge (below), and the mismatch of the 40 samples.

@@ -67,29 +67,32 @@ Decision path
 
 The decision bench prints the split of the slowest timed decision of slices 0 and +3,
 from the falling CLK edge at the pin, each 2 mV past its own trip point after a far
-sample; the two slices run side by side, reltol 1e-4, on seven extracted slices. Run G,
-the clean-clone CI of commit 296796c.
+sample; the two slices run side by side, reltol 1e-4, on seven extracted slices. Run H,
+the clean-clone CI of commit 14e9b3a; run G (commit 296796c) in brackets.
 
-==================================  ========  ========  =========
-Step                                ss_cold   ss_hot    budget
-==================================  ========  ========  =========
-CLK pin to sampling edge            322.6 ps  321.2 ps     250 ps
-sampling edge to SC                 108.7 ps  96.4 ps      300 ps
-comparator, SC to its output        758.9 ps  686.7 ps     550 ps
-latch, output to THERM              154.0 ps  160.7 ps     150 ps
-total (decision_time)               1.344 ns  1.265 ns     1.40 ns
-trip-point shift by the previous    -19.0 mV  -3.0 mV
+==================================  ==================  ==================  =========
+Step                                ss_cold             ss_hot              budget
+==================================  ==================  ==================  =========
+CLK pin to sampling edge            312.1 (322.6) ps    318.1 (321.2) ps       250 ps
+sampling edge to SC                 112.5 (108.7) ps    103.2 (96.4) ps        300 ps
+comparator, SC to its output        780.5 (758.9) ps    689.5 (686.7) ps       550 ps
+latch, output to THERM              123.1 (154.0) ps    161.2 (160.7) ps       150 ps
+total (decision_time)               1.328 (1.344) ns    1.272 (1.265) ns      1.40 ns
+trip-point shift by the previous    +0.5 (-19.0) mV     +0.5 (-3.0) mV
 sample, k = 0
-the same, k = +3                    -16.0 mV  -2.3 mV
-SMPE to the sampling edge           17.7 ps   17.6 ps    40 ps
-==================================  ========  ========  =========
+the same, k = +3                    +0.5 (-16.0) mV     +1.5 (-2.3) mV
+SMPE to the sampling edge           17.1 (17.7) ps      16.8 (17.6) ps        40 ps
+==================================  ==================  ==================  =========
 
-At tt and ff_hot the decision takes 0.748 and 0.524 ns, and SMPE meets the sampling edge
-within 8.6 and 7.2 ps. At ss_hot one trip search of slice +3 ended on a level that the latch
-still left balanced at the read after its retries (benches/search.py), and took it as the
-trip point. The sampling edge is one gate (TRKB) and the bootstrap pull-down from the
-pin; SC follows about 100 ps later. The comparator takes the budget's margin: its latch nodes carry 12 fF
-of drawn wiring each (comparator notes, On the drawn slice).
+At tt and ff_hot the decision takes 0.750 and 0.537 ns, and SMPE meets the sampling edge
+within 8.4 and 7.4 ps. The slowest decision at ss_cold is now slice +3's after a far
+sample above; the split is that decision's. At ss_hot two tests of each slice were
+repeated 0.2 mV higher after a balanced latch (benches/search.py). The sampling edge is
+one gate (TRKB) and the bootstrap pull-down from the pin; SC follows about 110 ps later.
+The comparator takes the budget's margin: its latch nodes carry 12 fF of drawn wiring each
+(comparator notes, On the drawn slice). The previous sample no longer moves the trip point
+by more than 1.5 mV since RST starts sooner (Design failures, Reset started late in the
+clock).
 
 Simulation speed
 ----------------
@@ -175,6 +178,15 @@ for the two slices. In the wake bench the logic's adc_bridge alone doubled the
 timepoints (1946 accepted and 593 rejected against 1151 and 169 in 10 clocks at tt),
 whatever its delay; the sine and wake benches now run the logic after the core (logic
 notes).
+
+Result, run H (clean-clone CI of commit 14e9b3a, both configurations at once): 49.6
+minutes on 8 cores, 318 CPU minutes. The slice's configuration ended within 6 minutes; the
+decision searches (9 to 10 minutes a corner) and the 80 threshold samples (2 to 3 minutes
+each, 30 ps steps) took the first 31 minutes; the sine ran 10.1 CPU minutes for the core
+and 6.7 for the logic, the wake 8.4 to 10.0 for the core and 4.1 to 5.2 for the logic, the
+planted fault 3.5 minutes. Both within the 60 minutes and 400 CPU minutes of the limit;
+the 30 minutes aimed at, and one step of 10.1 CPU minutes against 10, stay open in the
+pending list.
 
 Run in two steps, the core without the logic and then the logic alone on the core's saved
 waveforms (logic notes, Logic replayed after the core), at tt (``signoff sim``, a clean

@@ -41,26 +41,31 @@ run.
 
 ## Results
 
-Figures of run G, a clean-clone `.ci/run` of commit 296796c (`signoff run`, 2026-12-21),
-on seven C-only extractions of the drawn slice; the one-slice row is from its own
-configuration in the same run. Only SIGNOFF PASS signs off; these rows are not all met,
-so the macro is not signed off.
+Figures of run H, a clean-clone `.ci/run` of commit 14e9b3a (`signoff run`, 2026-12-21,
+49.6 minutes and 318 CPU minutes on 8 cores), on seven C-only extractions of the drawn
+slice; the one-slice row is from its own configuration in the same run. Both configurations
+ended as they should: SIGNOFF PASS for the slice, SIGNOFF OPEN for the macro, with every
+failure on the pending list. Only SIGNOFF PASS signs off; these rows are not all met, so
+the macro is not signed off.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Status |
 |---|---|---|---|---|---|---|
-| decision_time | ≤ 1.4 ns | 0.748 | 1.344 | 1.265 | 0.524 | met |
-| threshold_error, mean ± 3σ of 40 | ±30 mV | | -47.8 to 15.2 (39 of 40 ran) | -14.8 to 46.4 | | pending |
-| power, logic included | ≤ 1.6 mW | 2.39 | | | | pending |
-| sine_codes (wrong codes) | 0 | 1 | | | | pending |
-| sleep_current | ≤ 2 uA | 0.28 | 0.24 | 0.37 | 2.03 | pending |
-| wake_codes (first good sample) | ≤ 16 | 1 | 1 | 1 | (a) | (a) |
-| valid_codes (bad codes) | 0 | 0 | 0 | 0 | (a) | (a) |
+| decision_time | ≤ 1.4 ns | 0.750 | 1.328 | 1.272 | 0.537 | met |
+| threshold_error, mean ± 3σ of 40 | ±30 mV | | -26.7 to 23.3 | -17.5 to 33.5 | | pending |
+| power, logic included | ≤ 1.6 mW | 2.44 | | | | pending |
+| sine_codes (wrong codes) | 0 | 0 | | | | met |
+| sleep_current | ≤ 2 uA | 0.18 | 0.24 | 0.35 | 1.67 | met |
+| wake_codes (first good sample) | ≤ 16 | 1 | 1 | 1 | 1 | met |
+| valid_codes (bad codes) | 0 | 0 | 0 | 0 | 0 | met |
 | input_noise (stretch) | ≤ 1.5 mV | 0.37 | 0.31 | 0.43 | 0.46 | met |
-| mdac_sample_skew (own row) | ≤ 40 ps | 8.6 | 17.7 | 17.6 | 7.2 | met |
-| slice_decision_time (one slice, own row) | ≤ 1.4 ns | 0.742 | 1.326 | 1.270 | 0.519 | met |
+| mdac_sample_skew (own row) | ≤ 40 ps | 8.4 | 17.1 | 16.8 | 7.4 | met |
+| slice_decision_time (one slice, own row) | ≤ 1.4 ns | 0.745 | 1.335 | 1.264 | 0.526 | met |
 | model_agreement, stage_yield, logic, reset, flow | | | | | | not built |
 
-(a) run G's wake bench at ff_hot had not ended when these notes were written.
+The threshold row's means are -1.7 mV at ss_cold and +8.0 mV at ss_hot, its sigmas 8.3
+and 8.5 mV; the trip point is referred to the pins at the SMPE edge, as codes are judged.
+The planted fault (a logic clock gate that switches asleep) failed the sleep row, as it
+must.
 
 ## Ports
 
@@ -80,7 +85,7 @@ so the macro is not signed off.
 Each slice stores its threshold on its two sampling capacitors while RST is high, after
 the rising CLK edge, then tracks the input through them. It samples when its input
 switches open, one gate and a pull-down after the falling CLK edge at the pin (about
-320 ps at ss_cold), and the comparator starts one gate later. SMPE falls with the slices'
+310 ps at ss_cold), and the comparator starts one gate later. SMPE falls with the slices'
 input switches and SMP two inverters later, so the MDAC must sample on SMPE, not on CLK.
 
 ## Use
@@ -102,11 +107,9 @@ The tests (pytest, then the whole sign-off run):
 
     make test
 
-`make test` took 63 minutes on 8 cores in run E, on schematic slices; on the extracted
-slices (run G) the decision searches alone took 18 to 23 minutes a corner and the sine and
-wake runs more than 25 minutes each, so it takes over an hour. Run in two steps, the sine
-and wake benches took 18.8 and 16.3 minutes at tt (`signoff sim`, commit 32878b3 with
-them, 2026-12-21). `signoff sim signoff/dawlatch.toml BENCH --corner tt`
+`make test` runs the two configurations at once, each into its own log
+(build/signoff_slice.log, build/signoff_core.log), and prints both when both have ended;
+it took 49.6 minutes on 8 cores in run H. `signoff sim signoff/dawlatch.toml BENCH --corner tt`
 runs one bench at one corner. `make aperture`, outside CI, runs the sine bench at
 ss_hot and ff_hot and writes its figures to build/aperture/.
 
