@@ -69,7 +69,7 @@ class Session:
         return lines
 
     def pause_at(self, when, tran):
-        """Run the transient (given as 'step stop') on to the first point past when."""
+        """Run the transient (tran's arguments) on to the first point past when."""
         # the stop time as ngspice reads it; the time read back may round to it exactly
         limit = float(f"{when:.9g}")
         self.command(f"delete all\nstop when time > {limit:.9g}")

@@ -188,6 +188,28 @@ planted fault 3.5 minutes. Both within the 60 minutes and 400 CPU minutes of the
 the 30 minutes aimed at, and one step of 10.1 CPU minutes against 10, stay open in the
 pending list.
 
+Clocks and minutes of each bench in run H: the minutes are each job's wall time, from its
+first file to its last, with eight jobs sharing the 8 cores (the decision job holds two
+ngspice processes, so it used about twice its minutes of CPU); CPU seconds of the sine and
+wake steps as replay.py printed them.
+
+=========  ==============================  =======  =======  =======  =======
+Bench      Clocks                          tt       ss_cold  ss_hot   ff_hot
+=========  ==============================  =======  =======  =======  =======
+decision   about 24 a slice, two slices    12.4     11.6     13.0     11.6
+           at reltol 1e-4
+threshold  12 a sample (warm-up pair and            1.7 to   1.5 to
+           five tests), 40 samples                  3.8      2.5
+sine       83, core then logic (CPU s)     16.8
+                                           (604,
+                                           402)
+wake       88, core then logic (CPU s)     14.7     13.0     12.5     15.2
+                                           (595,    (528,    (502,    (599,
+                                           283)     248)     248)     311)
+sleep      26                              3.8      3.5      3.4      4.0
+noise      0.4 (1.6 ns)                    < 1      < 1      < 1      < 1
+=========  ==============================  =======  =======  =======  =======
+
 Run in two steps, the core without the logic and then the logic alone on the core's saved
 waveforms (logic notes, Logic replayed after the core), at tt (``signoff sim``, a clean
 export of commit 32878b3 with those benches, 2026-12-21): the sine took 641 CPU s for the
