@@ -15,9 +15,7 @@ VINP inp_s 0 SIN({vcm} 0.25 {fin})
 VINN inn_s 0 SIN({vcm} -0.25 {fin})
 
 * the logic runs after this deck (benches/replay.py, benches/logic.sp) on the saved
-* LCLK, RST_N, SLEEP and THERM. Its loads here: the THERM buffers of therm_load.spice,
-* and on LCLK its 17 flop clock pins, 2.77 fF each (typical Liberty)
-CLCLK lclk 0 47f
+* LCLK, RST_N, SLEEP and THERM; therm_load.spice holds its input loads
 
 * the code of sample 80 is read between the rising edges at 324 and 328 ns
 .control

@@ -12,9 +12,7 @@ VINP inp_s 0 PWL(0 {vcm-0.25} 24n {vcm-0.25} 346n {vcm+0.25})
 VINN inn_s 0 PWL(0 {vcm+0.25} 24n {vcm+0.25} 346n {vcm-0.25})
 
 * the logic runs after this deck (benches/replay.py, benches/logic.sp) on the saved
-* LCLK, RST_N, SLEEP and THERM. Its loads here: the THERM buffers of therm_load.spice,
-* and on LCLK its 17 flop clock pins, 2.77 fF each (typical Liberty)
-CLCLK lclk 0 47f
+* LCLK, RST_N, SLEEP and THERM; therm_load.spice holds its input loads
 
 .control
 save v(clk) v(smpe) v(pd) v(vinp) v(vinn) v(vrefp) v(vrefn) v(lclk) v(rst_n) v(therm1) v(therm2) v(therm3) v(therm4) v(therm5) v(therm6) v(therm7)

@@ -235,7 +235,7 @@ the other:
      - the core and its fixture without the logic; THERM1 to THERM7 carry the MDAC
        driver inverters (core.spice) and one sg13g2_buf_2 each (therm_load.spice), the
        logic's stand-in; LCLK carries 47 fF, the 17 flop clock pins at 2.77 fF (typical
-       Liberty)
+       Liberty), also in therm_load.spice, which the searches include too
      - CLK, SMPE, PD, VINP, VINN, VREFP, VREFN, LCLK, RST_N, THERM1 to THERM7; the sine
        also VDD and the VDD, VREFP and VREFN currents
    * - 2
