@@ -62,6 +62,12 @@ the macro is not signed off.
 | slice_decision_time (one slice, own row) | ≤ 1.4 ns | 0.745 | 1.335 | 1.264 | 0.526 | met |
 | model_agreement, stage_yield, logic, reset, flow | | | | | | not built |
 
+Run I, the clean-clone CI of commit c10bfcb (which adds the logic's LCLK load to the
+searches' benches) in a temporary folder with nothing beside it but the shared documents,
+ended the same way in 54.5 minutes and 338 CPU minutes, with the same figures except
+decision_time 0.749, 1.337, 1.271 and 0.538 ns, threshold_error -26.9 to 23.5 mV at
+ss_cold and mdac_sample_skew 17.2 and 17.3 ps at the slow corners.
+
 The threshold row's means are -1.7 mV at ss_cold and +8.0 mV at ss_hot, its sigmas 8.3
 and 8.5 mV; the trip point is referred to the pins at the SMPE edge, as codes are judged.
 The planted fault (a logic clock gate that switches asleep) failed the sleep row, as it
@@ -109,7 +115,7 @@ The tests (pytest, then the whole sign-off run):
 
 `make test` runs the two configurations at once, each into its own log
 (build/signoff_slice.log, build/signoff_core.log), and prints both when both have ended;
-it took 49.6 minutes on 8 cores in run H. `signoff sim signoff/dawlatch.toml BENCH --corner tt`
+it took 49.6 minutes on 8 cores in run H and 54.5 in run I. `signoff sim signoff/dawlatch.toml BENCH --corner tt`
 runs one bench at one corner. `make aperture`, outside CI, runs the sine bench at
 ss_hot and ff_hot and writes its figures to build/aperture/.
 
