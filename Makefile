@@ -1,14 +1,14 @@
 COSIM := build/cosim
 SYN := build/syn
+FLOW_RESULTS := build/flow/results/ihp-sg13g2/dawlatch_logic/base
 STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
-LIBERTY := $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 CONFIG := signoff/dawlatch.toml
 SLICE_CONFIG := signoff/dawlatch_slice.toml
 GDS := build/gds/dawlatch_slice.gds
 PACKAGES := build/requirements.done
 APERTURE_CORNERS := ss_hot ff_hot
 
-.PHONY: setup build cosim syn layout test sine aperture signoff
+.PHONY: setup build cosim syn flow layout test sine aperture model-corners signoff
 
 # sine and test set up a fresh clone themselves: python packages, then the logic
 setup: $(PACKAGES) build
@@ -17,7 +17,7 @@ build: cosim syn layout
 
 cosim: $(COSIM)/dawlatch_logic_cosim.vvp
 
-syn: $(SYN)/dawlatch_logic_gates.spice
+syn: $(SYN)/dawlatch_logic_gates.spice $(SYN)/dawlatch_logic.v
 
 layout: $(GDS)
 
@@ -31,14 +31,22 @@ $(COSIM)/dawlatch_logic_cosim.vvp: rtl/dawlatch_logic_cosim.sv rtl/dawlatch_logi
 	mkdir -p $(@D)
 	iverilog -g2012 -s dawlatch_logic_cosim -o $@ $^
 
-$(SYN)/dawlatch_logic.v: rtl/dawlatch_logic.sv
-	mkdir -p $(@D)
-	yosys -q -l $(SYN)/yosys.log -p "read_slang $<; synth -top dawlatch_logic -flatten; \
-	  dfflibmap -liberty $(LIBERTY); abc -liberty $(LIBERTY); opt_clean -purge; \
-	  hilomap -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO; \
-	  stat -liberty $(LIBERTY); write_verilog -noattr $@"
+# the logic through the kit's stock OpenROAD flow (flow/flow.py, about 2.5 minutes on two
+# threads); the routed netlist, without its physical-only cells, as kit cells for the benches
+flow:
+	python3 flow/flow.py
 
-$(SYN)/dawlatch_logic_gates.spice: $(SYN)/dawlatch_logic.v syn/netlist_spice.py
+# a run whose reports fail leaves no netlist for the next make to take as built
+$(FLOW_RESULTS)/6_final.v: rtl/dawlatch_logic.sv $(wildcard flow/*.mk flow/*.sdc flow/*.tcl flow/*.py)
+	python3 flow/flow.py || { rm -f $@; exit 1; }
+
+# the routed netlist also as Verilog, for gate-level runs on the kit's cell models
+$(SYN)/dawlatch_logic.v: $(FLOW_RESULTS)/6_final.v
+	mkdir -p $(@D)
+	cp $< $@
+
+$(SYN)/dawlatch_logic_gates.spice: $(FLOW_RESULTS)/6_final.v syn/netlist_spice.py
+	mkdir -p $(@D)
 	python3 syn/netlist_spice.py $< $(STDCELL)/spice/sg13g2_stdcell.spice $@
 
 $(GDS): layout/dawlatch_slice.py $(wildcard cells/*.spice)
@@ -71,3 +79,12 @@ build/aperture/%.txt: setup
 	mkdir -p $(@D)
 	signoff sim $(CONFIG) sine --corner $* --out build/aperture/$* > $@ 2>&1; \
 	  status=$$?; cat $@; exit $$status
+
+# outside CI: the model at every corner of the last sign-off run's model bench (its
+# params.txt files), a 10 uV ramp each, and the stage yield at the slow corners with the
+# threshold row's sigma of 40 samples, typed from run I
+MODEL_RUN := build/signoff/dawlatch
+MODEL_SIGMA := ss_cold=8.4 ss_hot=8.5
+
+model-corners:
+	python3 benches/model_corners.py $(MODEL_RUN) $(MODEL_SIGMA:%=--sigma-mv %)

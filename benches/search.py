@@ -74,6 +74,14 @@ class SearchError(Exception):
     pass
 
 
+class Beyond(SearchError):
+    """The trip point lies outside the window and its widenings."""
+
+    def __init__(self, side):
+        self.side = side
+        super().__init__(f"trip point lies {'below' if side < 0 else 'above'} the widened window")
+
+
 class Undecided(SearchError):
     """The latch had not settled on a side, or THERM had not followed it, at the read."""
 
@@ -86,7 +94,7 @@ class TripSearch:
     out by its own width, at most WIDENINGS times.
     """
 
-    def __init__(self, centre, half, resolution):
+    def __init__(self, centre, half, resolution, widenings=WIDENINGS):
         if not half > 0 or not resolution > 0:
             raise SearchError("the window and the bin must be positive")
         self.low, self.high = centre - half, centre + half
@@ -94,6 +102,7 @@ class TripSearch:
         self.resolution = resolution
         self.seen_low = self.seen_high = False
         self.widened = 0
+        self.widenings = widenings
         self.pending = None
         self.trip = None
 
@@ -134,9 +143,8 @@ class TripSearch:
                 self.low = level
 
     def move(self, side):
-        if self.widened == WIDENINGS:
-            where = "below" if side < 0 else "above"
-            raise SearchError(f"trip point lies {where} the widened window")
+        if self.widened == self.widenings:
+            raise Beyond(side)
         self.widened += 1
         if side < 0:
             self.low, self.high = self.low - self.width, self.low
@@ -310,7 +318,7 @@ def reference_span(waves, start, stop):
     return mean_between(t, waves["vrefp"], start, stop) - mean_between(t, waves["vrefn"], start, stop)
 
 
-def pin_offset(waves, vdd, tests, trip):
+def pin_offset(waves, vdd, tests, trip, least=2):
     """The input at the pins as the MDAC samples it (SMPE falling) minus the level set behind
     the bench's source impedance, averaged over the two tests nearest the trip point.
 
@@ -321,8 +329,8 @@ def pin_offset(waves, vdd, tests, trip):
     if missing:
         raise MeasureError(f"no {', '.join(missing)} to refer the trip point to the pins")
     nearest = sorted(tests, key=lambda test: abs(test[0] - trip))[:2]
-    if len(nearest) < 2:
-        raise MeasureError("fewer than two tests to refer the trip point to the pins")
+    if len(nearest) < least:
+        raise MeasureError(f"fewer than {least} tests to refer the trip point to the pins")
     t = waves["time"]
     offsets = []
     for level, falling in nearest:

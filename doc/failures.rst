@@ -394,6 +394,22 @@ then called linearize. linearize makes a new current plot, so the measured
 vectors were not found and the summary lines printed empty times. The deck
 now linearizes first and measures on the linearized plot.
 
+Model
+-----
+
+Model thresholds off the core's at the outer slices
+  What failed: the model bench's first complete run at tt (working tree, 2026-12-21) put
+  the core's trip points of the k = -3, -2 and -1 slices above, and those of +2 and +3
+  below, the ±4 mV window about the model's thresholds. Causes, each found in turn: the
+  threshold was taken as the tap difference when RSTB crossed VDD/2, while the taps were
+  still recovering from RST at about 45 mV a ns, 2 to 4 mV from what the capacitors keep;
+  the ladder was read with the input at VCM, while the recovery depends on the previous
+  sample; and the core's window was centred with the one-slice run's pin offset (0.1 % of
+  the level) where the core's pins at SMPE move by 1.3 %. Fix: the kept threshold read at
+  the comparator input late in the track, the ladder run's input stepped as the search's,
+  every test after a sample at the level of the slice before it, and the ladder run's pin
+  offset for the window. The largest gap at tt fell to 1.03 mV.
+
 Comparator and SR latch
 -----------------------
 

@@ -38,3 +38,21 @@ def test_joined_ports_fail():
     verilog = (CASES / "gates.v").read_text().replace("endmodule", "  assign VALID = CODE[2];\nendmodule")
     with pytest.raises(NetlistError, match="joined"):
         convert(verilog, CELLS)
+
+
+def test_routed_netlist():
+    # OpenROAD's write_verilog: escaped names, a clock load inverter with no output
+    cells = CELLS + """.subckt sg13g2_buf_1 X A VDD VSS
+.ends
+.subckt sg13g2_buf_2 X A VDD VSS
+.ends
+.subckt sg13g2_tiehi L_HI VDD VSS
+.ends
+"""
+    text = convert((CASES / "flow_final.v").read_text(), cells)
+    assert [line for line in text.splitlines() if line.startswith("X")] == [
+        "X1 n_net3 THERM1 VDD VSS sg13g2_buf_1",
+        "X2 n_therm_q_0 n_clknet_0_LCLK n_net3 RST_N VDD VSS sg13g2_dfrbpq_1",
+        "X3 n_net VDD VSS sg13g2_tiehi",
+        "X4 n_clknet_0_LCLK LCLK VDD VSS sg13g2_buf_2",
+        "X5 open_4_Y n_clknet_0_LCLK VDD VSS sg13g2_inv_1"]

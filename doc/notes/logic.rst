@@ -206,13 +206,52 @@ release 2, and the deck's check still expects samples 13 and 12 (now 16 and
 Kit cells in the benches
 ------------------------
 
-``make syn`` maps the logic to kit cells with Yosys (read_slang, synth, dfflibmap and
-abc on the typical Liberty) and syn/netlist_spice.py writes it as the subcircuit
-``dawlatch_logic_gates VDD VSS LCLK RST_N SLEEP THERM1 .. THERM7 CODE0 CODE1 CODE2
-VALID`` in build/syn: 72 cells, 17 of them flops, 882 transistors (make syn of
-2026-12-21). The sleep bench runs it on the measured VDD, so the sleep figure holds the
-logic's current. The sine and wake benches run it alone after the core (below). No
-sign-off bench runs d_cosim now; design/logic_cosim.sp still does.
+``make syn`` runs the logic through the kit's stock OpenROAD flow (flow/flow.py, below)
+and syn/netlist_spice.py writes the routed netlist, without its fillers, as the
+subcircuit ``dawlatch_logic_gates VDD VSS LCLK RST_N SLEEP THERM1 .. THERM7 CODE0 CODE1
+CODE2 VALID`` in build/syn: 110 cells, 17 of them flops, 1094 transistors (the Yosys
+netlist before it had 72 cells and 882 transistors). The flow adds 17 buf_1 port and
+repair buffers, a clock tree of five buf_2 and three inv_1 dummy clock loads. Wire
+parasitics are not carried over. The sleep bench runs it on the measured VDD, so the
+sleep figure holds the logic's current. The sine and wake benches run it alone after the
+core (below), and the benches that run without it load THERM with a buf_1 and LCLK with
+a buf_2, the routed netlist's first cells. No sign-off bench runs d_cosim now;
+design/logic_cosim.sp still does.
+
+Stock flow
+----------
+
+flow/flow.py runs the stock OpenROAD flow of the ihp-sg13g2 platform on
+rtl/dawlatch_logic.sv, two threads, in build/flow (or the sign-off run's folder) with
+HOME inside it, and prints the flow rows' figures from the route and final reports.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Setting
+     - Value
+   * - corners
+     - CORNERS = slow fast (the kit's 1.08 V, 125 C and 1.32 V, -40 C Liberty)
+   * - clock
+     - LCLK, 4 ns, uncertainty 0.10 ns setup and 0.05 ns hold, derate 0.95 early and 1.05 late
+   * - THERM
+     - input delay 1.4 ns max and 0.3 ns min after LCLK's falling edge
+   * - CODE, VALID
+     - output delay 1.0 ns max and 0 min, 10 fF
+   * - RST_N, SLEEP
+     - max delay 2.0 ns, no hold check: after a release every register takes its reset
+       value, is a first synchroniser stage or holds a code that VALID does not flag
+   * - floorplan
+     - 67 by 67 um, 40 % utilisation, Metal1 rails and TopMetal1 stripes
+   * - from the tool notes
+     - tracks 0.48 and 0.42 um on Metal1 to Metal5, layer adjustment 0.3, clock tree
+       cluster 8 and buffer distance 100, fillers without decaps
+
+violations counts routing DRC and antenna nets from the route metrics, and slew,
+capacitance, fanout and timing violators from the final metrics. The worst setup path is
+THERM to its register, the worst hold path the synchroniser's flop to flop. The flow took
+126 to 164 s on two threads in its first runs (2026-12-21), with the same results each time.
 
 Logic replayed after the core
 -----------------------------

@@ -30,14 +30,18 @@ its reference ladder, sleeps during row blanking, and flags its codes VALID with
 The circuit is hand-written SPICE on the kit's devices (cells/), one block a file. The
 comparator slice is drawn by a script (layout/) and every core bench simulates its
 C-only extraction, seven times over; header, ladder and clock generator are schematics
-with wire loads. The logic is SystemVerilog (rtl/), synthesised to kit cells for the
-transistor benches. The sleep bench runs it on the core's VDD, so that the sleep current
+with wire loads. The logic is SystemVerilog (rtl/), hardened by the kit's stock OpenROAD
+flow (flow/), whose routed netlist on the kit's cell netlists runs in the transistor
+benches. The sleep bench runs it on the core's VDD, so that the sleep current
 holds it. The sine and wake benches run in two steps (benches/replay.py): the core without
 the logic, its THERM and LCLK lines loaded by stand-ins for the logic's inputs, then the
 logic alone on its own VDD, its inputs replayed from the core's waveforms; the codes come
 from the second run, and the power figure adds the logic's VDD power to the core's. The
 benches (benches/) are plain ngspice decks, two Python-driven searches and that two-step
-run.
+run. A real-number SystemVerilog model (model/) takes its parameters from block runs at
+each corner and is held to the whole core's seven thresholds on transistors (the model
+bench); a self-checking bench around it and a reset test check the logic in Icarus. The
+datasheet is doc/datasheet.rst.
 
 ## Results
 
@@ -97,8 +101,9 @@ input switches and SMP two inverters later, so the MDAC must sample on SMPE, not
 ## Use
 
 The project needs these tools of the machine: ngspice 45 with ivlng, Icarus Verilog,
-Yosys with read_slang, KLayout's Python module (the layout script), the IHP SG13G2 kit
-under PDK_ROOT, and `signoff`, the sign-off command. Only a run of `signoff` whose last line is SIGNOFF PASS is signed off; SIGNOFF
+Yosys with read_slang, OpenROAD and the OpenROAD flow scripts under FLOW_HOME,
+KLayout's Python module (the layout script), the IHP SG13G2 kit under PDK_ROOT, and
+`signoff`, the sign-off command. Only a run of `signoff` whose last line is SIGNOFF PASS is signed off; SIGNOFF
 OPEN means that everything that failed stands in signoff/pending.
 
 Both commands below set a fresh clone up themselves: they install the Python packages
@@ -116,8 +121,10 @@ The tests (pytest, then the whole sign-off run):
 `make test` runs the two configurations at once, each into its own log
 (build/signoff_slice.log, build/signoff_core.log), and prints both when both have ended;
 it took 49.6 minutes on 8 cores in run H and 54.5 in run I. `signoff sim signoff/dawlatch.toml BENCH --corner tt`
-runs one bench at one corner. `make aperture`, outside CI, runs the sine bench at
-ss_hot and ff_hot and writes its figures to build/aperture/.
+runs one bench at one corner. Outside CI, `make aperture` runs the sine bench at
+ss_hot and ff_hot and writes its figures to build/aperture/, and `make model-corners`
+runs the model at every corner of the last sign-off run (fine transfer curves, the
+thresholds' spread, the stage yield at the slow corners).
 
 ## Files
 
@@ -126,10 +133,12 @@ ss_hot and ff_hot and writes its figures to build/aperture/.
 | cells/ | the blocks, one subcircuit a file; dawlatch_core holds the whole macro |
 | layout/ | the slice's layout script (make layout) and its plot |
 | rtl/ | the logic and its d_cosim wrapper |
+| model/ | the real-number model of the core and of the macro |
+| flow/ | the logic's stock OpenROAD flow (make flow; make syn runs it) |
 | benches/ | sign-off benches, their fixture, and the measurement scripts |
 | design/ | design decks and design/sim.py, which runs a deck at a locked corner |
-| syn/ | the logic synthesised to kit cells as a SPICE subcircuit (make syn) |
+| syn/ | the flow's routed netlist as a SPICE subcircuit on the kit's cell netlists (make syn) |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | pytest tests, test inputs (cases), planted faults |
-| doc/ | design review, design failures, design notes |
+| doc/ | datasheet and its plots (doc/plots.py), design review, design failures, design notes |
 
