@@ -56,12 +56,13 @@ $(GDS): layout/dawlatch_slice.py $(wildcard cells/*.spice)
 doc/slice_layout.png: layout/plot.py $(GDS)
 	klayout -zz -r layout/plot.py
 
-# both configurations at once, each into a log of its own, printed whole once both end:
-# the slice's ends within the core's first minutes, which it would otherwise precede
+# both configurations at once, each into a log of its own, printed whole once both end.
+# The slice's runs at a lower priority: the core's first 26 minutes keep every core busy,
+# its last ones leave cores free, and its wall time is CI's
 test: setup
 	python3 -m pytest -q tests
 	mkdir -p build
-	signoff run $(SLICE_CONFIG) > build/signoff_slice.log 2>&1 & slice=$$!; \
+	nice -n 10 signoff run $(SLICE_CONFIG) > build/signoff_slice.log 2>&1 & slice=$$!; \
 	signoff run $(CONFIG) > build/signoff_core.log 2>&1; core=$$?; \
 	wait $$slice; slice=$$?; \
 	cat build/signoff_slice.log build/signoff_core.log; \

@@ -9,6 +9,7 @@ codes.py judges the codes of step 2 against the pins of step 1 and adds the two 
 power. Run by sign-off as a command bench: it reads $SIGNOFF_HEADER and $SIGNOFF_NETLIST,
 works in $SIGNOFF_DIR, and runs one ngspice at a time.
 """
+import concurrent.futures
 import os
 import pathlib
 import re
@@ -20,7 +21,7 @@ import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import codes  # noqa: E402
-from measure import MeasureError, read_wrdata  # noqa: E402
+from measure import MeasureError, crossings, read_wrdata  # noqa: E402
 from spice import FAILURES, ROOT, spiceinit  # noqa: E402
 
 BENCHES = ("sine", "wake")
@@ -33,6 +34,15 @@ PAIRS_A_LINE = 4
 # core's. A point is kept where the line between its kept neighbours would pass further
 # than this from a saved point, which leaves about a sixth of them (design notes, logic)
 REPLAY_TOLERANCE = 0.05
+# the logic run is cut in two pieces that run side by side, to halve its wall time: the
+# second starts WARM_CLOCKS before the join from its own reset, which VALID needs 17 LCLK
+# edges to leave, and only its part from the join on is kept. The join lies JOIN_LEAD
+# before a rising LCLK edge, after THERM has settled (1.4 ns after the falling edge at most)
+PERIOD = 4e-9
+WARM_CLOCKS = 19
+JOIN_LEAD = 0.3e-9
+JOIN_MARGIN = 0.5e-9
+RESET_END = 1e-9
 
 
 class ReplayError(Exception):
@@ -100,12 +110,76 @@ def replay_sources(waves, nodes=INPUTS, tolerance=REPLAY_TOLERANCE):
     return "\n".join(lines) + "\n"
 
 
-def write_replay(bench, folder):
-    """replay.spice from the step-1 file of bench in folder; returns its point count."""
+def window(waves, start, stop):
+    """The saved waveforms from start to stop, shifted to start at 0 s; the edges of the
+    window are interpolated."""
+    time = waves["time"]
+    inside = (time > start) & (time < stop)
+    grid = np.concatenate(([start], time[inside], [stop]))
+    return {name: (grid - start if name == "time" else np.interp(grid, time, value))
+            for name, value in waves.items()}
+
+
+def split_points(waves, vdd):
+    """Where the logic run is cut into two pieces that run side by side: join, a little
+    before a rising LCLK edge near the middle, and start, WARM_CLOCKS before it, where the
+    second piece begins from its own reset.
+
+    The second piece must see SLEEP low and RST_N high throughout, so that its reset, its
+    synchroniser and its wake count have settled, and VALID risen, by the join.
+    """
+    time = waves["time"]
+    end = time[-1]
+    edges = crossings(time, waves["lclk"], vdd / 2, "rise")
+    target = (end + WARM_CLOCKS * PERIOD) / 2
+    if edges.size == 0:
+        raise ReplayError("the saved run has no LCLK edge")
+    join = edges[np.argmin(np.abs(edges - target))] - JOIN_LEAD
+    start = join - WARM_CLOCKS * PERIOD
+    quiet = time >= start
+    if np.any(waves["pd"][quiet] > vdd / 2) or np.any(waves["rst_n"][quiet] < vdd / 2):
+        raise ReplayError(f"SLEEP or RST_N moves after {start * 1e9:.1f} ns, where the logic run's "
+                          "second piece starts")
+    return join, start
+
+
+def write_replay(bench, folder, vdd):
+    """The logic run's two pieces, each a folder with replay.spice, from the step-1 file of
+    bench in folder; returns the point count, the join and the start of the second piece."""
     folder = pathlib.Path(folder)
     waves = read_wrdata(folder / f"{bench}.dat", codes.VECTORS[bench])
-    (folder / REPLAY_FILE).write_text(replay_sources(waves))
-    return waves["time"].size
+    join, start = split_points(waves, vdd)
+    first = window(waves, 0.0, join + JOIN_MARGIN)
+    second = window(waves, start, waves["time"][-1])
+    second = with_reset(second, vdd)
+    for piece, part in (("logic1", first), ("logic2", second)):
+        (folder / piece).mkdir(exist_ok=True)
+        (folder / piece / REPLAY_FILE).write_text(replay_sources(part))
+    return waves["time"].size, join, start
+
+
+def with_reset(waves, vdd):
+    """The piece's own reset: RST_N low for its first nanosecond, then a 50 ps edge."""
+    grid = np.union1d(waves["time"], [RESET_END, RESET_END + 50e-12])
+    out = {name: np.interp(grid, waves["time"], value) for name, value in waves.items() if name != "time"}
+    out["rst_n"] = np.interp(grid, [0.0, RESET_END, RESET_END + 50e-12, grid[-1]], [0.0, 0.0, vdd, vdd])
+    out["time"] = grid
+    return out
+
+
+def merge(folder, join, start):
+    """logic.dat from the two pieces: the first before the join, the second from it on."""
+    folder = pathlib.Path(folder)
+    parts = [read_wrdata(folder / piece / codes.LOGIC_FILE, codes.LOGIC_VECTORS) for piece in ("logic1", "logic2")]
+    keep = [parts[0]["time"] < join, parts[1]["time"] + start >= join]
+    if not keep[0].any() or not keep[1].any():
+        raise ReplayError("a piece of the logic run does not reach the join")
+    time = np.concatenate((parts[0]["time"][keep[0]], parts[1]["time"][keep[1]] + start))
+    columns = []
+    for name in codes.LOGIC_VECTORS:
+        value = np.concatenate((parts[0][name][keep[0]], parts[1][name][keep[1]]))
+        columns += [time, value]
+    np.savetxt(folder / codes.LOGIC_FILE, np.column_stack(columns), fmt="%.12e")
 
 
 def run_spice(folder, name):
@@ -133,11 +207,18 @@ def run(bench, folder, vdd, header, netlist):
     folder = pathlib.Path(folder)
     (folder / f"{bench}.sp").write_text(deck_text(ROOT / "benches" / f"{bench}.sp", [header, netlist]))
     core_cpu = run_spice(folder, bench)
-    points = write_replay(bench, folder)
-    (folder / "logic.sp").write_text(deck_text(ROOT / "benches/logic.sp", [header], local=[REPLAY_FILE]))
-    logic_cpu = run_spice(folder, "logic")
-    print(f"replay.py: core {core_cpu:.0f} CPU s, {points} points; logic {logic_cpu:.0f} CPU s",
-          file=sys.stderr)
+    points, join, start = write_replay(bench, folder, vdd)
+    pieces = [folder / "logic1", folder / "logic2"]
+    for piece in pieces:
+        (piece / "logic.sp").write_text(deck_text(ROOT / "benches/logic.sp", [header], local=[REPLAY_FILE]))
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    with concurrent.futures.ThreadPoolExecutor(len(pieces)) as pool:
+        list(pool.map(lambda piece: run_spice(piece, "logic"), pieces))
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    logic_cpu = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
+    merge(folder, join, start)
+    print(f"replay.py: core {core_cpu:.0f} CPU s, {points} points; logic {logic_cpu:.0f} CPU s in two "
+          f"pieces joined at {join * 1e9:.2f} ns", file=sys.stderr)
     codes.judge(bench, folder, vdd)
 
 

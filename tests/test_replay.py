@@ -30,8 +30,7 @@ def pwl_points(text, node):
 
 def test_known_waveform_round_trips(tmp_path):
     waves = saved_run(tmp_path)
-    assert replay.write_replay("wake", tmp_path) == 2001
-    text = (tmp_path / replay.REPLAY_FILE).read_text()
+    text = replay.replay_sources(waves)
     for node in replay.INPUTS:
         time, value = pwl_points(text, node)
         # the corners are saved points, and the line through them passes every saved point
@@ -80,8 +79,8 @@ def test_missing_or_garbled_saved_run_fails(tmp_path, text, message):
     if text is not None:
         (tmp_path / "sine.dat").write_text(text)
     with pytest.raises(MeasureError, match=message):
-        replay.write_replay("sine", tmp_path)
-    assert not (tmp_path / replay.REPLAY_FILE).exists()
+        replay.write_replay("sine", tmp_path, 1.2)
+    assert not (tmp_path / "logic1").exists()
 
 
 def test_run_that_does_not_start_at_zero_fails():
@@ -127,3 +126,82 @@ def test_failed_simulation_fails(tmp_path, monkeypatch, said, status, message):
     monkeypatch.setenv("PDK_ROOT", os.environ.get("PDK_ROOT", "/pdk"))
     with pytest.raises(replay.ReplayError, match=message):
         replay.run_spice(tmp_path, "logic")
+
+
+# the logic run in two pieces
+
+PERIOD = replay.PERIOD
+
+
+def clocked_run(clocks=80, release=None):
+    """LCLK rising at 0.1 ns + 4 ns n, RST_N high from 1 ns, SLEEP low but for a pulse that
+    ends at release."""
+    time = np.arange(0, clocks * PERIOD + 1e-12, 10e-12)
+    phase = np.mod(time - 0.1e-9, PERIOD)
+    waves = {"time": time, "lclk": np.where(phase < PERIOD / 2, 1.2, 0.0),
+             "rst_n": np.where(time < 1e-9, 0.0, 1.2), "pd": np.zeros_like(time)}
+    if release is not None:
+        waves["pd"] = np.where((time > 5e-9) & (time < release), 1.2, 0.0)
+    for n in range(1, 8):
+        waves[f"therm{n}"] = 0.6 + 0.5 * np.sin(2 * np.pi * time / 37e-9 + n)
+    return waves
+
+
+def test_split_lies_before_an_edge_near_the_middle():
+    waves = clocked_run()
+    join, start = replay.split_points(waves, 1.2)
+    end = waves["time"][-1]
+    assert start == pytest.approx(join - replay.WARM_CLOCKS * PERIOD, abs=1e-15)
+    # the next rising edge follows the join by JOIN_LEAD
+    assert np.mod(join + replay.JOIN_LEAD - 0.1e-9, PERIOD) == pytest.approx(0, abs=20e-12)
+    # the two pieces about as long
+    assert abs(join - (end - start)) <= PERIOD + 2 * replay.JOIN_LEAD
+
+
+def test_split_needs_quiet_sleep_and_reset():
+    waves = clocked_run(release=200e-9)
+    with pytest.raises(replay.ReplayError, match="SLEEP or RST_N"):
+        replay.split_points(waves, 1.2)
+    replay.split_points(clocked_run(release=60e-9), 1.2)
+
+
+def test_window_shifts_and_interpolates():
+    waves = {"time": np.array([0.0, 1e-9, 2e-9, 3e-9]), "x": np.array([0.0, 1.0, 4.0, 9.0])}
+    part = replay.window(waves, 0.5e-9, 2.5e-9)
+    assert np.allclose(part["time"], [0.0, 0.5e-9, 1.5e-9, 2e-9], atol=1e-18)
+    assert np.allclose(part["x"], [0.5, 1.0, 4.0, 6.5])
+
+
+def test_second_piece_gets_its_own_reset():
+    waves = clocked_run(clocks=10)
+    part = replay.with_reset(replay.window(waves, 8e-9, 40e-9), 1.2)
+    t = part["time"]
+    assert np.all(part["rst_n"][t <= replay.RESET_END] == 0)
+    assert np.all(part["rst_n"][t >= replay.RESET_END + 50e-12] == pytest.approx(1.2))
+    # the other inputs keep their values, shifted by the window's start
+    assert np.interp(20e-9, t, part["therm3"]) == pytest.approx(np.interp(28e-9, waves["time"], waves["therm3"]), abs=1e-3)
+
+
+def write_logic(folder, time, level):
+    write_wrdata(folder / codes.LOGIC_FILE, time, [np.full_like(time, level)] * len(codes.LOGIC_VECTORS))
+
+
+def test_merge_takes_each_piece_on_its_side_of_the_join(tmp_path):
+    for piece, level in (("logic1", 1.0), ("logic2", 2.0)):
+        (tmp_path / piece).mkdir()
+    write_logic(tmp_path / "logic1", np.linspace(0, 60e-9, 61), 1.0)
+    write_logic(tmp_path / "logic2", np.linspace(0, 50e-9, 51), 2.0)
+    replay.merge(tmp_path, 50e-9, 30e-9)
+    merged = read_merged(tmp_path)
+    t = merged["time"]
+    assert np.all(np.diff(t) > 0) and t[-1] == pytest.approx(80e-9)
+    assert np.all(merged["valid"][t < 50e-9] == 1.0) and np.all(merged["valid"][t >= 50e-9] == 2.0)
+    # a second piece that ends before the join fails
+    write_logic(tmp_path / "logic2", np.linspace(0, 10e-9, 11), 2.0)
+    with pytest.raises(replay.ReplayError, match="join"):
+        replay.merge(tmp_path, 50e-9, 30e-9)
+
+
+def read_merged(folder):
+    from measure import read_wrdata
+    return read_wrdata(folder / codes.LOGIC_FILE, codes.LOGIC_VECTORS)
