@@ -32,11 +32,12 @@ FQN 0 qn VREFNS 1
 CQN qn 0 1p
 SQN qn 0 qrst 0 qmeter
 
-* the taps discharge into VREFN with about 3 ns time constant after entry;
-* the window is the last eight whole clocks, one period of the input, over 45 ns after entry.
+* the taps discharge into VREFN after entry, slowest at ss: 45 ns after entry they still added
+* 0.46 uA at ss_cold (run K, the clean-clone CI of 86d3cc6). The window is the last eight
+* whole clocks, one period of the input, over 50 ns after entry.
 .control
 save v(clk) v(pd) v(qrst) v(qd) v(qp) v(qn)
-tran 50p 92n
+tran 50p 104n
 wrdata sleep.dat v(clk) v(pd) v(qrst) v(qd) v(qp) v(qn)
 .endc
 .end

@@ -568,22 +568,20 @@ runs a ramp of VINP - VINN, one sample a clock, into a data file that
    python3 benches/thresholds.py ramp.dat
 
 The model bench (``benches/model.py model``, run by sign-off at each corner) writes each
-corner's parameters to ``build/signoff/dawlatch/spec/model/CORNER/params.txt``. Each
-slice runs alone on its header, ladder and clock generator. Its trip point, referred to the pins, less its
-stored tap difference is its offset. The threshold is the stored tap difference of the
-whole core's ladder run plus that offset. Two decisions, 24 mV and 2 mV above the trip
-point, give tau from the ratio of their overdrives and t0 from the faster one, with the
-swing at the corner's VDD. The bench then runs the model on a 50 uV ramp and searches the
-whole core's seven thresholds within ±4 mV of the model's, and its figure is the largest
-gap. No corner's parameters have been made in CI yet.
+corner's parameters to ``build/signoff/dawlatch/spec/model/CORNER/params.txt`` from block
+runs on the extracted slice. A run of the whole core with the input stepped through the
+seven nominal thresholds gives the threshold that each slice's capacitors keep, read at
+its comparator input as CMP rises. Each slice then runs alone on its header, ladder and
+clock generator: its trip point less its own kept threshold is its offset, and two
+decisions, 2 mV and 24 mV past the trip point, give t0 and tau with the swing at the
+corner's VDD. The threshold is the core's kept threshold plus the offset. The bench runs
+the model on a 50 uV ramp and searches the whole core's seven trip points together within
+±4 mV of the model's thresholds, and its figure is the largest gap (design notes,
+real-number model).
 
-Decision time against overdrive and the model's transfer against the transistor
-thresholds will be drawn from the model bench's run folders:
+.. image:: decision.png
 
-.. code-block:: sh
-
-   python3 doc/plots.py decision RUN/spec/model/ss_cold RUN/spec/model/ss_hot --run RUN
-   python3 doc/plots.py transfer RUN/spec/model/ss_cold --run RUN
+.. image:: transfer.png
 
 Slice layout
 ------------

@@ -272,16 +272,16 @@ the other:
    * - 1
      - benches/sine.sp, benches/wake.sp
      - the core and its fixture without the logic; THERM1 to THERM7 carry the MDAC
-       driver inverters (core.spice) and one sg13g2_buf_2 each (therm_load.spice), the
-       logic's stand-in; LCLK carries 47 fF, the 17 flop clock pins at 2.77 fF (typical
-       Liberty), also in therm_load.spice, which the searches include too
+       driver inverters (core.spice) and one sg13g2_buf_1 each (therm_load.spice), the
+       routed netlist's input buffers; LCLK carries its clock tree's root sg13g2_buf_2
+       behind 10 fF of wire, also in therm_load.spice, which the searches include too
      - CLK, SMPE, PD, VINP, VINN, VREFP, VREFN, LCLK, RST_N, THERM1 to THERM7; the sine
        also VDD and the VDD, VREFP and VREFN currents
    * - 2
-     - benches/logic.sp
+     - benches/logic.sp, twice side by side
      - dawlatch_logic_gates alone on its own VDD source at the corner's vdd, CODE and
        VALID loaded by sg13g2_buf_2; each input a PWL source that replays its step-1
-       waveform (replay.spice, written into the run's folder)
+       waveform (replay.spice, written into each piece's folder)
      - CODE0 to CODE2, VALID, VDD and its current
 
 codes.py reads the input, SMPE, CLK and references from step 1, and CODE and VALID from
@@ -289,8 +289,18 @@ step 2 on its own time points. power_mw is the core's power at the VDD, VREFP an
 pins (step 1) plus the logic's VDD power (step 2), both over the same 64 whole clocks;
 logic_power_mw is the logic's part. The charge of the logic's input pins comes from the
 core's VDD through the stand-ins in step 1, and from the replay sources in step 2, which
-no figure counts. The THERM stand-in is the heavier: 2.6 fF against a flop's D pin of
-1.4 fF (typical Liberty).
+no figure counts.
+
+Step 2 runs in two pieces side by side, each an ngspice of its own. The first replays the
+run up to the join, 0.3 ns before the rising LCLK edge nearest the middle of the two
+pieces' spans. The second replays from 19 clocks before the join to the end, starting
+from its own reset (RST_N low for 1 ns), and SLEEP and RST_N must hold still in it. After
+17 LCLK edges its registers, wake count and VALID are those of the first piece, so
+logic.dat is the first piece before the join and the second from it on. With the routed
+netlist the whole step took 708 CPU s and 13 minutes in the sine bench of run J, the
+clean-clone CI of commit f55cfd9, and the sine ended 49 minutes into sign-off. On that
+run's step-1 file the two pieces took 6.0 minutes side by side and gave the same codes,
+a logic power of 0.3223 mW against 0.3227 and 2.5420 mW against 2.5424 in all.
 
 Every PWL corner is a breakpoint, where ngspice cuts its integration order and its next
 step to a tenth of the gap to the following one. With every saved point of step 1 a
