@@ -142,7 +142,7 @@ and holds until the next decision. The logic registers THERM on the next rising 
 edge and shows CODE and VALID for sample n from the second rising edge after sampling,
 for one clock.
 
-.. list-table:: Decision path, from the falling CLK edge at the pin, 2 mV past the trip point after a far sample (ps); run I, decision bench, extracted slices
+.. list-table:: Decision path, from the falling CLK edge at the pin, 2 mV past the trip point after a far sample (ps); run L, decision bench, extracted slices
    :header-rows: 1
 
    * - Step
@@ -151,35 +151,35 @@ for one clock.
      - ss_hot
      - ff_hot
    * - CLK pin to sampling edge
-     - 194
-     - 312
+     - 192
+     - 315
      - 318
      - 130
    * - sampling edge to SC (CMP)
-     - 70
-     - 112
+     - 72
+     - 110
      - 103
      - 54
    * - comparator, SC to its output
-     - 385
-     - 790
+     - 393
+     - 737
      - 689
      - 273
    * - latch, output to THERM
      - 100
-     - 123
+     - 153
      - 161
-     - 80
+     - 78
    * - total (decision_time)
-     - 749
-     - 1337
-     - 1271
-     - 538
+     - 757
+     - 1315
+     - 1270
+     - 536
    * - SMPE to the sampling edge
-     - 8.4
+     - 8.3
      - 17.2
      - 17.3
-     - 7.5
+     - 7.4
 
 .. list-table:: Logic timing
    :header-rows: 1
@@ -198,8 +198,7 @@ for one clock.
 .. image:: timing.png
 
 ``doc/timing.png``: the real-number model in Icarus (``python3 doc/plots.py timing
-tests/cases/logic_params.txt``, 2026-12-21, model/ of the working tree after commit
-5cd1867) with ideal thresholds, t0 0.6 ns and tau 50 ps for every slice and a swing of
+tests/cases/logic_params.txt``, 2026-12-21, model/ of commit 74dc80c) with ideal thresholds, t0 0.6 ns and tau 50 ps for every slice and a swing of
 1.2 V, which are test parameters and no corner's. The model has no CMP port, so CMP is
 drawn 100 ps after the SMPE edge, about the sampling-edge-to-SC delay of the slow
 corners, and falls at the rising CLK edge. The model's SMPE falls with CLK, without the
@@ -209,10 +208,11 @@ high throughout.
 Results
 -------
 
-Figures of run I, the clean-clone CI of commit c10bfcb (``signoff run`` of both
-configurations, 2026-12-21, 54.5 minutes on 8 cores). Both configurations ended as they
-should in that run: SIGNOFF PASS for the slice and SIGNOFF OPEN for the macro, with every
-failure on the pending list. Only SIGNOFF PASS signs off, so the macro is not signed off.
+Figures of run L, the clean-clone CI of commit 74dc80c (``signoff run`` of both
+configurations, 2026-12-21, 55.2 minutes and 354 CPU minutes on 8 cores). Both
+configurations ended as they should in that run: SIGNOFF PASS for the slice and SIGNOFF
+OPEN for the macro, with every failure on the pending list. Only SIGNOFF PASS signs off,
+so the macro is not signed off.
 
 Source "extracted" is the whole core on seven C-only extractions of the drawn slice, with
 header, ladder and clock generator as schematics with wire loads; the one-slice row runs
@@ -220,12 +220,12 @@ one extracted slice on them. "schematic" is the comparator's schematic in ``.noi
 estimate, because ngspice's devices are silent in a transient. The model row compares the
 model with the extracted core, and the logic rows run the RTL or its gate-level netlist.
 The threshold row gives mean - 3 sigma to mean + 3 sigma of 40 mismatch samples. Rows
-marked own are the project's, the others the specification's. "not run" marks a row whose
-bench did not exist in run I. The table is printed by ``python3 doc/plots.py table
+marked own are the project's, the others the specification's. The stage yield row has no
+bench in sign-off (below, Not signed off). The table is printed by ``python3 doc/plots.py table
 build/signoff/dawlatch/report.json build/signoff/dawlatch_slice/report.json --run RUN``,
 which reads each report and the ``spec/values.csv`` beside it.
 
-.. list-table:: Results, run I (clean-clone CI of c10bfcb, 2026-12-21)
+.. list-table:: Results, run L (clean-clone CI of 74dc80c, 2026-12-21)
    :header-rows: 1
 
    * - Row
@@ -239,10 +239,10 @@ which reads each report and the ``spec/values.csv`` beside it.
      - Status
    * - decision_time
      - ≤ 1.4 ns
-     - 0.7489
-     - 1.337
-     - 1.271
-     - 0.5375
+     - 0.7568
+     - 1.315
+     - 1.27
+     - 0.5358
      - extracted
      - decision
      - met
@@ -257,7 +257,7 @@ which reads each report and the ``spec/values.csv`` beside it.
      - missed, pending
    * - power
      - ≤ 1.6 mW
-     - 2.44
+     - 2.542
      -
      -
      -
@@ -275,10 +275,10 @@ which reads each report and the ``spec/values.csv`` beside it.
      - met
    * - sleep_current
      - ≤ 2 uA
-     - 0.1809
-     - 0.2368
-     - 0.3459
-     - 1.675
+     - 0.1876
+     - 0.2379
+     - 0.3508
+     - 1.94
      - extracted
      - sleep
      - met
@@ -302,13 +302,13 @@ which reads each report and the ``spec/values.csv`` beside it.
      - met
    * - model_agreement
      - ≤ 3 mV
-     - not run
-     - not run
-     - not run
-     - not run
+     - 0.605
+     - 0.518
+     - 0.509
+     - 0.968
      - model, extracted core
      - model
-     - not run, pending
+     - met
    * - input_noise (stretch)
      - ≤ 1.5 mV
      - 0.3744
@@ -329,67 +329,67 @@ which reads each report and the ``spec/values.csv`` beside it.
      - not measured (stretch)
    * - logic_bench
      - ≤ 0
-     - not run
+     - 0
      -
      -
      -
      - model, RTL
      - logic
-     - not run, pending
+     - met
    * - logic_reset
      - ≤ 0
-     - not run
+     - 0
      -
      -
      -
      - RTL
      - reset
-     - not run, pending
+     - met
    * - flow_violations
      - ≤ 0
-     - not run
+     - 0
      -
      -
      -
      - gate level
      - flow
-     - not run, pending
+     - met
    * - flow_setup_slack
      - ≥ 0 ns
-     - not run
+     - 0.5025
      -
      -
      -
      - gate level
      - flow
-     - not run, pending
+     - met
    * - flow_hold_slack
      - ≥ 0 ns
-     - not run
+     - 0.0734
      -
      -
      -
      - gate level
      - flow
-     - not run, pending
+     - met
    * - mdac_sample_skew (own)
      - ≤ 40 ps
-     - 8.4
+     - 8.3
      - 17.2
      - 17.3
-     - 7.5
+     - 7.4
      - extracted
      - decision
      - met
-   * - stored_threshold (own)
-     - ≤ 30 mV
-     - not run
-     - not run
-     - not run
-     - not run
+   * - ladder_taps (own)
+     - ≤ 3 mV
+     - 1.372
+     - 2.293
+     - 2.627
+     - 0.653
      - extracted
      - ladder
-     - not run
+     - met
    * - slice_decision_time (own)
      - ≤ 1.4 ns
      - 0.7447
@@ -406,7 +406,7 @@ Threshold error
 .. image:: threshold.png
 
 ``doc/threshold.png``: ``python3 doc/plots.py threshold build/signoff/dawlatch``
-on run I, each sample's ``error_mv`` from ``spec/threshold/CORNER_sample_N/command.log``.
+on run L, each sample's ``error_mv`` from ``spec/threshold/CORNER_sample_N/command.log``.
 The error is the trip point of the k = +3 slice, referred to the pins at the SMPE edge,
 less 3/4 of the reference span at the pins. Solid lines are the specification's ±30 mV,
 dashed lines mean ± 3 sigma. The means are -1.7 mV at ss_cold and +8.0 mV at ss_hot, the
@@ -416,36 +416,37 @@ Power
 -----
 
 The power row is the mean power delivered by VDD, VREFP and VREFN over 64 whole clocks of
-a full-scale sine (31 cycles in 64 samples, 121.1 MHz) at tt, with the logic as kit cells.
-The design notes hold no block split of the present circuit. The parts below come from
-the runs named and from the difference between them, so they do not add up to a
-measurement.
+a full-scale sine (31 cycles in 64 samples, 121.1 MHz) at tt, with the logic as kit cells:
+2.542 mW in run L, of which the logic's VDD takes 0.322 mW, against the specification's
+1.6 mW. The split by block comes from ``design/power_split.sp`` (each block on a supply of
+its own, 8 clocks of a full-scale sine at tt, schematic slices with wire loads, the routed
+logic as kit cells; commit 74dc80c, 2026-12-21), which reads 2.07 mW in all. The drawn
+slices' wiring adds the difference to the row.
 
-.. list-table:: Power at tt, 250 MS/s
+.. list-table:: Power at tt, 250 MS/s, schematic slices (design/power_split.sp)
    :header-rows: 1
-   :widths: 40 14 46
+   :widths: 50 14
 
-   * - Part
+   * - Block
      - mW
-     - Source
-   * - macro, logic included
-     - 2.440
-     - run I, sine bench, extracted slices
-   * - logic (72 kit cells, 17 flops)
-     - 0.205
-     - run I, sine bench, logic replayed on its own VDD
-   * - core at VDD, VREFP and VREFN
-     - 2.235
-     - difference of the two rows above
-   * - ladder, net of the VREFN sink
-     - 0.121
-     - ``design/ladder_taps.sp`` at commit 018d9f4, static taps, schematic
-   * - seven comparators, 173 fJ a decision
-     - 0.30
-     - ``design/comparator_decision.sp`` after commit 6565ff3, schematic, before the latch was resized for the drawn slice
-   * - clock generator, phase buffers, bootstraps, latches and lines
-     - 1.81
-     - remainder, not measured
+   * - header (clock gates, ladder switch)
+     - 0.076
+   * - clock generator
+     - 0.299
+   * - seven phase buffers
+     - 0.426
+   * - seven samplers and their bootstraps
+     - 0.376
+   * - seven comparators
+     - 0.279
+   * - seven SR latches
+     - 0.072
+   * - logic, routed netlist
+     - 0.381
+   * - reference (ladder and reset charge)
+     - 0.165
+   * - total
+     - 2.073
 
 Sleep and wake
 --------------
@@ -461,7 +462,7 @@ edges are counted, and the 17th rising LCLK edge raises VALID. The first flagged
 the 15th or 16th after the release, and the ladder has recharged after 8. CODE is never
 masked, so a host that ignores VALID sees codes from the first sample on.
 
-.. list-table:: Sleep and wake, run I (extracted slices)
+.. list-table:: Sleep and wake, run L (extracted slices)
    :header-rows: 1
 
    * - Corner
@@ -470,25 +471,28 @@ masked, so a host that ignores VALID sees codes from the first sample on.
      - First good sample
      - Bad codes
    * - tt
-     - 0.181
+     - 0.188
      - 567
      - 1
      - 0
    * - ss_cold
-     - 0.237
+     - 0.238
      - 777
      - 1
      - 0
    * - ss_hot
-     - 0.346
+     - 0.351
      - 851
      - 1
      - 0
    * - ff_hot
-     - 1.675
+     - 1.940
      - 472
      - 1
      - 0
+
+The sleep current at ff_hot rose from 1.675 uA in run I to 1.940 uA with the flow's routed
+netlist, whose added buffers and clock loads leak, so 60 nA of margin is left.
 
 The sleep current is the sum of the magnitudes of the mean VDD, VREFP and VREFN currents,
 asleep with CLK and a sine running, the latches entered from conversion and the logic as
@@ -500,7 +504,7 @@ flagged. A code within 30 mV of a threshold may take either side.
 .. image:: wake.png
 
 ``doc/wake.png``: ``python3 doc/plots.py wake build/signoff/dawlatch/spec/wake/ss_cold``
-on run I at ss_cold. The top three panels are the core's run (``wake.dat``), the THERM
+on run L at ss_cold. The top three panels are the core's run (``wake.dat``), the THERM
 line counting the latches that are high. CODE and VALID come from the logic's replay on
 the saved THERM, LCLK and SLEEP lines (``logic.dat``). CODE passes briefly through other
 values where its bits change a few picoseconds apart.
@@ -581,7 +585,14 @@ real-number model).
 
 .. image:: decision.png
 
+``doc/decision.png``: ``python3 doc/plots.py decision RUN/spec/model/ss_cold
+RUN/spec/model/ss_hot`` on run L, each slice's t0 + tau ln(swing / overdrive) from the
+model bench's params.txt, with the specification's 1.4 ns and 2 mV marked.
+
 .. image:: transfer.png
+
+``doc/transfer.png``: ``python3 doc/plots.py transfer RUN/spec/model/ss_cold`` on run L,
+the model's CODE on a ramp against the whole core's seven trip points, and their gaps.
 
 Slice layout
 ------------
@@ -592,7 +603,7 @@ Slice layout
 (2026-12-21). Activ green, poly red, Metal1 to Metal4 blue, teal, violet and amber, MIM
 hatched. The slice is 40.00 x 144.60 um and abuts in a row of seven, with its bus on
 Metal4. Its sign-off configuration (``signoff/dawlatch_slice.toml``) passed DRC and LVS in
-run I, with 5795.4 um2 of GDS box and 477 fF of extracted wiring.
+run L, with 5795.4 um2 of GDS box and 477 fF of extracted wiring.
 
 Not signed off
 --------------
@@ -601,18 +612,16 @@ The last run ended SIGNOFF OPEN for the macro. These items stand in ``signoff/pe
 
 - Threshold error at ss_hot: mean + 3 sigma is 33.5 mV against the specification's 30 mV.
   ss_cold is met. The input switches' charge at the outer slices and the short track
-  hold the mean up, and the comparator's mismatch sets the sigma.
-- Power: 2.44 mW at tt against 1.6 mW. It was 1.625 mW on schematic slices, before the
-  row drivers grew for the drawn slices' loads.
-- Model agreement: the model bench has not run in CI.
-- The self-checking logic bench around the model and the Icarus reset test have not run
-  in CI.
-- The logic's stock OpenROAD flow has not run in CI, so routing violations and setup
-  and hold slack are not measured.
-- Stage yield, a stretch row, waits for the yield bench on the model.
-- The planted logic fault and the second circuit fault, one that moves a figure of the
-  model, wait for the logic bench and the model.
-- CI time: run I took 54.5 minutes and 338 CPU minutes on 8 cores, within the limit of
+  hold the mean up, and the comparator's mismatch sets the sigma. Four attempts are
+  recorded in the design failures.
+- Power: 2.542 mW at tt against 1.6 mW, the routed logic's 0.322 mW included. It was
+  1.625 mW on schematic slices, before the row drivers grew for the drawn slices' loads.
+  Three attempts are recorded.
+- Stage yield, a stretch row: sign-off gives a command bench mismatch models only for a
+  row with samples, and this row has none, so it is not measured in sign-off. On the
+  model, with the threshold row's sigma for every slice, it is 100.00 % at both slow
+  corners (``make model-corners``, an estimate).
+- CI time: run L took 55.2 minutes and 354 CPU minutes on 8 cores, within the limit of
   60 minutes and 400 CPU minutes but over the 30 minutes aimed at.
-- No single simulation over 10 CPU minutes: in run I the wake's core step took up to
-  728 CPU s and the sine's 686 CPU s.
+- No single simulation over 10 CPU minutes: in run L the wake's core step at ff_hot took
+  669 CPU s and the sine's 610 CPU s.

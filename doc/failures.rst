@@ -35,6 +35,19 @@ Sleep current over the limit at ff_hot
   2.2 nA/um), widened to keep their drive: 1.89 uA at ff_hot in run E (the CI of
   commit e9c0777).
 
+CI over 60 minutes with the routed logic
+  What failed: run J, the clean-clone CI of commit f55cfd9 with the model, logic and flow
+  benches added, took 63.2 minutes and 390 CPU minutes on 8 cores, over the 60 minutes of
+  the limit. Cause: the flow's routed netlist (1094 transistors, 882 for the Yosys one)
+  made the logic's replay cost 708 CPU s in the sine bench, which then ended 49 minutes
+  into sign-off, and the planted faults took 8.6 minutes after it; the slice's
+  configuration took its 4 searches' share of the cores in the first minutes, when the
+  core's 80 threshold samples keep every core busy. Fix: the replay in two pieces side by
+  side (logic notes, Logic replayed after the core), and the slice's configuration at
+  nice 10. Run K (86d3cc6) took 51.9 minutes and 337 CPU minutes. A sleep bench cut
+  from 104 to 92 ns in the same commit was taken back: 45 ns after entry the taps were
+  still discharging and added 0.46 uA at ss_cold.
+
 Search read the latch before the slow corner decided
   What failed: the decision search at ss_cold stopped with "trip point lies above the
   window". Cause: each step read THERM 1.76 ns after the test sample's clock edge at the
@@ -425,7 +438,7 @@ Offset set by the state of the SR latch
 
 Slow regeneration at ss_cold
   What failed: the first sizing took 887 ps from SC to Q at 0.9 mV at ss_cold. Cause: at
-  1.08 V and -40 C, Vtn + |Vtp| is about 1.05 V, so the latch stalls near mid-rail with a
+  1.08 V and -40 C, Vtn + abs(Vtp) is about 1.05 V, so the latch stalls near mid-rail with a
   time constant of 70 to 120 ps. DP and DN fell in 75 ps, which gave a first-stage gain
   of only about 4 before the latch took over. Fix: a weak tail and a W/L 100 input pair
   for first-stage gain, wide short-L latch PMOS for regeneration while the nodes are low,

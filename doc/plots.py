@@ -20,6 +20,7 @@ from PIL import Image  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
+import codes  # noqa: E402
 import modelsim  # noqa: E402
 from measure import MeasureError, read_wrdata  # noqa: E402
 
@@ -147,7 +148,11 @@ def deck_waves(folder, deck):
 def plot_wake(folder, out, run):
     folder = folder_of(folder, "a wake bench folder")
     core = deck_waves(folder, "wake.sp")
-    logic = deck_waves(folder, "logic.sp")
+    # the logic's replay, joined from its two pieces by benches/replay.py
+    try:
+        logic = read_wrdata(folder / codes.LOGIC_FILE, codes.LOGIC_VECTORS)
+    except MeasureError as error:
+        raise PlotError(str(error)) from None
     for waves, names in ((core, ["clk", "pd", "vinp", "vinn"] + [f"therm{n}" for n in range(1, 8)]),
                          (logic, ["code0", "code1", "code2", "valid", "vdd"])):
         missing = [name for name in names if name not in waves]

@@ -55,8 +55,6 @@ def wake_run(folder):
     valid = np.where(time > 60e-9, VDD, 0.0)
     write_wrdata(folder / "logic.dat", time, [np.where(code >> bit & 1, VDD, 0.0) for bit in range(3)]
                  + [valid, 0 * time + VDD, 0 * time - 1e-5])
-    (folder / "logic.sp").write_text("logic\n.control\nwrdata logic.dat v(code0) v(code1) v(code2) "
-                                     "v(valid) v(vdd) vdd#branch\n.endc\n.end\n")
     (folder / "command.log").write_text("first_good_sample = 1\nbad_codes = 0\n")
     return folder
 

@@ -216,6 +216,27 @@ export of commit 32878b3 with those benches, 2026-12-21): the sine took 641 CPU 
 core's 83 clocks (7.7 a clock) and 483 for the logic, 18.8 minutes in all; the wake 634 for
 88 clocks and 337, 16.3 minutes.
 
+With the model, ladder, logic, reset and flow benches (runs J to L, the clean-clone CI of
+commits f55cfd9, 86d3cc6 and 74dc80c): run J took 63.2 minutes and 390 CPU minutes, the
+routed logic's replay in the sine and wake benches costing 500 to 708 CPU s after the core
+(design failures, CI over 60 minutes with the routed logic). Run L took 55.2 minutes
+and 354 CPU minutes, with the logic's replay in two pieces side by side and the slice's
+configuration at nice 10. The new benches, from run L (minutes are each job's wall time
+with eight jobs sharing the cores):
+
+=========  ===========================================  =======  =======  =======  =======
+Bench      Clocks                                       tt       ss_cold  ss_hot   ff_hot
+=========  ===========================================  =======  =======  =======  =======
+model      ladder run 9 of the core; seven one-slice    6.6      6.5      5.8      8.6
+           runs of 16 to 20; the core's search 29 to
+           32 (two warm-up); two processes for the
+           block runs
+ladder     9 of the core                                2.3      2.1      1.7      1.8
+logic      Icarus, 1457 model samples, no corner         < 1
+reset      Icarus, RTL and routed netlist, no corner    < 1
+flow       stock OpenROAD flow, two threads, no corner  3.7
+=========  ===========================================  =======  =======  =======  =======
+
 Crossed corners
 ---------------
 

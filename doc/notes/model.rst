@@ -5,11 +5,11 @@ model/dawlatch_core_model.sv models the analog core as seven slices, each one th
 and one decision delay. A slice compares VINP - VINN at the falling CLK edge with its
 threshold and sets THERM after
 
-    delay = t0 + tau ln(swing / |VINP - VINN - threshold|)
+    delay = t0 + tau ln(swing / abs(VINP - VINN - threshold))
 
 unless that time reaches the next rising CLK edge, where the comparator resets and THERM
 keeps its value. PD holds THERM low. LCLK is CLK while PD is low; SMPE falls with CLK,
-where the transistor SMPE falls 130 to 320 ps later (run I), and SMP follows SMPE by 30 ps.
+where the transistor SMPE falls 130 to 318 ps later (run L), and SMP follows SMPE by 30 ps.
 model/dawlatch_model.sv adds the logic (rtl/dawlatch_logic.sv, unchanged) for the macro's
 ports. Both run in Icarus (iverilog -g2012) and build in Verilator.
 
@@ -77,6 +77,32 @@ Three things had to be right before the gap closed, each seen at tt:
   one-slice run. The core's window is centred with the ladder run's pin offset; with the
   slice run's, the top slice's trip point fell outside it.
 
+Results
+-------
+
+The model bench in run L, the clean-clone CI of commit 74dc80c (run K, of 86d3cc6, gave
+the same figures):
+
+==========================================  ===============  ===============  ===============  ===============
+Figure                                      tt               ss_cold          ss_hot           ff_hot
+==========================================  ===============  ===============  ===============  ===============
+largest gap, model to core (mV)             0.61             0.52             0.51             0.97
+kept threshold less k/4 of the span (mV)    -21.3 to 21.1    -16.0 to 17.3    -10.3 to 10.5    -23.3 to 21.5
+slice offset, trip less kept (mV)           -5.2 to 7.5      -5.4 to 6.8      -5.5 to 7.0      -5.4 to 8.5
+gain at the comparator input                0.746            0.760 to 0.762   0.757 to 0.760   0.727
+t0 (ps)                                     529 to 545       673 to 689       804 to 815       413 to 417
+tau (ps)                                    30 to 33         95 to 98         71 to 73         16 to 17
+core samples in the search                  30               30               27               30
+==========================================  ===============  ===============  ===============  ===============
+
+The kept thresholds are compressed toward the middle: the taps have not recovered from the
+tap bootstraps' charge when XP and XN are released, and the ladder's segments are trimmed
+for the mean tap differences (ladder_taps, 0.65 to 2.63 mV), not for those at release. The
+slices' offsets, the input switches' charge among them, pull the thresholds back outward
+by 5 to 8 mV. With t0 and tau of slice 0, the model's decision at 2 mV takes 1.29 ns at
+ss_cold and 1.26 ns at ss_hot, against 1.315 and 1.27 ns on the decision bench, which times
+a test after a far sample.
+
 Stage yield
 -----------
 
@@ -93,4 +119,23 @@ Corners
 
 ``make model-corners`` runs benches/model_corners.py on the last sign-off run: each
 corner's thresholds from a 10 uV ramp, their spread over the corners, and the stage yield
-at the slow corners.
+at the slow corners. On run L's parameters (mV, the model's threshold less k x 125 mV):
+
+====  ======  =======  ======  ======  ======
+k     tt      ss_cold  ss_hot  ff_hot  spread
+====  ======  =======  ======  ======  ======
+-3    7.29    4.70     -3.09   7.33    10.43
+-2    15.38   12.83    5.93    14.31   9.44
+-1    10.45   9.29     5.87    10.08   4.59
+0     1.20    1.45     1.08    0.70    0.75
++1    -8.75   -6.45    -3.95   -9.37   5.43
++2    -13.06  -9.70    -4.03   -13.42  9.39
++3    -6.50   -2.82    4.55    -5.87   11.05
+====  ======  =======  ======  ======  ======
+
+Every systematic threshold lies within 15.4 mV of its ideal, against the ±62.5 mV that the
+next stage tolerates. With the threshold row's sigma of the k = +3 slice (8.4 and 8.5 mV at
+ss_cold and ss_hot, run L) taken for all seven slices, the model's stage yield is
+100.00 % at both slow corners over 10,000 draws. This is an estimate outside sign-off: the
+sigma of the other six slices is not simulated, and the stage_yield row stays on the
+pending list.

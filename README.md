@@ -45,37 +45,46 @@ datasheet is doc/datasheet.rst.
 
 ## Results
 
-Figures of run H, a clean-clone `.ci/run` of commit 14e9b3a (`signoff run`, 2026-12-21,
-49.6 minutes and 318 CPU minutes on 8 cores), on seven C-only extractions of the drawn
-slice; the one-slice row is from its own configuration in the same run. Both configurations
-ended as they should: SIGNOFF PASS for the slice, SIGNOFF OPEN for the macro, with every
-failure on the pending list. Only SIGNOFF PASS signs off; these rows are not all met, so
-the macro is not signed off.
+Figures of run L, a clean-clone `.ci/run` of commit 74dc80c (`signoff run` of both
+configurations, 2026-12-21, 55.2 minutes and 354 CPU minutes on 8 cores), on seven
+C-only extractions of the drawn slice; the one-slice row is from its own configuration in
+the same run. Both configurations ended as they should: SIGNOFF PASS for the slice,
+SIGNOFF OPEN for the macro, with every failure on the pending list. Only SIGNOFF PASS signs
+off; these rows are not all met, so the macro is not signed off. The datasheet
+(doc/datasheet.rst) holds the same table with each row's source.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Status |
 |---|---|---|---|---|---|---|
-| decision_time | ≤ 1.4 ns | 0.750 | 1.328 | 1.272 | 0.537 | met |
-| threshold_error, mean ± 3σ of 40 | ±30 mV | | -26.7 to 23.3 | -17.5 to 33.5 | | pending |
-| power, logic included | ≤ 1.6 mW | 2.44 | | | | pending |
+| decision_time | ≤ 1.4 ns | 0.757 | 1.315 | 1.270 | 0.536 | met |
+| threshold_error, mean ± 3σ of 40 | ±30 mV | | -26.9 to 23.5 | -17.5 to 33.5 | | pending |
+| power, logic included | ≤ 1.6 mW | 2.542 | | | | pending |
 | sine_codes (wrong codes) | 0 | 0 | | | | met |
-| sleep_current | ≤ 2 uA | 0.18 | 0.24 | 0.35 | 1.67 | met |
+| sleep_current | ≤ 2 uA | 0.19 | 0.24 | 0.35 | 1.94 | met |
 | wake_codes (first good sample) | ≤ 16 | 1 | 1 | 1 | 1 | met |
 | valid_codes (bad codes) | 0 | 0 | 0 | 0 | 0 | met |
+| model_agreement (model against the core) | ≤ 3 mV | 0.61 | 0.52 | 0.51 | 0.97 | met |
 | input_noise (stretch) | ≤ 1.5 mV | 0.37 | 0.31 | 0.43 | 0.46 | met |
-| mdac_sample_skew (own row) | ≤ 40 ps | 8.4 | 17.1 | 16.8 | 7.4 | met |
+| stage_yield (stretch) | ≥ 99.9 % | | | | | not measured |
+| logic_bench (failures) | 0 | 0 | | | | met |
+| logic_reset (unknown outputs) | 0 | 0 | | | | met |
+| flow_violations | 0 | 0 | | | | met |
+| flow_setup_slack, slow and fast | ≥ 0 ns | 0.503 | | | | met |
+| flow_hold_slack, slow and fast | ≥ 0 ns | 0.073 | | | | met |
+| mdac_sample_skew (own row) | ≤ 40 ps | 8.3 | 17.2 | 17.3 | 7.4 | met |
+| ladder_taps (own row) | ≤ 3 mV | 1.37 | 2.29 | 2.63 | 0.65 | met |
 | slice_decision_time (one slice, own row) | ≤ 1.4 ns | 0.745 | 1.335 | 1.264 | 0.526 | met |
-| model_agreement, stage_yield, logic, reset, flow | | | | | | not built |
 
-Run I, the clean-clone CI of commit c10bfcb (which adds the logic's LCLK load to the
-searches' benches) in a temporary folder with nothing beside it but the shared documents,
-ended the same way in 54.5 minutes and 338 CPU minutes, with the same figures except
-decision_time 0.749, 1.337, 1.271 and 0.538 ns, threshold_error -26.9 to 23.5 mV at
-ss_cold and mdac_sample_skew 17.2 and 17.3 ps at the slow corners.
-
-The threshold row's means are -1.7 mV at ss_cold and +8.0 mV at ss_hot, its sigmas 8.3
-and 8.5 mV; the trip point is referred to the pins at the SMPE edge, as codes are judged.
-The planted fault (a logic clock gate that switches asleep) failed the sleep row, as it
-must.
+The sleep current at ff_hot rose from 1.67 uA (run I) to 1.94 uA with the flow's routed
+netlist, whose port buffers, clock tree and dummy clock loads add about a third to the
+logic's leakage by the kit's Liberty; 60 nA of margin is left. The threshold row's means are
+-1.7 mV at ss_cold and +8.0 mV at ss_hot, its sigmas 8.4 and 8.5 mV; the trip point is referred to the pins at the SMPE edge, as codes are judged.
+The logic and flow rows have no process corner and are printed under tt. The stage yield
+has no bench in sign-off, which gives a command bench mismatch only for a row with
+samples; on the model, with the threshold row's sigma for every slice, it is 100.00 % at
+both slow corners (`make model-corners`, outside sign-off; design notes, real-number
+model). The three planted faults (a logic clock gate that switches asleep, a ladder
+segment of the wrong width, a bubble corrector that drops a 0 inside the run of ones)
+failed the sleep, ladder_taps and logic_bench rows, as they must.
 
 ## Ports
 
@@ -120,7 +129,7 @@ The tests (pytest, then the whole sign-off run):
 
 `make test` runs the two configurations at once, each into its own log
 (build/signoff_slice.log, build/signoff_core.log), and prints both when both have ended;
-it took 49.6 minutes on 8 cores in run H and 54.5 in run I. `signoff sim signoff/dawlatch.toml BENCH --corner tt`
+it took 55.2 minutes on 8 cores in run L. `signoff sim signoff/dawlatch.toml BENCH --corner tt`
 runs one bench at one corner. Outside CI, `make aperture` runs the sine bench at
 ss_hot and ff_hot and writes its figures to build/aperture/, and `make model-corners`
 runs the model at every corner of the last sign-off run (fine transfer curves, the
