@@ -4,10 +4,10 @@
 Step 1 runs benches/BENCH.sp, the core with stand-in loads for the logic's inputs, and
 saves the pins, the supply and the logic's inputs. Step 2 runs benches/logic.sp, the
 synthesised logic alone on its own supply at the corner's vdd, each input a PWL source
-through its saved points (those it needs to pass within REPLAY_TOLERANCE of all of them).
-codes.py judges the codes of step 2 against the pins of step 1 and adds the two runs'
-power. Run by sign-off as a command bench: it reads $SIGNOFF_HEADER and $SIGNOFF_NETLIST,
-works in $SIGNOFF_DIR, and runs one ngspice at a time.
+through its saved points (those it needs to pass within REPLAY_TOLERANCE of all of them),
+in two pieces side by side that are joined into one logic.dat. codes.py judges the codes
+of step 2 against the pins of step 1 and adds the two runs' power. Run by sign-off as a
+command bench: it reads $SIGNOFF_HEADER and $SIGNOFF_NETLIST and works in $SIGNOFF_DIR.
 """
 import concurrent.futures
 import os
@@ -43,6 +43,10 @@ WARM_CLOCKS = 19
 JOIN_LEAD = 0.3e-9
 JOIN_MARGIN = 0.5e-9
 RESET_END = 1e-9
+# CODE and VALID are compared this long before the join, clear of the rising edge that
+# moves them (the join lies JOIN_LEAD before the next one)
+AGREE_BEFORE = (1.0e-9, 2.0e-9, 3.0e-9)
+AGREE_VECTORS = ["code0", "code1", "code2", "valid"]
 
 
 class ReplayError(Exception):
@@ -167,13 +171,23 @@ def with_reset(waves, vdd):
     return out
 
 
-def merge(folder, join, start):
-    """logic.dat from the two pieces: the first before the join, the second from it on."""
+def merge(folder, join, start, vdd):
+    """logic.dat from the two pieces: the first before the join, the second from it on.
+
+    CODE and VALID of the two pieces must agree in the clock before the join, where both
+    hold the same sample; a second piece whose warm-up did not settle fails the run.
+    """
     folder = pathlib.Path(folder)
     parts = [read_wrdata(folder / piece / codes.LOGIC_FILE, codes.LOGIC_VECTORS) for piece in ("logic1", "logic2")]
     keep = [parts[0]["time"] < join, parts[1]["time"] + start >= join]
     if not keep[0].any() or not keep[1].any():
         raise ReplayError("a piece of the logic run does not reach the join")
+    for when in join - np.array(AGREE_BEFORE):
+        levels = [[np.interp(when - shift, part["time"], part[name]) > vdd / 2 for name in AGREE_VECTORS]
+                  for part, shift in zip(parts, (0.0, start))]
+        if levels[0] != levels[1]:
+            raise ReplayError(f"the logic run's two pieces disagree at {when * 1e9:.2f} ns, before "
+                              "their join (CODE, VALID)")
     time = np.concatenate((parts[0]["time"][keep[0]], parts[1]["time"][keep[1]] + start))
     columns = []
     for name in codes.LOGIC_VECTORS:
@@ -216,7 +230,7 @@ def run(bench, folder, vdd, header, netlist):
         list(pool.map(lambda piece: run_spice(piece, "logic"), pieces))
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     logic_cpu = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
-    merge(folder, join, start)
+    merge(folder, join, start, vdd)
     print(f"replay.py: core {core_cpu:.0f} CPU s, {points} points; logic {logic_cpu:.0f} CPU s in two "
           f"pieces joined at {join * 1e9:.2f} ns", file=sys.stderr)
     codes.judge(bench, folder, vdd)

@@ -187,19 +187,32 @@ def write_logic(folder, time, level):
 
 
 def test_merge_takes_each_piece_on_its_side_of_the_join(tmp_path):
-    for piece, level in (("logic1", 1.0), ("logic2", 2.0)):
+    for piece in ("logic1", "logic2"):
         (tmp_path / piece).mkdir()
+    # both high (above vdd / 2 = 0.6 V) but unequal, so each side's values show
     write_logic(tmp_path / "logic1", np.linspace(0, 60e-9, 61), 1.0)
-    write_logic(tmp_path / "logic2", np.linspace(0, 50e-9, 51), 2.0)
-    replay.merge(tmp_path, 50e-9, 30e-9)
+    write_logic(tmp_path / "logic2", np.linspace(0, 50e-9, 51), 1.1)
+    replay.merge(tmp_path, 50e-9, 30e-9, 1.2)
     merged = read_merged(tmp_path)
     t = merged["time"]
     assert np.all(np.diff(t) > 0) and t[-1] == pytest.approx(80e-9)
-    assert np.all(merged["valid"][t < 50e-9] == 1.0) and np.all(merged["valid"][t >= 50e-9] == 2.0)
+    assert np.all(merged["valid"][t < 50e-9] == 1.0) and np.all(merged["valid"][t >= 50e-9] == 1.1)
     # a second piece that ends before the join fails
-    write_logic(tmp_path / "logic2", np.linspace(0, 10e-9, 11), 2.0)
+    write_logic(tmp_path / "logic2", np.linspace(0, 10e-9, 11), 1.1)
     with pytest.raises(replay.ReplayError, match="join"):
-        replay.merge(tmp_path, 50e-9, 30e-9)
+        replay.merge(tmp_path, 50e-9, 30e-9, 1.2)
+
+
+def test_merge_fails_where_the_pieces_disagree(tmp_path):
+    for piece in ("logic1", "logic2"):
+        (tmp_path / piece).mkdir()
+    write_logic(tmp_path / "logic1", np.linspace(0, 60e-9, 61), 1.2)
+    # the second piece's outputs still low in the clock before the join
+    time = np.linspace(0, 50e-9, 51)
+    write_wrdata(tmp_path / "logic2" / codes.LOGIC_FILE, time,
+                 [np.where(time < 19.5e-9, 0.0, 1.2)] * len(codes.LOGIC_VECTORS))
+    with pytest.raises(replay.ReplayError, match="disagree"):
+        replay.merge(tmp_path, 50e-9, 30e-9, 1.2)
 
 
 def read_merged(folder):

@@ -296,7 +296,9 @@ run up to the join, 0.3 ns before the rising LCLK edge nearest the middle of the
 pieces' spans. The second replays from 19 clocks before the join to the end, starting
 from its own reset (RST_N low for 1 ns), and SLEEP and RST_N must hold still in it. After
 17 LCLK edges its registers, wake count and VALID are those of the first piece, so
-logic.dat is the first piece before the join and the second from it on. With the routed
+logic.dat is the first piece before the join and the second from it on. CODE and VALID of
+the two pieces are compared 1, 2 and 3 ns before the join, and a difference fails the run;
+on run L's sine and four wake runs they agreed. With the routed
 netlist the whole step took 708 CPU s and 13 minutes in the sine bench of run J, the
 clean-clone CI of commit f55cfd9, and the sine ended 49 minutes into sign-off. On that
 run's step-1 file the two pieces took 6.0 minutes side by side and gave the same codes,
