@@ -65,7 +65,8 @@ Ports
      - 250 MHz, 50% duty; track while high, sample on the falling edge
    * - RST_N
      - in
-     - asynchronous reset of the logic, active low
+     - asynchronous reset of the logic, active low; hold low, or SLEEP high, until VDD is
+       up; the registers have no power-on reset
    * - SLEEP
      - in
      - asynchronous power-down, active high; PD of the core
@@ -130,6 +131,12 @@ The benches drive CLK through sg13g2_buf_4 with 50 ps edges, the input through 5
 each side loaded by the MDAC's eight 125 fF sampling capacitors, and the reference through
 10 ohm. Ideal thresholds are taken from the voltages at the VREFP and VREFN pins, and a
 code is judged against the input at the pins at the falling SMPE edge.
+
+SMPE and SMP each drive one sg13g2_buf_4 input, and each THERM line one sg13g2_inv_1
+input besides the logic. decision_time, mdac_sample_skew and sine_codes hold with these
+loads. A heavier load on SMPE delays it against the slices' sampling, and with one
+sg13g2_inv_2 on each of these ports the tt sine fails with a wrong code, so the MDAC's
+switch drivers are buffered from these ports.
 
 Timing
 ------
@@ -220,10 +227,14 @@ one extracted slice on them. "schematic" is the comparator's schematic in ``.noi
 estimate, because ngspice's devices are silent in a transient. The model row compares the
 model with the extracted core, and the logic rows run the RTL or its gate-level netlist.
 The threshold row gives mean - 3 sigma to mean + 3 sigma of 40 mismatch samples. Rows
-marked own are the project's, the others the specification's. The stage yield row has no
-bench in sign-off (below, Not signed off). The table is printed by ``python3 doc/plots.py table
-build/signoff/dawlatch/report.json build/signoff/dawlatch_slice/report.json --run RUN``,
-which reads each report and the ``spec/values.csv`` beside it.
+marked own are the project's, the others the specification's. ladder_taps averages each
+tap difference over whole clocks. The slices store their thresholds at the end of RST,
+before the taps have recovered from the tap switches' charge, so the inner slices'
+thresholds sit further toward the middle than this row shows; the model's thresholds
+include that. The stage yield row has no bench in sign-off (below, Not signed off). The
+table is printed by ``python3 doc/plots.py table build/signoff/dawlatch/report.json
+build/signoff/dawlatch_slice/report.json --run RUN``, which reads each report and the
+``spec/values.csv`` beside it.
 
 .. list-table:: Results, run L (clean-clone CI of 74dc80c, 2026-12-21)
    :header-rows: 1
@@ -462,7 +473,7 @@ edges are counted, and the 17th rising LCLK edge raises VALID. The first flagged
 the 15th or 16th after the release, and the ladder has recharged after 8. CODE is never
 masked, so a host that ignores VALID sees codes from the first sample on.
 
-.. list-table:: Sleep and wake, run L (extracted slices)
+.. list-table:: Sleep and wake after a 15 ns sleep, run L (extracted slices)
    :header-rows: 1
 
    * - Corner
@@ -499,7 +510,9 @@ asleep with CLK and a sine running, the latches entered from conversion and the 
 kit cells on VDD. The wake bench runs awake, asleep from 9 to 24 ns and awake again, with
 a ramp across all seven thresholds. The first good sample starts 64 consecutive correct
 codes. Bad codes count wrong codes under VALID and samples from the 16th on that are not
-flagged. A code within 30 mV of a threshold may take either side.
+flagged. A code within 30 mV of a threshold may take either side. After a longer sleep,
+such as a row blanking, the first sample's code can be wrong and its THERM late, so only
+codes flagged VALID are good.
 
 .. image:: wake.png
 

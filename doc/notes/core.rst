@@ -59,8 +59,9 @@ MDAC sampling ports
 
 SMPE is TRKB inverted in the clock generator, its 1.5 um pull-down matched to the drawn
 slices' input-gate pull-downs at the end of the row, and SMP follows two inverters later,
-so that the MDAC and the slices sample at one instant. The decision bench prints the skew
-between SMPE and the sampling edge of the slices it times.
+so that the MDAC's and the slices' switches open together; the slices' sample leads by
+their track time constant. The decision bench prints the skew between SMPE and the
+sampling edge of the slices it times.
 
 Decision path
 -------------

@@ -52,7 +52,7 @@ the delay line holds D high: RST stays low, TRKB stays low (tracking), and SC st
 
 The falling edge of CLK reaches the sampling edge through one gate (the TRKB nand-or on
 the pin) and the slice's bootstrap pull-down; SC follows one gate later. The MDAC's SMPE
-is TRKB inverted, its 1 um pull-down matched to the slices' drawn input-gate pull-downs, and
+is TRKB inverted, its 1.5 um pull-down matched to the slices' drawn input-gate pull-downs, and
 SMP is SMPE two inverters later.
 
 Bootstraps

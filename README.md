@@ -60,7 +60,7 @@ off; these rows are not all met, so the macro is not signed off. The datasheet
 | power, logic included | ≤ 1.6 mW | 2.542 | | | | pending |
 | sine_codes (wrong codes) | 0 | 0 | | | | met |
 | sleep_current | ≤ 2 uA | 0.19 | 0.24 | 0.35 | 1.94 | met |
-| wake_codes (first good sample) | ≤ 16 | 1 | 1 | 1 | 1 | met |
+| wake_codes (first good sample after a 15 ns sleep) | ≤ 16 | 1 | 1 | 1 | 1 | met |
 | valid_codes (bad codes) | 0 | 0 | 0 | 0 | 0 | met |
 | model_agreement (model against the core) | ≤ 3 mV | 0.61 | 0.52 | 0.51 | 0.97 | met |
 | input_noise (stretch) | ≤ 1.5 mV | 0.37 | 0.31 | 0.43 | 0.46 | met |
@@ -71,7 +71,7 @@ off; these rows are not all met, so the macro is not signed off. The datasheet
 | flow_setup_slack, slow and fast | ≥ 0 ns | 0.503 | | | | met |
 | flow_hold_slack, slow and fast | ≥ 0 ns | 0.073 | | | | met |
 | mdac_sample_skew (own row) | ≤ 40 ps | 8.3 | 17.2 | 17.3 | 7.4 | met |
-| ladder_taps (own row) | ≤ 3 mV | 1.37 | 2.29 | 2.63 | 0.65 | met |
+| ladder_taps, tap differences over whole clocks (own row) | ≤ 3 mV | 1.37 | 2.29 | 2.63 | 0.65 | met |
 | slice_decision_time (one slice, own row) | ≤ 1.4 ns | 0.745 | 1.335 | 1.264 | 0.526 | met |
 
 The sleep current at ff_hot rose from 1.67 uA (run I) to 1.94 uA with the flow's routed
